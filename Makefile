@@ -1,0 +1,35 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CONFIG := signoff/pemtagcam.toml
+
+CELLS := rhcam_cell rhcam_tcell bl_eqwd bl_bias sl_driver search_timing ml_precharge sense_latch ref_ladder
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists deps test pattern signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "no netlist for $*"; rm -f $@; exit 1; }
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: deps netlists
+	$(PYTHON) -m pytest -q tests
+
+pattern: deps netlists
+	signoff sim $(CONFIG) pattern --corner tt
+
+signoff: deps netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
