@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists deps test pattern signoff clean
 
-all: netlists
+all: netlists rtl
 
 netlists: $(NETLISTS)
 
@@ -22,14 +22,38 @@ build/xschem/%.spice: xschem/%.sch
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-test: deps netlists
+test: deps netlists rtl
 	$(PYTHON) -m pytest -q tests
 
-pattern: deps netlists
+pattern: deps netlists rtl
 	signoff sim $(CONFIG) pattern --corner tt
 
-signoff: deps netlists
+signoff: deps netlists rtl
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
+
+IVERILOG ?= iverilog -g2012
+CONTROL_RTL := rtl/pemtagcam_ctrl.sv
+TRIM_RTL := rtl/pemtagcam_trim.sv $(CONTROL_RTL)
+
+.PHONY: rtl
+
+rtl: build/rtl/trim_levels.vvp build/rtl/pemtagcam_trim_tb.vvp build/rtl/pattern_host.vvp build/rtl/power_host.vvp
+
+build/rtl/trim_levels.vvp: tb/trim_levels.sv $(TRIM_RTL)
+	@mkdir -p build/rtl
+	$(IVERILOG) -o $@ $^
+
+build/rtl/pemtagcam_trim_tb.vvp: tb/pemtagcam_trim_tb.sv $(TRIM_RTL)
+	@mkdir -p build/rtl
+	$(IVERILOG) -o $@ $^
+
+build/rtl/pattern_host.vvp: benches/pattern_host.sv $(CONTROL_RTL)
+	@mkdir -p build/rtl
+	$(IVERILOG) -o $@ $^
+
+build/rtl/power_host.vvp: benches/power_host.sv $(CONTROL_RTL)
+	@mkdir -p build/rtl
+	$(IVERILOG) -o $@ $^

@@ -1,0 +1,378 @@
+strike, particle strikes on storage nodes in standby and on compare nodes of single-bit misses before sae
+
+.include $ROOT/spice/rhcam_tile.sp
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* one search each 20 ns from 10 ns, key steady from the start
+vsearch search_in 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+rsearch search_in search_a 200
+xbufsearch search_a vss vss vdd vdd search sky130_fd_sc_hd__buf_2
+vkeyhigh keyhigh 0 {vdd}
+
+* key 0x5a56, bit 0 first, steady through the run
+rkey0 vss key0 200
+rkey1 keyhigh key1 200
+rkey2 keyhigh key2 200
+rkey3 vss key3 200
+rkey4 keyhigh key4 200
+rkey5 vss key5 200
+rkey6 keyhigh key6 200
+rkey7 vss key7 200
+rkey8 vss key8 200
+rkey9 keyhigh key9 200
+rkey10 vss key10 200
+rkey11 keyhigh key11 200
+rkey12 keyhigh key12 200
+rkey13 vss key13 200
+rkey14 keyhigh key14 200
+rkey15 vss key15 200
+
+* search-line drivers
+xdriver0 key0 search sl0 sln0 vdd vss sl_driver
+xdriver1 key1 search sl1 sln1 vdd vss sl_driver
+xdriver2 key2 search sl2 sln2 vdd vss sl_driver
+xdriver3 key3 search sl3 sln3 vdd vss sl_driver
+xdriver4 key4 search sl4 sln4 vdd vss sl_driver
+xdriver5 key5 search sl5 sln5 vdd vss sl_driver
+xdriver6 key6 search sl6 sln6 vdd vss sl_driver
+xdriver7 key7 search sl7 sln7 vdd vss sl_driver
+xdriver8 key8 search sl8 sln8 vdd vss sl_driver
+xdriver9 key9 search sl9 sln9 vdd vss sl_driver
+xdriver10 key10 search sl10 sln10 vdd vss sl_driver
+xdriver11 key11 search sl11 sln11 vdd vss sl_driver
+xdriver12 key12 search sl12 sln12 vdd vss sl_driver
+xdriver13 key13 search sl13 sln13 vdd vss sl_driver
+xdriver14 key14 search sl14 sln14 vdd vss sl_driver
+xdriver15 key15 search sl15 sln15 vdd vss sl_driver
+
+* estimate of the 12 other words and the replica on each search line, 4.2 fF a row
+cload_sl0 sl0 vss 55f
+cload_sln0 sln0 vss 55f
+cload_sl1 sl1 vss 55f
+cload_sln1 sln1 vss 55f
+cload_sl2 sl2 vss 55f
+cload_sln2 sln2 vss 55f
+cload_sl3 sl3 vss 55f
+cload_sln3 sln3 vss 55f
+cload_sl4 sl4 vss 55f
+cload_sln4 sln4 vss 55f
+cload_sl5 sl5 vss 55f
+cload_sln5 sln5 vss 55f
+cload_sl6 sl6 vss 55f
+cload_sln6 sln6 vss 55f
+cload_sl7 sl7 vss 55f
+cload_sln7 sln7 vss 55f
+cload_sl8 sl8 vss 55f
+cload_sln8 sln8 vss 55f
+cload_sl9 sl9 vss 55f
+cload_sln9 sln9 vss 55f
+cload_sl10 sl10 vss 55f
+cload_sln10 sln10 vss 55f
+cload_sl11 sl11 vss 55f
+cload_sln11 sln11 vss 55f
+cload_sl12 sl12 vss 55f
+cload_sln12 sln12 vss 55f
+cload_sl13 sl13 vss 55f
+cload_sln13 sln13 vss 55f
+cload_sl14 sl14 vss 55f
+cload_sln14 sln14 vss 55f
+cload_sl15 sl15 vss 55f
+cload_sln15 sln15 vss 55f
+
+* words 0 to 3, four tiles across, word lines low
+rwl0 wl0 vss 200
+rwl1 wl1 vss 200
+rwl2 wl2 vss 200
+rwl3 wl3 vss 200
+xt0 wl0 wl1 wl2 wl3 bl0 bln0 bl1 bln1 bl2 bln2 bl3 bln3
++ sl0 sln0 sl1 sln1 sl2 sln2 sl3 sln3 ml0 ml1 ml2 ml3 vdd vss rhcam_tile
+xt1 wl0 wl1 wl2 wl3 bl4 bln4 bl5 bln5 bl6 bln6 bl7 bln7
++ sl4 sln4 sl5 sln5 sl6 sln6 sl7 sln7 ml0 ml1 ml2 ml3 vdd vss rhcam_tile
+xt2 wl0 wl1 wl2 wl3 bl8 bln8 bl9 bln9 bl10 bln10 bl11 bln11
++ sl8 sln8 sl9 sln9 sl10 sln10 sl11 sln11 ml0 ml1 ml2 ml3 vdd vss rhcam_tile
+xt3 wl0 wl1 wl2 wl3 bl12 bln12 bl13 bln13 bl14 bln14 bl15 bln15
++ sl12 sln12 sl13 sln13 sl14 sln14 sl15 sln15 ml0 ml1 ml2 ml3 vdd vss rhcam_tile
+
+* bitlines held near half supply as by the equaliser
+vmid mid 0 {vdd/2}
+rbl0 mid bl0 5k
+rbln0 mid bln0 5k
+rbl1 mid bl1 5k
+rbln1 mid bln1 5k
+rbl2 mid bl2 5k
+rbln2 mid bln2 5k
+rbl3 mid bl3 5k
+rbln3 mid bln3 5k
+rbl4 mid bl4 5k
+rbln4 mid bln4 5k
+rbl5 mid bl5 5k
+rbln5 mid bln5 5k
+rbl6 mid bl6 5k
+rbln6 mid bln6 5k
+rbl7 mid bl7 5k
+rbln7 mid bln7 5k
+rbl8 mid bl8 5k
+rbln8 mid bln8 5k
+rbl9 mid bl9 5k
+rbln9 mid bln9 5k
+rbl10 mid bl10 5k
+rbln10 mid bln10 5k
+rbl11 mid bl11 5k
+rbln11 mid bln11 5k
+rbl12 mid bl12 5k
+rbln12 mid bln12 5k
+rbl13 mid bl13 5k
+rbln13 mid bln13 5k
+rbl14 mid bl14 5k
+rbln14 mid bln14 5k
+rbl15 mid bl15 5k
+rbln15 mid bln15 5k
+
+* timing row, forced single-bit miss in column 15
+xtiming0 sl0 sln0 mlt vss vdd vss rhcam_tcell
+xtiming1 sl1 sln1 mlt vss vdd vss rhcam_tcell
+xtiming2 sl2 sln2 mlt vss vdd vss rhcam_tcell
+xtiming3 sl3 sln3 mlt vss vdd vss rhcam_tcell
+xtiming4 sl4 sln4 mlt vss vdd vss rhcam_tcell
+xtiming5 sl5 sln5 mlt vss vdd vss rhcam_tcell
+xtiming6 sl6 sln6 mlt vss vdd vss rhcam_tcell
+xtiming7 sl7 sln7 mlt vss vdd vss rhcam_tcell
+xtiming8 sl8 sln8 mlt vss vdd vss rhcam_tcell
+xtiming9 sl9 sln9 mlt vss vdd vss rhcam_tcell
+xtiming10 sl10 sln10 mlt vss vdd vss rhcam_tcell
+xtiming11 sl11 sln11 mlt vss vdd vss rhcam_tcell
+xtiming12 sl12 sln12 mlt vss vdd vss rhcam_tcell
+xtiming13 sl13 sln13 mlt vss vdd vss rhcam_tcell
+xtiming14 sl14 sln14 mlt vss vdd vss rhcam_tcell
+xtiming15 sl15 sln15 mlt vdd vdd vss rhcam_tcell
+* wire estimate, 96 um of match line at 0.15 fF/um
+cwire_mlt mlt vss 14.4f
+xstrobe search mlt pre_n sae vdd vss search_timing
+
+* precharge, latches and reference at the mid-scale code
+xprecharget pre_n mlt vdd ml_precharge
+xprecharge0 pre_n ml0 vdd ml_precharge
+xprecharge1 pre_n ml1 vdd ml_precharge
+xprecharge2 pre_n ml2 vdd ml_precharge
+xprecharge3 pre_n ml3 vdd ml_precharge
+xlatch0 ml0 vref sae match0 vdd vss sense_latch
+xlatch1 ml1 vref sae match1 vdd vss sense_latch
+xlatch2 ml2 vref sae match2 vdd vss sense_latch
+xlatch3 ml3 vref sae match3 vdd vss sense_latch
+* estimate of the gates of the 13 other latches, 6.5 fF each
+csae_latches sae vss 85f
+rtrim3 keyhigh trim3 200
+rtrimlow vss trimlow 200
+xladder trimlow trimlow trimlow trim3 vref vdd vss ref_ladder
+
+* match outputs loaded by the logic's capture inputs
+xcapture0 match0 vss vss vdd vdd captured0 sky130_fd_sc_hd__buf_2
+xcapture1 match1 vss vss vdd vdd captured1 sky130_fd_sc_hd__buf_2
+xcapture2 match2 vss vss vdd vdd captured2 sky130_fd_sc_hd__buf_2
+xcapture3 match3 vss vss vdd vdd captured3 sky130_fd_sc_hd__buf_2
+
+* strike shapes, 50 ps triangles of unit height, storage at 2 ns, compare in searches 1 to 3 ending at sae
+* the compare shapes start 1 ns after search and are moved onto sae by the control section
+vshape_storage shape_storage 0 pwl(0 0 2n 0 2.025n 1 2.05n 0)
+vshape1 shape1 0 pwl(0 0 30.95n 0 30.975n 1 31n 0)
+vshape2 shape2 0 pwl(0 0 50.95n 0 50.975n 1 51n 0)
+vshape3 shape3 0 pwl(0 0 70.95n 0 70.975n 1 71n 0)
+* a match-line strike that peaks at sae
+vshape_late shape_late 0 pwl(0 0 70.975n 0 71n 1 71.025n 0)
+
+* 28 fC on each storage node, both polarities, one cell each
+gstorage0 xt1.xw0b0.d 0 shape_storage 0 1.12m
+gstorage1 xt1.xw0b1.dn 0 shape_storage 0 1.12m
+gstorage2 xt1.xw0b2.d1 0 shape_storage 0 1.12m
+gstorage3 xt1.xw0b3.dn1 0 shape_storage 0 1.12m
+gstorage4 0 xt2.xw1b0.d shape_storage 0 1.12m
+gstorage5 0 xt2.xw1b1.dn shape_storage 0 1.12m
+gstorage6 0 xt2.xw1b2.d1 shape_storage 0 1.12m
+gstorage7 0 xt2.xw1b3.dn1 shape_storage 0 1.12m
+
+* 2.8 fC into each compare node of the missing bit, words 0 and 2 miss a stored 1, words 1 and 3 a stored 0
+gcompare1w0 0 ml0 shape1 0 112u
+gcompare1w2 0 xt0.xw2b0.cd shape1 0 112u
+gcompare1w1 0 ml1 shape1 0 112u
+gcompare1w3 0 xt0.xw3b1.cdn shape1 0 112u
+gcompare2w0 0 xt3.xw0b3.cd1 shape2 0 112u
+gcompare2w2 0 xt0.xw2b0.cdn shape2 0 112u
+gcompare2w1 0 xt3.xw1b2.cdn1 shape2 0 112u
+gcompare2w3 0 xt0.xw3b1.cd shape2 0 112u
+gcompare3w0 0 xt3.xw0b3.cdn1 shape3 0 112u
+gcompare3w1 0 xt3.xw1b2.cd1 shape3 0 112u
+gcompare_late2 0 ml2 shape_late 0 112u
+gcompare_late3 0 ml3 shape_late 0 112u
+
+* the run starts from these levels without an operating point, which fails to converge at sf
+.ic v(vref)={0.62*vdd}
+
+* stored data, each word holds the key with one bit inverted
+.ic v(xt0.xw0b0.d)=0 v(xt0.xw0b0.dn)={vdd} v(xt0.xw0b0.d1)=0 v(xt0.xw0b0.dn1)={vdd}
+.ic v(xt0.xw0b1.d)={vdd} v(xt0.xw0b1.dn)=0 v(xt0.xw0b1.d1)={vdd} v(xt0.xw0b1.dn1)=0
+.ic v(xt0.xw0b2.d)={vdd} v(xt0.xw0b2.dn)=0 v(xt0.xw0b2.d1)={vdd} v(xt0.xw0b2.dn1)=0
+.ic v(xt0.xw0b3.d)=0 v(xt0.xw0b3.dn)={vdd} v(xt0.xw0b3.d1)=0 v(xt0.xw0b3.dn1)={vdd}
+.ic v(xt1.xw0b0.d)={vdd} v(xt1.xw0b0.dn)=0 v(xt1.xw0b0.d1)={vdd} v(xt1.xw0b0.dn1)=0
+.ic v(xt1.xw0b1.d)=0 v(xt1.xw0b1.dn)={vdd} v(xt1.xw0b1.d1)=0 v(xt1.xw0b1.dn1)={vdd}
+.ic v(xt1.xw0b2.d)={vdd} v(xt1.xw0b2.dn)=0 v(xt1.xw0b2.d1)={vdd} v(xt1.xw0b2.dn1)=0
+.ic v(xt1.xw0b3.d)=0 v(xt1.xw0b3.dn)={vdd} v(xt1.xw0b3.d1)=0 v(xt1.xw0b3.dn1)={vdd}
+.ic v(xt2.xw0b0.d)=0 v(xt2.xw0b0.dn)={vdd} v(xt2.xw0b0.d1)=0 v(xt2.xw0b0.dn1)={vdd}
+.ic v(xt2.xw0b1.d)={vdd} v(xt2.xw0b1.dn)=0 v(xt2.xw0b1.d1)={vdd} v(xt2.xw0b1.dn1)=0
+.ic v(xt2.xw0b2.d)=0 v(xt2.xw0b2.dn)={vdd} v(xt2.xw0b2.d1)=0 v(xt2.xw0b2.dn1)={vdd}
+.ic v(xt2.xw0b3.d)={vdd} v(xt2.xw0b3.dn)=0 v(xt2.xw0b3.d1)={vdd} v(xt2.xw0b3.dn1)=0
+.ic v(xt3.xw0b0.d)={vdd} v(xt3.xw0b0.dn)=0 v(xt3.xw0b0.d1)={vdd} v(xt3.xw0b0.dn1)=0
+.ic v(xt3.xw0b1.d)=0 v(xt3.xw0b1.dn)={vdd} v(xt3.xw0b1.d1)=0 v(xt3.xw0b1.dn1)={vdd}
+.ic v(xt3.xw0b2.d)={vdd} v(xt3.xw0b2.dn)=0 v(xt3.xw0b2.d1)={vdd} v(xt3.xw0b2.dn1)=0
+.ic v(xt3.xw0b3.d)={vdd} v(xt3.xw0b3.dn)=0 v(xt3.xw0b3.d1)={vdd} v(xt3.xw0b3.dn1)=0
+.ic v(xt0.xw1b0.d)=0 v(xt0.xw1b0.dn)={vdd} v(xt0.xw1b0.d1)=0 v(xt0.xw1b0.dn1)={vdd}
+.ic v(xt0.xw1b1.d)={vdd} v(xt0.xw1b1.dn)=0 v(xt0.xw1b1.d1)={vdd} v(xt0.xw1b1.dn1)=0
+.ic v(xt0.xw1b2.d)={vdd} v(xt0.xw1b2.dn)=0 v(xt0.xw1b2.d1)={vdd} v(xt0.xw1b2.dn1)=0
+.ic v(xt0.xw1b3.d)=0 v(xt0.xw1b3.dn)={vdd} v(xt0.xw1b3.d1)=0 v(xt0.xw1b3.dn1)={vdd}
+.ic v(xt1.xw1b0.d)={vdd} v(xt1.xw1b0.dn)=0 v(xt1.xw1b0.d1)={vdd} v(xt1.xw1b0.dn1)=0
+.ic v(xt1.xw1b1.d)=0 v(xt1.xw1b1.dn)={vdd} v(xt1.xw1b1.d1)=0 v(xt1.xw1b1.dn1)={vdd}
+.ic v(xt1.xw1b2.d)={vdd} v(xt1.xw1b2.dn)=0 v(xt1.xw1b2.d1)={vdd} v(xt1.xw1b2.dn1)=0
+.ic v(xt1.xw1b3.d)=0 v(xt1.xw1b3.dn)={vdd} v(xt1.xw1b3.d1)=0 v(xt1.xw1b3.dn1)={vdd}
+.ic v(xt2.xw1b0.d)=0 v(xt2.xw1b0.dn)={vdd} v(xt2.xw1b0.d1)=0 v(xt2.xw1b0.dn1)={vdd}
+.ic v(xt2.xw1b1.d)={vdd} v(xt2.xw1b1.dn)=0 v(xt2.xw1b1.d1)={vdd} v(xt2.xw1b1.dn1)=0
+.ic v(xt2.xw1b2.d)=0 v(xt2.xw1b2.dn)={vdd} v(xt2.xw1b2.d1)=0 v(xt2.xw1b2.dn1)={vdd}
+.ic v(xt2.xw1b3.d)={vdd} v(xt2.xw1b3.dn)=0 v(xt2.xw1b3.d1)={vdd} v(xt2.xw1b3.dn1)=0
+.ic v(xt3.xw1b0.d)={vdd} v(xt3.xw1b0.dn)=0 v(xt3.xw1b0.d1)={vdd} v(xt3.xw1b0.dn1)=0
+.ic v(xt3.xw1b1.d)=0 v(xt3.xw1b1.dn)={vdd} v(xt3.xw1b1.d1)=0 v(xt3.xw1b1.dn1)={vdd}
+.ic v(xt3.xw1b2.d)=0 v(xt3.xw1b2.dn)={vdd} v(xt3.xw1b2.d1)=0 v(xt3.xw1b2.dn1)={vdd}
+.ic v(xt3.xw1b3.d)=0 v(xt3.xw1b3.dn)={vdd} v(xt3.xw1b3.d1)=0 v(xt3.xw1b3.dn1)={vdd}
+.ic v(xt0.xw2b0.d)={vdd} v(xt0.xw2b0.dn)=0 v(xt0.xw2b0.d1)={vdd} v(xt0.xw2b0.dn1)=0
+.ic v(xt0.xw2b1.d)={vdd} v(xt0.xw2b1.dn)=0 v(xt0.xw2b1.d1)={vdd} v(xt0.xw2b1.dn1)=0
+.ic v(xt0.xw2b2.d)={vdd} v(xt0.xw2b2.dn)=0 v(xt0.xw2b2.d1)={vdd} v(xt0.xw2b2.dn1)=0
+.ic v(xt0.xw2b3.d)=0 v(xt0.xw2b3.dn)={vdd} v(xt0.xw2b3.d1)=0 v(xt0.xw2b3.dn1)={vdd}
+.ic v(xt1.xw2b0.d)={vdd} v(xt1.xw2b0.dn)=0 v(xt1.xw2b0.d1)={vdd} v(xt1.xw2b0.dn1)=0
+.ic v(xt1.xw2b1.d)=0 v(xt1.xw2b1.dn)={vdd} v(xt1.xw2b1.d1)=0 v(xt1.xw2b1.dn1)={vdd}
+.ic v(xt1.xw2b2.d)={vdd} v(xt1.xw2b2.dn)=0 v(xt1.xw2b2.d1)={vdd} v(xt1.xw2b2.dn1)=0
+.ic v(xt1.xw2b3.d)=0 v(xt1.xw2b3.dn)={vdd} v(xt1.xw2b3.d1)=0 v(xt1.xw2b3.dn1)={vdd}
+.ic v(xt2.xw2b0.d)=0 v(xt2.xw2b0.dn)={vdd} v(xt2.xw2b0.d1)=0 v(xt2.xw2b0.dn1)={vdd}
+.ic v(xt2.xw2b1.d)={vdd} v(xt2.xw2b1.dn)=0 v(xt2.xw2b1.d1)={vdd} v(xt2.xw2b1.dn1)=0
+.ic v(xt2.xw2b2.d)=0 v(xt2.xw2b2.dn)={vdd} v(xt2.xw2b2.d1)=0 v(xt2.xw2b2.dn1)={vdd}
+.ic v(xt2.xw2b3.d)={vdd} v(xt2.xw2b3.dn)=0 v(xt2.xw2b3.d1)={vdd} v(xt2.xw2b3.dn1)=0
+.ic v(xt3.xw2b0.d)={vdd} v(xt3.xw2b0.dn)=0 v(xt3.xw2b0.d1)={vdd} v(xt3.xw2b0.dn1)=0
+.ic v(xt3.xw2b1.d)=0 v(xt3.xw2b1.dn)={vdd} v(xt3.xw2b1.d1)=0 v(xt3.xw2b1.dn1)={vdd}
+.ic v(xt3.xw2b2.d)={vdd} v(xt3.xw2b2.dn)=0 v(xt3.xw2b2.d1)={vdd} v(xt3.xw2b2.dn1)=0
+.ic v(xt3.xw2b3.d)=0 v(xt3.xw2b3.dn)={vdd} v(xt3.xw2b3.d1)=0 v(xt3.xw2b3.dn1)={vdd}
+.ic v(xt0.xw3b0.d)=0 v(xt0.xw3b0.dn)={vdd} v(xt0.xw3b0.d1)=0 v(xt0.xw3b0.dn1)={vdd}
+.ic v(xt0.xw3b1.d)=0 v(xt0.xw3b1.dn)={vdd} v(xt0.xw3b1.d1)=0 v(xt0.xw3b1.dn1)={vdd}
+.ic v(xt0.xw3b2.d)={vdd} v(xt0.xw3b2.dn)=0 v(xt0.xw3b2.d1)={vdd} v(xt0.xw3b2.dn1)=0
+.ic v(xt0.xw3b3.d)=0 v(xt0.xw3b3.dn)={vdd} v(xt0.xw3b3.d1)=0 v(xt0.xw3b3.dn1)={vdd}
+.ic v(xt1.xw3b0.d)={vdd} v(xt1.xw3b0.dn)=0 v(xt1.xw3b0.d1)={vdd} v(xt1.xw3b0.dn1)=0
+.ic v(xt1.xw3b1.d)=0 v(xt1.xw3b1.dn)={vdd} v(xt1.xw3b1.d1)=0 v(xt1.xw3b1.dn1)={vdd}
+.ic v(xt1.xw3b2.d)={vdd} v(xt1.xw3b2.dn)=0 v(xt1.xw3b2.d1)={vdd} v(xt1.xw3b2.dn1)=0
+.ic v(xt1.xw3b3.d)=0 v(xt1.xw3b3.dn)={vdd} v(xt1.xw3b3.d1)=0 v(xt1.xw3b3.dn1)={vdd}
+.ic v(xt2.xw3b0.d)=0 v(xt2.xw3b0.dn)={vdd} v(xt2.xw3b0.d1)=0 v(xt2.xw3b0.dn1)={vdd}
+.ic v(xt2.xw3b1.d)={vdd} v(xt2.xw3b1.dn)=0 v(xt2.xw3b1.d1)={vdd} v(xt2.xw3b1.dn1)=0
+.ic v(xt2.xw3b2.d)=0 v(xt2.xw3b2.dn)={vdd} v(xt2.xw3b2.d1)=0 v(xt2.xw3b2.dn1)={vdd}
+.ic v(xt2.xw3b3.d)={vdd} v(xt2.xw3b3.dn)=0 v(xt2.xw3b3.d1)={vdd} v(xt2.xw3b3.dn1)=0
+.ic v(xt3.xw3b0.d)={vdd} v(xt3.xw3b0.dn)=0 v(xt3.xw3b0.d1)={vdd} v(xt3.xw3b0.dn1)=0
+.ic v(xt3.xw3b1.d)=0 v(xt3.xw3b1.dn)={vdd} v(xt3.xw3b1.d1)=0 v(xt3.xw3b1.dn1)={vdd}
+.ic v(xt3.xw3b2.d)={vdd} v(xt3.xw3b2.dn)=0 v(xt3.xw3b2.d1)={vdd} v(xt3.xw3b2.dn1)=0
+.ic v(xt3.xw3b3.d)=0 v(xt3.xw3b3.dn)={vdd} v(xt3.xw3b3.d1)=0 v(xt3.xw3b3.dn1)={vdd}
+
+.control
+save vdd search sae vref ml0 ml1 ml2 ml3 match0 match1 match2 match3 xt3.xw0b3.cd1
+save xt1.xw0b0.d xt1.xw0b0.dn xt1.xw0b0.d1 xt1.xw0b0.dn1
+save xt1.xw0b1.d xt1.xw0b1.dn xt1.xw0b1.d1 xt1.xw0b1.dn1
+save xt1.xw0b2.d xt1.xw0b2.dn xt1.xw0b2.d1 xt1.xw0b2.dn1
+save xt1.xw0b3.d xt1.xw0b3.dn xt1.xw0b3.d1 xt1.xw0b3.dn1
+save xt2.xw1b0.d xt2.xw1b0.dn xt2.xw1b0.d1 xt2.xw1b0.dn1
+save xt2.xw1b1.d xt2.xw1b1.dn xt2.xw1b1.d1 xt2.xw1b1.dn1
+save xt2.xw1b2.d xt2.xw1b2.dn xt2.xw1b2.d1 xt2.xw1b2.dn1
+save xt2.xw1b3.d xt2.xw1b3.dn xt2.xw1b3.d1 xt2.xw1b3.dn1
+
+* the first search alone gives the sae instant, then the compare strikes end on it
+tran 0.5n 13n uic
+let half = vecmax(v(vdd))/2
+meas tran sae_first when v(sae)=half rise=1 td=10n
+let delay = sae_first - 10n
+set delay_value = $&delay
+let end1 = 30n + delay
+let end2 = 50n + delay
+let end3 = 70n + delay
+let start1 = end1 - 50p
+let start2 = end2 - 50p
+let start3 = end3 - 50p
+let peak1 = end1 - 25p
+let peak2 = end2 - 25p
+let peak3 = end3 - 25p
+let late_start = end3 - 25p
+let late_end = end3 + 25p
+alter @vshape1[pwl] = [ 0 0 $&start1 0 $&peak1 1 $&end1 0 ]
+alter @vshape2[pwl] = [ 0 0 $&start2 0 $&peak2 1 $&end2 0 ]
+alter @vshape3[pwl] = [ 0 0 $&start3 0 $&peak3 1 $&end3 0 ]
+alter @vshape_late[pwl] = [ 0 0 $&late_start 0 $&end3 1 $&late_end 0 ]
+tran 0.5n 80n uic
+let half = vecmax(v(vdd))/2
+let delay = $delay_value
+
+* storage upsets, checked in standby before the first search and at the end
+compose stored_values values 1 0 1 0 0 1 0 1
+let upsets = 0
+let index = 0
+foreach cell xt1.xw0b0 xt1.xw0b1 xt1.xw0b2 xt1.xw0b3 xt2.xw1b0 xt2.xw1b1 xt2.xw1b2 xt2.xw1b3
+  let high = stored_values[index]
+  foreach instant 8n 80n
+    meas tran level_d find v({$cell}.d) at=$instant
+    meas tran level_dn find v({$cell}.dn) at=$instant
+    meas tran level_d1 find v({$cell}.d1) at=$instant
+    meas tran level_dn1 find v({$cell}.dn1) at=$instant
+    let stored_high = (level_d gt half) & (level_d1 gt half) & (level_dn lt half) & (level_dn1 lt half)
+    let stored_low = (level_d lt half) & (level_d1 lt half) & (level_dn gt half) & (level_dn1 gt half)
+    let right = (high & stored_high) | (not(high) & stored_low)
+    let upsets = upsets + not(right)
+  end
+  let index = index + 1
+end
+
+* every word is a single-bit miss, so a high match after sae is false
+let false_matches = 0
+let baseline_errors = 0
+let cycle = 0
+repeat 4
+  let instant = 10n + 20n*cycle + 9n
+  meas tran level_m0 find v(match0) at=$&instant
+  meas tran level_m1 find v(match1) at=$&instant
+  meas tran level_m2 find v(match2) at=$&instant
+  meas tran level_m3 find v(match3) at=$&instant
+  let wrong = (level_m0 gt half) + (level_m1 gt half) + (level_m2 gt half) + (level_m3 gt half)
+  if cycle = 0
+    let baseline_errors = wrong
+  else
+    let false_matches = false_matches + wrong
+  end
+  let cycle = cycle + 1
+end
+
+* word 0 at sae with a strike on its match line (second search) and on an inner node (third search)
+meas tran ml_sense_struck find v(ml0) when v(sae)=half rise=2
+meas tran ml_sense_inner find v(ml0) when v(sae)=half rise=3
+meas tran vref_sense find v(vref) when v(sae)=half rise=2
+let ml_bump_mv = (ml_sense_struck - ml_sense_inner)*1000
+let struck_below_vref_mv = (vref_sense - ml_sense_struck)*1000
+let sae_delay_ns = delay*1e9
+
+* probes, the dip of a struck storage node, and an inner node at the peak of its strike against the first search
+let probe_storage_v = vecmax(v(xt1.xw0b0.d)) - vecmin(v(xt1.xw0b0.d))
+let inner_struck = 50n + delay - 25p
+let inner_clean = 10n + delay - 25p
+meas tran inner_struck_v find v(xt3.xw0b3.cd1) at=$&inner_struck
+meas tran inner_clean_v find v(xt3.xw0b3.cd1) at=$&inner_clean
+let probe_compare_v = inner_struck_v - inner_clean_v
+
+echo "upsets = $&upsets"
+echo "false_matches = $&false_matches"
+echo "baseline_errors = $&baseline_errors"
+echo "ml_bump_mv = $&ml_bump_mv"
+echo "struck_below_vref_mv = $&struck_below_vref_mv"
+echo "sae_delay_ns = $&sae_delay_ns"
+echo "probe_storage_v = $&probe_storage_v"
+echo "probe_compare_v = $&probe_compare_v"
+.endc
+.end

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the specification and the plan. They worked concrete cases through it and reported faults with their failing cases. A second reading of the plan added three cases (S1 to S3). The table keeps each finding, its fix and the bench or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A fixed-delay strobe came after a single-bit miss had fully discharged, so every code passed and the trim returned a code far from the centre.
+     - serious
+     - The strobe is timed by the timing row, a forced single-bit miss on its own match line, through a skewed inverter in search_timing.
+     - margin bench (miss level at sense, window edges), trim_centre row, delay row
+   * - R2
+     - The ladder did not span the trim window, so the upper window edge was the end of the ladder.
+     - serious
+     - Tap 15 is vdd and tap 0 lies two steps below the lowest miss level. The trim reports a failure when no code or every code passes or the window touches code 0.
+     - trim self-checking bench, window edges in the margin bench
+   * - R3
+     - The CPU budget was several times too small for a transistor trim search in every margin sample.
+     - serious
+     - A margin sample runs only its sense cycles, offset bisections and one confirming search pair on transistors. The trim search runs in Icarus against the measured levels.
+     - measured CPU table in the CPU budget document, CI run time
+   * - R4
+     - With the word line high the periphery cannot hold the bitlines at VDD/2, so critical charge would be measured far from the stated condition.
+     - serious
+     - The word line is high only with wen high in operation. The qcrit bench holds bl and bln apart at VDD/2 through 500 ohm and prints their voltage at the strike.
+     - qcrit bench
+   * - R5
+     - Key and search raced in the search-line driver, so a late key bit glitched a search line.
+     - serious
+     - The logic presents the key at the falling edge before the search, while the search lines are low.
+     - pattern bench (key setup at the pins, full matches right after a different key)
+   * - R6
+     - Word against replica discharge mismatch had no line in the margin split.
+     - serious
+     - Compare devices are at least 1 um wide and the line is budgeted at 80 mV.
+     - margin row at ss and ff over 200 samples
+   * - R7
+     - vref settled too slowly for back-to-back searches and for trim code steps.
+     - serious
+     - Tap switches are at most 2 kohm, vref carries at least 5 pF, and the trim holds each code eight cycles before its searches count.
+     - ladder bench settling run at ss, -40 C, 1.6 V, trim self-checking bench
+   * - R8
+     - The compare-strike allowance was taken at typical capacitance on a short match line.
+     - minor
+     - The allowance is 70 mV and the strike bench uses a full 16-bit match line.
+     - strike_compare row
+   * - R9
+     - The latch-offset line was too small for the sample count.
+     - minor
+     - 36 mV with the input pair at 2/0.5 or larger.
+     - latch bench, offsets printed by the margin bench
+   * - R10
+     - Widening the DICE for critical charge weakens writes at the skewed corner with slow NMOS and fast PMOS.
+     - minor
+     - Only the DICE NMOS is widened. The skewed corner is identified from drain currents.
+     - cell yield run at the skewed corner, function row at sf and fs
+   * - R11
+     - An operating point of many symmetric DICE rings can settle at mid-rail.
+     - minor
+     - Benches start from a supply ramp with initial conditions, and the logic ignores match until the first sense after reset.
+     - pattern bench start
+   * - R12
+     - The equaliser and the write drivers overlapped at the wen edges.
+     - minor
+     - bl_eqwd derives non-overlapping enables from wen.
+     - eqwd bench (peak supply current at the wen edges)
+   * - R13
+     - trim_centre is a figure of the model.
+     - minor
+     - The figure is labelled as the model's.
+     - datasheet source column

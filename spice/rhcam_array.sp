@@ -1,0 +1,81 @@
+.subckt rhcam_array
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16
++ bl0 bln0 bl1 bln1 bl2 bln2 bl3 bln3 bl4 bln4 bl5 bln5 bl6 bln6 bl7 bln7 bl8 bln8 bl9 bln9 bl10 bln10 bl11 bln11 bl12 bln12 bl13 bln13 bl14 bln14 bl15 bln15
++ sl0 sln0 sl1 sln1 sl2 sln2 sl3 sln3 sl4 sln4 sl5 sln5 sl6 sln6 sl7 sln7 sl8 sln8 sl9 sln9 sl10 sln10 sl11 sln11 sl12 sln12 sl13 sln13 sl14 sln14 sl15 sln15
++ ml0 ml1 ml2 ml3 ml4 ml5 ml6 ml7 ml8 ml9 ml10 ml11 ml12 ml13 ml14 ml15 ml16 mlt vdd vss
+
+* words 4r to 4r+3, bits 4c to 4c+3 in tile xt{r}{c}
+xt00 wl0 wl1 wl2 wl3 bl0 bln0 bl1 bln1 bl2 bln2 bl3 bln3
++ sl0 sln0 sl1 sln1 sl2 sln2 sl3 sln3 ml0 ml1 ml2 ml3 vdd vss rhcam_tile
+xt01 wl0 wl1 wl2 wl3 bl4 bln4 bl5 bln5 bl6 bln6 bl7 bln7
++ sl4 sln4 sl5 sln5 sl6 sln6 sl7 sln7 ml0 ml1 ml2 ml3 vdd vss rhcam_tile
+xt02 wl0 wl1 wl2 wl3 bl8 bln8 bl9 bln9 bl10 bln10 bl11 bln11
++ sl8 sln8 sl9 sln9 sl10 sln10 sl11 sln11 ml0 ml1 ml2 ml3 vdd vss rhcam_tile
+xt03 wl0 wl1 wl2 wl3 bl12 bln12 bl13 bln13 bl14 bln14 bl15 bln15
++ sl12 sln12 sl13 sln13 sl14 sln14 sl15 sln15 ml0 ml1 ml2 ml3 vdd vss rhcam_tile
+xt10 wl4 wl5 wl6 wl7 bl0 bln0 bl1 bln1 bl2 bln2 bl3 bln3
++ sl0 sln0 sl1 sln1 sl2 sln2 sl3 sln3 ml4 ml5 ml6 ml7 vdd vss rhcam_tile
+xt11 wl4 wl5 wl6 wl7 bl4 bln4 bl5 bln5 bl6 bln6 bl7 bln7
++ sl4 sln4 sl5 sln5 sl6 sln6 sl7 sln7 ml4 ml5 ml6 ml7 vdd vss rhcam_tile
+xt12 wl4 wl5 wl6 wl7 bl8 bln8 bl9 bln9 bl10 bln10 bl11 bln11
++ sl8 sln8 sl9 sln9 sl10 sln10 sl11 sln11 ml4 ml5 ml6 ml7 vdd vss rhcam_tile
+xt13 wl4 wl5 wl6 wl7 bl12 bln12 bl13 bln13 bl14 bln14 bl15 bln15
++ sl12 sln12 sl13 sln13 sl14 sln14 sl15 sln15 ml4 ml5 ml6 ml7 vdd vss rhcam_tile
+xt20 wl8 wl9 wl10 wl11 bl0 bln0 bl1 bln1 bl2 bln2 bl3 bln3
++ sl0 sln0 sl1 sln1 sl2 sln2 sl3 sln3 ml8 ml9 ml10 ml11 vdd vss rhcam_tile
+xt21 wl8 wl9 wl10 wl11 bl4 bln4 bl5 bln5 bl6 bln6 bl7 bln7
++ sl4 sln4 sl5 sln5 sl6 sln6 sl7 sln7 ml8 ml9 ml10 ml11 vdd vss rhcam_tile
+xt22 wl8 wl9 wl10 wl11 bl8 bln8 bl9 bln9 bl10 bln10 bl11 bln11
++ sl8 sln8 sl9 sln9 sl10 sln10 sl11 sln11 ml8 ml9 ml10 ml11 vdd vss rhcam_tile
+xt23 wl8 wl9 wl10 wl11 bl12 bln12 bl13 bln13 bl14 bln14 bl15 bln15
++ sl12 sln12 sl13 sln13 sl14 sln14 sl15 sln15 ml8 ml9 ml10 ml11 vdd vss rhcam_tile
+xt30 wl12 wl13 wl14 wl15 bl0 bln0 bl1 bln1 bl2 bln2 bl3 bln3
++ sl0 sln0 sl1 sln1 sl2 sln2 sl3 sln3 ml12 ml13 ml14 ml15 vdd vss rhcam_tile
+xt31 wl12 wl13 wl14 wl15 bl4 bln4 bl5 bln5 bl6 bln6 bl7 bln7
++ sl4 sln4 sl5 sln5 sl6 sln6 sl7 sln7 ml12 ml13 ml14 ml15 vdd vss rhcam_tile
+xt32 wl12 wl13 wl14 wl15 bl8 bln8 bl9 bln9 bl10 bln10 bl11 bln11
++ sl8 sln8 sl9 sln9 sl10 sln10 sl11 sln11 ml12 ml13 ml14 ml15 vdd vss rhcam_tile
+xt33 wl12 wl13 wl14 wl15 bl12 bln12 bl13 bln13 bl14 bln14 bl15 bln15
++ sl12 sln12 sl13 sln13 sl14 sln14 sl15 sln15 ml12 ml13 ml14 ml15 vdd vss rhcam_tile
+
+* replica word
+xr0 wl16 bl0 bln0 sl0 sln0 ml16 vdd vss rhcam_cell
+xr1 wl16 bl1 bln1 sl1 sln1 ml16 vdd vss rhcam_cell
+xr2 wl16 bl2 bln2 sl2 sln2 ml16 vdd vss rhcam_cell
+xr3 wl16 bl3 bln3 sl3 sln3 ml16 vdd vss rhcam_cell
+xr4 wl16 bl4 bln4 sl4 sln4 ml16 vdd vss rhcam_cell
+xr5 wl16 bl5 bln5 sl5 sln5 ml16 vdd vss rhcam_cell
+xr6 wl16 bl6 bln6 sl6 sln6 ml16 vdd vss rhcam_cell
+xr7 wl16 bl7 bln7 sl7 sln7 ml16 vdd vss rhcam_cell
+xr8 wl16 bl8 bln8 sl8 sln8 ml16 vdd vss rhcam_cell
+xr9 wl16 bl9 bln9 sl9 sln9 ml16 vdd vss rhcam_cell
+xr10 wl16 bl10 bln10 sl10 sln10 ml16 vdd vss rhcam_cell
+xr11 wl16 bl11 bln11 sl11 sln11 ml16 vdd vss rhcam_cell
+xr12 wl16 bl12 bln12 sl12 sln12 ml16 vdd vss rhcam_cell
+xr13 wl16 bl13 bln13 sl13 sln13 ml16 vdd vss rhcam_cell
+xr14 wl16 bl14 bln14 sl14 sln14 ml16 vdd vss rhcam_cell
+xr15 wl16 bl15 bln15 sl15 sln15 ml16 vdd vss rhcam_cell
+
+* timing row, forced single-bit miss in the far column
+xm0 sl0 sln0 mlt vss vdd vss rhcam_tcell
+xm1 sl1 sln1 mlt vss vdd vss rhcam_tcell
+xm2 sl2 sln2 mlt vss vdd vss rhcam_tcell
+xm3 sl3 sln3 mlt vss vdd vss rhcam_tcell
+xm4 sl4 sln4 mlt vss vdd vss rhcam_tcell
+xm5 sl5 sln5 mlt vss vdd vss rhcam_tcell
+xm6 sl6 sln6 mlt vss vdd vss rhcam_tcell
+xm7 sl7 sln7 mlt vss vdd vss rhcam_tcell
+xm8 sl8 sln8 mlt vss vdd vss rhcam_tcell
+xm9 sl9 sln9 mlt vss vdd vss rhcam_tcell
+xm10 sl10 sln10 mlt vss vdd vss rhcam_tcell
+xm11 sl11 sln11 mlt vss vdd vss rhcam_tcell
+xm12 sl12 sln12 mlt vss vdd vss rhcam_tcell
+xm13 sl13 sln13 mlt vss vdd vss rhcam_tcell
+xm14 sl14 sln14 mlt vss vdd vss rhcam_tcell
+xm15 sl15 sln15 mlt vdd vdd vss rhcam_tcell
+
+* wire estimates of the two extra rows, as in four tiles
+cwire_wl16 wl16 vss 14.4f
+cwire_ml16 ml16 vss 14.4f
+cwire_mlt mlt vss 14.4f
+.ends
