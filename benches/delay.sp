@@ -269,7 +269,7 @@ xcapture2 match2 0 0 vdd vdd captured2 sky130_fd_sc_hd__buf_2
 xcapture3 match3 0 0 vdd vdd captured3 sky130_fd_sc_hd__buf_2
 
 .options klu
-.save v(search) v(match0) v(match1) v(match2)
+.save v(search) v(match0) v(match1) v(match2) v(ml1) v(sae) v(vref)
 .tran 100p 135n uic
 
 * match 1 misses in bit 15 at the second search, match 2 in bit 0 at the fourth
@@ -278,4 +278,8 @@ xcapture3 match3 0 0 vdd vdd captured3 sky130_fd_sc_hd__buf_2
 .meas tran delay_hit trig v(search) val='vdd/2' rise=1 td=75n targ v(match0) val='vdd/2' rise=1 td=75n
 .meas tran t_search_ns param='max(delay_bit15, delay_bit0)*1e9'
 .meas tran t_hit_ns param='delay_hit*1e9'
+
+* single-bit miss and vref when sae rises
+.meas tran miss_at_sense_v find v(ml1) when v(sae)='vdd/2' rise=1 td=75n
+.meas tran vref_at_sense_v find v(vref) when v(sae)='vdd/2' rise=1 td=75n
 .end

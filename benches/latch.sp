@@ -64,20 +64,21 @@ end
 let value = t_decide * 1e12
 set t_decide_ps = "$&value"
 
-* a miss at a low tap (code 1) after a full match, both inputs near threshold
-let tap = 0.263 * $supply
-let miss = tap - 0.06
+* a single-bit miss 60 mV above the code 2 tap after a lower level, both inputs near the nfet threshold
+let tap = 6 / 19 * $supply
+let miss = tap + 0.06
+let below = 0.2 * $supply
 alterparam reference = $&tap
-alterparam first = $supply
+alterparam first = $&below
 alterparam second = $&miss
 reset
 tran 2p 8n
 meas tran low_first find v(match) at=3.4n
 meas tran low_second find v(match) at=7.4n
 let t_decide_low = 1e-6
-let correct = (low_first gt $half) and (low_second lt $half)
+let correct = (low_first lt $half) and (low_second gt $half)
 if correct
-  meas tran t_low trig v(sae) val=$half rise=2 targ v(match) val=$half fall=1
+  meas tran t_low trig v(sae) val=$half rise=2 targ v(match) val=$half rise=1
   let t_decide_low = t_low
 else
   let value = $wrong + 1

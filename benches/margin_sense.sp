@@ -8,17 +8,17 @@ margin sample, levels, latch offsets, trim and confirming searches in one run
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
 
-* one search from 0.2 ns, the key set before it
+* one search from 0.2 ns
 vsearch searchsource 0 pwl(0 0 0.2n 0 0.3n {{vdd}})
 xbuffer1 searchsource searchmid vdd vss inverter wn=0.65 wp=1
 xbuffer2 searchmid search vdd vss inverter wn=1.3 wp=2
 cwire_search search vss 10f
-{keys}
 * bitlines held at vdd/2 by the equaliser
 vmid vmidsource 0 {{vdd/2}}
 rmid vmidsource vmid 500
 
-{drivers}
+* search lines from the drivers' edge and output resistance, since driver mismatch does not move the levels
+{lines}
 {rows}
 * timing row, forced miss in column 15
 {timing}

@@ -5,6 +5,9 @@ pattern: write 16 words and the replica, then search hits, misses and single-bit
 .include $ROOT/spice/pemtagcam.sp
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* SPARSE refactors the matrix at nearly every step of this circuit, KLU does not
+.options klu
+
 * supply ramp, with every node starting from 0 V
 vsupply vdd 0 pwl(0 0 20n {vdd})
 vground vss 0 0
@@ -141,6 +144,8 @@ save key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12
 save key13 key14 key15 search trim0 trim1 trim2 trim3 match0 match1 match2 match3
 save match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15
 save match16 result_index3 result_index2 result_index1 result_index0 result_hit result_valid
+* ngspice drops trtol to 1 for any XSPICE device; the digital bridges need no such step, so the analog default of 7 is restored
+set xtrtol=7
 tran 1n 1.66u uic
 set wr_singlescale
 set wr_vecnames

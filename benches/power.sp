@@ -141,11 +141,13 @@ areceive [ logic_match16 logic_match15 logic_match14 logic_match13 logic_match12
 * ngspice drops trtol to 1 for any XSPICE device; the digital bridges need no such step, so the analog default of 7 is restored
 .control
 set xtrtol=7
-save i(vmacro)
+save i(vmacro) v(macro_vdd)
 tran 1n 1.26u uic
-.endc
 
 * searches start at 790 ns, twenty whole cycles from the fourth rising edge of search
-.meas tran current avg i(vmacro) from=850n to=1250n
-.meas tran p_mw param='-current*vdd*1e3'
+let power = -v(macro_vdd)*i(vmacro)
+meas tran p_average avg power from=850n to=1250n
+let p_mw = p_average*1e3
+print p_mw
+.endc
 .end

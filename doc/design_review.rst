@@ -77,3 +77,18 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - minor
      - The figure is labelled as the model's.
      - datasheet source column
+   * - S1
+     - At the lowest codes both latch inputs sit below the input pair's threshold at the slow corner and -40 C, so the latch resolves late or not at all and code 0 can pass falsely.
+     - serious
+     - Held. The compare data devices are now 1/0.6, which slows a single-bit miss so that it is 0.51 V at sense at ss and -40 C and 0.67 V at 105 C (delay bench) instead of about 0.2 V. The latch still fails to decide a miss at codes 0 to 2 at ss and -40 C in the review run of the margin bench, so the case stays open and listed.
+     - margin bench (window edges, low-code decisions in its review run), delay bench (miss level at sense)
+   * - S2
+     - A full match can read 1 at code 15 because ml ends about 10 mV above vdd after precharge, so the trim fails on good parts.
+     - serious
+     - Held in both samples of the first review run. The latch input pair is now unequal, giving a deliberate offset towards a miss, and a full match read 0 at code 15 in both samples afterwards. The trim accepts a window that reaches code 15 and still fails one that touches code 0. A trim failure counts as a missed trim_centre in the margin bench.
+     - trim self-checking bench (window reaching code 15), margin bench (full_reads_one_at_15, trim_error_steps)
+   * - S3
+     - The margin bench trims again at each test condition, while a part is trimmed once in production and keeps its code.
+     - serious
+     - The margin bench has a review mode that trims at 1.8 V and 27 C within the same ngspice run, so with the same mismatch draw, and holds that code at the corner. In the one sample run at ss it held code 9 and gave 503 mV against 446 mV at the corner's own code. The CI figure is still the margin at the corner's own code, because the review mode doubles the CPU time of a sample, so the case stays open and listed.
+     - margin bench review mode

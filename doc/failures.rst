@@ -13,12 +13,52 @@ Larger latch input pair
 
 A 4/1 input pair was tried to cut the offset. Its kickback into the 50 fF match line raised the offset to 77 mV at the fast corner and gave wrong decisions at 60 mV of input. The pair is back at 2/0.5.
 
-Strobe after the miss had discharged
-------------------------------------
-
-With compare devices of 1/0.15 the timing row falls about 6 mV/ps at the slow corner, twice the rate in the plan. The skewed inverter and the sae buffer add about 350 ps, so a single-bit miss was near 0 V at sense and both latch inputs sat below the input pair's threshold at the low codes. A shorter sae chain and a stronger trip inverter did not help. The fix at the cause is a slower match-line discharge from longer compare devices.
-
 Whole-macro run time
 --------------------
 
 The first delay bench gave ngspice a print step of 10 ps, which also capped its internal step, and the 145 ns run of the whole macro took over 14 minutes of CPU. The bench now prints at 100 ps, lets the truncation error set the step, and uses KLU.
+
+Control-block comparisons in ngspice
+------------------------------------
+
+In an ngspice control block `<` and `>` redirect output, so vectors silently failed to appear and the first qcrit run read no upset. The benches use `lt` and `gt`.
+
+Strike pulses
+-------------
+
+A PULSE source with a zero width takes the default width, so the strike current stayed on, and a 1 fs width made the time step too small at the slow corner. Strikes are PWL triangles moved in time with `alter`.
+
+Equaliser at the slow corner
+----------------------------
+
+Minimum equaliser transmission gates left bl 110 mV off vmid at ss and -40 C, because the gates sit near threshold with body effect at mid-rail. They are 2.4 times wider now. At ss, -40 C and 1.6 V bl is still 65 mV above vmid 8 ns after wen falls. No row depends on it, because the word line is never high while wen is low.
+
+Strike bench start-up
+---------------------
+
+The strike bench's operating point fell into gmin stepping at the sf corner for over nine minutes, and `reset` after `alterparam` rebuilt the circuit. It now starts with `uic` and initial conditions on the cells and vref, and changes sources with `alter`.
+
+Transmission gates on mid-scale ladder taps
+-------------------------------------------
+
+A transmission gate from a mid-scale tap onto vref was 290 kohm at ss, -40 C and 1.6 V, because the tap sits above the NMOS threshold and below the PMOS one. Every ladder switch now sits at a rail. A code joins vdd and vss to a window of the string, and the worst switch path is 772 ohm at ss.
+
+Precharge overlapping the search
+--------------------------------
+
+pre_n rose after the search lines had started to rise, because its driver was too small for 18 precharge gates. The driver and the NOR stage ahead of it are wider, and precharge now ends at least 108 ps before any search line rises.
+
+Full match reading 1 at code 15
+-------------------------------
+
+A full match read 1 at code 15, because ml ends about 10 mV above vdd when precharge ends. The latch input device on the vref side is wider, which gives a deliberate offset towards a miss.
+
+Late trip of the strobe inverter
+--------------------------------
+
+The PMOS-input trip inverter in search_timing trips near 0.6 V at ss and -40 C instead of 0.75 VDD, so sae comes late. An NMOS stack over a diode against a weak load made sae 663 ps late instead of 345 ps and was reverted. This is still open.
+
+Single-bit miss discharged at sense
+-----------------------------------
+
+With 1/0.15 compare devices a single-bit miss was 0.21 V at sense at ss, below tap 0, so every code passed and the trim failed in the margin bench. The compare data devices are now 1/0.6, and the miss is 0.51 V at sense at ss and -40 C. Only the data devices were lengthened, so the search lines keep their load and power.

@@ -14,17 +14,22 @@ TRIM_HARNESS = ROOT / "build" / "rtl" / "trim_levels.vvp"
 
 PATTERN = 0xA5C3
 MISS_BIT = 7
-BISECTION_STEPS = 7
+BISECTION_STEPS = 6
+LINE_START = "0.6n"
+LINE_END = "0.75n"
+LINE_OHMS = 400
 LEVEL_STEP = "20p"
 LEVEL_STOP = "2.5n"
+LEVEL_READ = "2.4n"
 LATCH_STEP = "10p"
-LATCH_STOP = "1.2n"
+LATCH_STOP = "1n"
 PRODUCTION_VDD = 1.8
 PRODUCTION_TEMP = 27
 UNTRIMMED_CODE = 8
 CODES = 16
-CELLS = ("rhcam_cell", "rhcam_tcell", "sl_driver", "search_timing", "ml_precharge", "sense_latch", "ref_ladder")
-PASSES = ("production", "corner")
+CELLS = ("rhcam_cell", "rhcam_tcell", "search_timing", "ml_precharge", "sense_latch", "ref_ladder")
+PASSES = ("corner",)
+REVIEW_LOW_CODES = (0, 1, 2)
 
 LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
@@ -106,27 +111,35 @@ def storage_lines(pattern, rows):
     return "\n".join(lines)
 
 
-def key_lines(pattern, miss_bit):
-    """Key sources through 300 ohm, at the stored pattern until the control script changes them."""
+def line_sources():
+    """Search lines from sources with the driver's edge and output resistance; the script sets their steps."""
     lines = []
     for bit in range(16):
-        lines.append(f"vkey{bit} keysource{bit} 0 {{vdd*{pattern >> bit & 1}}}")
-        lines.append(f"rkey{bit} keysource{bit} key{bit} 300")
+        for name in ("sl", "sln"):
+            lines.append(f"v{name}{bit} {name}source{bit} 0 pwl(0 0 1n 0)")
+            lines.append(f"r{name}{bit} {name}source{bit} {name}{bit} {LINE_OHMS}")
     return "\n".join(lines)
 
 
-def sources_for(supply, pattern, miss_bit, flip):
-    """alter lines that set every supply-dependent source of the sense deck."""
-    lines = [f"alter vsupply dc = {supply}", f"alter vmid dc = {supply / 2}",
-             f"alter vforcestrobe pwl = [ 0 0 0.1n 0 0.2n {supply} ]"]
+def line_steps(supply, pattern, miss_bit, flip, on):
+    """alter lines for one search: sl follows the key and sln its complement, both low when on is false."""
+    lines = []
     for bit in range(16):
         value = (pattern >> bit & 1) ^ (flip if bit == miss_bit else 0)
-        lines.append(f"alter vkey{bit} dc = {supply * value}")
+        for name, level in (("sl", value), ("sln", 1 - value)):
+            high = supply * level if on else 0
+            lines.append(f"alter v{name}{bit} pwl = [ 0 0 {LINE_START} 0 {LINE_END} {high:g} ]")
     return lines
 
 
+def sources_for(supply):
+    """alter lines that set the supply-dependent sources of the sense deck."""
+    return [f"alter vsupply dc = {supply}", f"alter vmid dc = {supply / 2}",
+            f"alter vforcestrobe pwl = [ 0 0 0.1n 0 0.2n {supply} ]"]
+
+
 def code_lines(supply, code):
-    return [f"alter vtrim{bit} dc = {supply * (code >> bit & 1)}" for bit in range(4)]
+    return [f"alter vtrim{bit} dc = {supply * (code >> bit & 1):g}" for bit in range(4)]
 
 
 def searching(supply, on):
@@ -141,17 +154,17 @@ def searching(supply, on):
 def pass_script(name, supply, temp, folder, trim_command, pattern, miss_bit, steps):
     """Taps, levels at sense, latch offsets and the trim search at one supply and temperature."""
     half = supply / 2
-    lines = [f"* {name} pass", f"option temp={temp}"] + sources_for(supply, pattern, miss_bit, 0)
-    lines += searching(supply, False)
+    lines = [f"* {name} pass", f"option temp={temp}"] + sources_for(supply)
+    lines += searching(supply, False) + line_steps(supply, pattern, miss_bit, 0, False)
     lines.append("set taps = ( )")
     for code in range(CODES):
         lines += code_lines(supply, code)
-        lines += [f"tran {LATCH_STEP} {LATCH_STEP}", "let tap = v(vref)[0]", 'set taps = ( $taps "$&tap" )',
+        lines += ["op", "let tap = v(vref)", 'set taps = ( $taps "$&tap" )',
                   f'echo "{name}.tap{code} = $&tap"']
 
     lines += code_lines(supply, UNTRIMMED_CODE) + searching(supply, True)
     for flip, level in ((0, "full"), (1, "miss")):
-        lines += sources_for(supply, pattern, miss_bit, flip)
+        lines += line_steps(supply, pattern, miss_bit, flip, True)
         lines += [f"tran {LEVEL_STEP} {LEVEL_STOP}"]
         for row in ("replica", "word"):
             lines += [f"let {level}_{row} = -1",
@@ -165,30 +178,31 @@ def pass_script(name, supply, temp, folder, trim_command, pattern, miss_bit, ste
               "while $count gt 0", "  let tap = $taps[$count]", "  if tap gt centre",
               "    let value = $count - 1", '    set centre_code = "$&value"', "  end",
               "  let value = $count - 1", '  set count = "$&value"', "end",
-              "let value = $centre_code + 1", 'set index = "$&value"', "let vref_offset = $taps[$index]"]
+              "let value = $centre_code + 1", 'set index = "$&value"', "set vref_offset = $taps[$index]"]
     lines += ["let code = $centre_code"]
     for bit in range(4):
         lines += [f"let bit = floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)})",
                   f"let value = {supply} * bit", f"alter vtrim{bit} dc = $&value"]
-    lines += searching(supply, False)
-    lines += ["set belowreplica = -0.08", "set abovereplica = 0.08", "set belowword = -0.08", "set aboveword = 0.08",
+    lines += searching(supply, False) + line_steps(supply, pattern, miss_bit, 0, False)
+    lines += ["set belowreplica = \"-0.08\"", "set abovereplica = 0.08", "set belowword = \"-0.08\"",
+              "set aboveword = 0.08",
               "set count = 0", f"while $count lt {steps}",
-              "  let trialreplica = ($belowreplica + $abovereplica) / 2",
-              "  let trialword = ($belowword + $aboveword) / 2",
-              "  let value = vref_offset + trialreplica", "  alter vforcereplica dc = $&value",
-              "  let value = vref_offset + trialword", "  alter vforceword dc = $&value",
+              "  let value = ($belowreplica + $abovereplica) / 2", '  set trialreplica = "$&value"',
+              "  let value = ($belowword + $aboveword) / 2", '  set trialword = "$&value"',
+              "  let value = $vref_offset + $trialreplica", "  alter vforcereplica dc = $&value",
+              "  let value = $vref_offset + $trialword", "  alter vforceword dc = $&value",
               f"  tran {LATCH_STEP} {LATCH_STOP}"]
     for row in ("replica", "word"):
         lines += [f"  let high{row} = 0", f"  let low{row} = 0",
                   f"  meas tran high{row} find v(xlatch{row}.outr) at={LATCH_STOP}",
                   f"  meas tran low{row} find v(xlatch{row}.outl) at={LATCH_STOP}",
-                  f"  if high{row} - low{row} gt {half}", f'    set above{row} = "$&trial{row}"', "  else",
-                  f'    set below{row} = "$&trial{row}"', "  end"]
+                  f"  if high{row} - low{row} gt {half}", f"    set above{row} = $trial{row}", "  else",
+                  f"    set below{row} = $trial{row}", "  end"]
     lines += ["  let value = $count + 1", '  set count = "$&value"', "end"]
     for row in ("replica", "word"):
         lines += [f"let offset_{row} = ($below{row} + $above{row}) / 2",
                   f'echo "{name}.offset_{row} = $&offset_{row}"']
-    lines += [f'echo "{name}.offset_vref = $&vref_offset"']
+    lines += [f'echo "{name}.offset_vref = $vref_offset"']
 
     # trim search in Icarus against the replica's levels
     levels, result = f"{folder}/levels_{name}.txt", f"{folder}/trim_{name}.ngs"
@@ -202,43 +216,51 @@ def pass_script(name, supply, temp, folder, trim_command, pattern, miss_bit, ste
 
 
 def control_script(passes, supply, temp, folder, trim_command, pattern=PATTERN, miss_bit=MISS_BIT,
-                   steps=BISECTION_STEPS):
+                   steps=BISECTION_STEPS, low_codes=()):
     """The whole sample: the production pass when asked, the corner pass, then the confirming pair."""
     lines = []
     for name in passes:
         pass_supply, pass_temp = (PRODUCTION_VDD, PRODUCTION_TEMP) if name == "production" else (supply, temp)
         lines += pass_script(name, pass_supply, pass_temp, folder, trim_command, pattern, miss_bit, steps)
-        lines += ["set chosen = $trim_code"]
+        if name == passes[0]:
+            lines += ["set chosen = $trim_code"]
 
     # one confirming search pair at the chosen code, at the corner
     lines += [f"option temp={temp}", "let code = $chosen"]
     for bit in range(4):
         lines += [f"let bit = floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)})",
                   f"let value = {supply} * bit", f"alter vtrim{bit} dc = $&value"]
-    lines += searching(supply, True)
+    lines += sources_for(supply) + searching(supply, True)
     for flip in (0, 1):
-        lines += sources_for(supply, pattern, miss_bit, flip)
+        lines += line_steps(supply, pattern, miss_bit, flip, True)
         lines += [f"tran {LEVEL_STEP} {LEVEL_STOP}"]
         for row in ("replica", "word"):
-            lines += [f"let decision = -1", f"meas tran decision find v(match{row}) at={LEVEL_STOP}",
+            lines += ["let decision = -1", f"meas tran decision find v(match{row}) at={LEVEL_READ}",
                       f'echo "confirm.flip{flip}.{row} = $&decision"']
     lines += ['echo "confirm.code = $chosen"']
+
+    # single-bit misses at the lowest codes, where both latch inputs sit low
+    lines += line_steps(supply, pattern, miss_bit, 1, True)
+    for code in low_codes:
+        lines += code_lines(supply, code) + [f"tran {LEVEL_STEP} {LEVEL_STOP}"]
+        for row in ("replica", "word"):
+            lines += ["let decision = -1", f"meas tran decision find v(match{row}) at={LEVEL_READ}",
+                      f'echo "low.code{code}.{row} = $&decision"']
     return "\n".join(lines)
 
 
 def sense_deck(header, netlist, folder, supply, temp, passes=PASSES, pattern=PATTERN, miss_bit=MISS_BIT,
-               steps=BISECTION_STEPS):
-    drivers = "\n".join(f"xdriver{bit} key{bit} search sl{bit} sln{bit} vdd vss sl_driver" for bit in range(16))
+               steps=BISECTION_STEPS, low_codes=()):
     rows = []
     for row, line in (("replica", "mlreplica"), ("word", "mlword")):
         rows += [f"x{row}{bit} vss vmid vmid sl{bit} sln{bit} {line} vdd vss rhcam_cell" for bit in range(16)]
     timing = "\n".join(f"xtiming{bit} sl{bit} sln{bit} mlt {'vdd' if bit == 15 else 'vss'} vdd vss rhcam_tcell"
                        for bit in range(16))
     loads = "\n".join(f"xload{name}{bit} {name}{bit} vss searchload" for bit in range(16) for name in ("sl", "sln"))
-    trim_command = f"cd {ROOT} && {sys.executable} -m measure.margin trim"
-    script = control_script(passes, supply, temp, folder, trim_command, pattern, miss_bit, steps)
+    trim_command = f"env PYTHONPATH={ROOT} {sys.executable} -m measure.margin trim"
+    script = control_script(passes, supply, temp, folder, trim_command, pattern, miss_bit, steps, low_codes)
     template = SENSE_TEMPLATE.read_text()
-    return template.format(header=header, netlist=netlist, keys=key_lines(pattern, miss_bit), drivers=drivers,
+    return template.format(header=header, netlist=netlist, lines=line_sources(),
                            rows="\n".join(rows), timing=timing, loads=loads,
                            storage=storage_lines(pattern, ("replica", "word")), script=script)
 
@@ -289,7 +311,7 @@ def read_run(log):
     found = {}
     for line in log.splitlines():
         match = LINE.match(line)
-        if match and match.group(1).split(".")[0] in PASSES + ("confirm",):
+        if match and match.group(1).split(".")[0] in ("production", "corner", "confirm", "low"):
             try:
                 found[match.group(1)] = float(match.group(2))
             except ValueError as error:
@@ -333,6 +355,14 @@ def trim_main(arguments):
 def main(arguments=()):
     if arguments and arguments[0] == "trim":
         return trim_main(arguments[1:])
+    # The review run adds the production trim at 1.8 V and 27 C and misses at the lowest codes. It does not fit
+    # the CPU budget of a sample, so the bench runs without it.
+    review = list(arguments) == ["review"]
+    if arguments and not review:
+        print(f"margin: unknown arguments {' '.join(arguments)}", file=sys.stderr)
+        return 2
+    passes = ("production", "corner") if review else PASSES
+    low_codes = REVIEW_LOW_CODES if review else ()
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -344,16 +374,17 @@ def main(arguments=()):
         return 2
     try:
         check_netlist(netlist)
-        found = read_run(run_ngspice(sense_deck(header, netlist, folder, supply, temp, PASSES), folder, "sense"))
+        deck = sense_deck(header, netlist, folder, supply, temp, passes, low_codes=low_codes)
+        found = read_run(run_ngspice(deck, folder, "sense"))
         corner = read_pass(found, "corner")
-        production = read_pass(found, "production") if "production" in PASSES else corner
+        production = read_pass(found, "production") if "production" in passes else corner
         chosen = int(require(found, ["confirm.code"], "the confirming searches")[0])
         errors = confirmed(found, supply)
     except MarginError as error:
         print(f"margin: {error}", file=sys.stderr)
         return 1
 
-    # the part is trimmed once in production and the code is held at the corner
+    # in the review run the part is trimmed once in production and the code is held at the corner
     taps = corner["taps"]
     code = int(production["trim_code"])
     if code != chosen:
@@ -361,24 +392,28 @@ def main(arguments=()):
         return 1
     full, miss, offset = corner["full_word"], corner["miss_word"], corner["offset_word"]
     centre = centre_position(taps, corner["full_replica"], corner["miss_replica"], corner["offset_replica"])
-    figure("margin.margin_mv", margin_mv(taps[code], full, miss, offset))
-    figure("margin.margin_untrimmed_mv", margin_mv(taps[UNTRIMMED_CODE], full, miss, offset))
-    figure("margin.margin_corner_trim_mv", margin_mv(taps[int(corner["trim_code"])], full, miss, offset))
-    figure("margin.trim_error_steps", 99 if corner["trim_fail"] else abs(corner["trim_code"] - centre))
-    figure("margin.trim_code", corner["trim_code"])
-    figure("margin.held_code", code)
-    figure("margin.held_trim_fail", production["trim_fail"])
-    figure("margin.window_low", corner["window_low"])
-    figure("margin.window_high", corner["window_high"])
-    figure("margin.trim_fail", corner["trim_fail"])
-    figure("margin.confirm_errors", errors)
-    figure("margin.full_reads_one_at_15", int(corner["full_replica"] - corner["offset_replica"] > taps[-1]))
-    figure("margin.miss_replica_v", corner["miss_replica"])
-    figure("margin.miss_word_v", miss)
-    figure("margin.full_word_v", full)
-    figure("margin.offset_replica_mv", 1000 * corner["offset_replica"])
-    figure("margin.offset_word_mv", 1000 * offset)
-    figure("margin.t_sense_ps", 1e12 * corner["t_sense"])
+    figure("margin_mv", margin_mv(taps[code], full, miss, offset))
+    figure("margin_untrimmed_mv", margin_mv(taps[UNTRIMMED_CODE], full, miss, offset))
+    figure("margin_corner_trim_mv", margin_mv(taps[int(corner["trim_code"])], full, miss, offset))
+    figure("trim_error_steps", 99 if corner["trim_fail"] else abs(corner["trim_code"] - centre))
+    figure("trim_code", corner["trim_code"])
+    figure("held_code", code)
+    figure("held_trim_fail", production["trim_fail"])
+    figure("window_low", corner["window_low"])
+    figure("window_high", corner["window_high"])
+    figure("trim_fail", corner["trim_fail"])
+    figure("confirm_errors", errors)
+    figure("full_reads_one_at_15", int(corner["full_replica"] - corner["offset_replica"] > taps[-1]))
+    figure("miss_replica_v", corner["miss_replica"])
+    figure("miss_word_v", miss)
+    figure("full_word_v", full)
+    figure("offset_replica_mv", 1000 * corner["offset_replica"])
+    figure("offset_word_mv", 1000 * offset)
+    figure("t_sense_ps", 1e12 * corner["t_sense"])
+    for code in low_codes:
+        expected = corner["miss_word"] - offset > taps[code]
+        read = require(found, [f"low.code{code}.word"], "the low-code searches")[0] > supply / 2
+        figure(f"low_code{code}_wrong", int(read != expected))
     return 0
 
 

@@ -185,357 +185,357 @@ C {devices/lab_pin.sym} 6400 -30 0 0 {name=l97 lab=b17}
 C {devices/lab_pin.sym} 6400 30 0 0 {name=l98 lab=b18}
 C {devices/lab_pin.sym} 6380 0 0 0 {name=l99 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MPA0 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 40 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MPA0 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 40 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 -630 0 0 {name=l100 lab=vdd}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l101 lab=trim3}
 C {devices/lab_pin.sym} 20 -570 0 0 {name=l102 lab=pa0}
 C {devices/lab_pin.sym} 20 -600 0 0 {name=l103 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=MPA1 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 240 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=MPA1 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 240 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 220 -630 0 0 {name=l104 lab=vdd}
 C {devices/lab_pin.sym} 180 -600 0 0 {name=l105 lab=trim3n}
 C {devices/lab_pin.sym} 220 -570 0 0 {name=l106 lab=pa1}
 C {devices/lab_pin.sym} 220 -600 0 0 {name=l107 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=MPB0 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 440 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=MPB0 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 440 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 -630 0 0 {name=l108 lab=pa0}
 C {devices/lab_pin.sym} 380 -600 0 0 {name=l109 lab=trim2}
 C {devices/lab_pin.sym} 420 -570 0 0 {name=l110 lab=pb0}
 C {devices/lab_pin.sym} 420 -600 0 0 {name=l111 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MPB1 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 640 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MPB1 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 640 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 620 -630 0 0 {name=l112 lab=pa0}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l113 lab=trim2n}
 C {devices/lab_pin.sym} 620 -570 0 0 {name=l114 lab=pb1}
 C {devices/lab_pin.sym} 620 -600 0 0 {name=l115 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -600 0 0 {name=MPB2 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 840 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -600 0 0 {name=MPB2 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 840 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 -630 0 0 {name=l116 lab=pa1}
 C {devices/lab_pin.sym} 780 -600 0 0 {name=l117 lab=trim2}
 C {devices/lab_pin.sym} 820 -570 0 0 {name=l118 lab=pb2}
 C {devices/lab_pin.sym} 820 -600 0 0 {name=l119 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -600 0 0 {name=MPB3 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 1040 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -600 0 0 {name=MPB3 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 1040 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1020 -630 0 0 {name=l120 lab=pa1}
 C {devices/lab_pin.sym} 980 -600 0 0 {name=l121 lab=trim2n}
 C {devices/lab_pin.sym} 1020 -570 0 0 {name=l122 lab=pb3}
 C {devices/lab_pin.sym} 1020 -600 0 0 {name=l123 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=MPC0 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 1240 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=MPC0 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 1240 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 -630 0 0 {name=l124 lab=pb0}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l125 lab=trim1}
 C {devices/lab_pin.sym} 1220 -570 0 0 {name=l126 lab=pc0}
 C {devices/lab_pin.sym} 1220 -600 0 0 {name=l127 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -600 0 0 {name=MPC1 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 1440 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -600 0 0 {name=MPC1 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 1440 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1420 -630 0 0 {name=l128 lab=pb0}
 C {devices/lab_pin.sym} 1380 -600 0 0 {name=l129 lab=trim1n}
 C {devices/lab_pin.sym} 1420 -570 0 0 {name=l130 lab=pc1}
 C {devices/lab_pin.sym} 1420 -600 0 0 {name=l131 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=MPC2 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 1640 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=MPC2 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 1640 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 -630 0 0 {name=l132 lab=pb1}
 C {devices/lab_pin.sym} 1580 -600 0 0 {name=l133 lab=trim1}
 C {devices/lab_pin.sym} 1620 -570 0 0 {name=l134 lab=pc2}
 C {devices/lab_pin.sym} 1620 -600 0 0 {name=l135 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -600 0 0 {name=MPC3 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 1840 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -600 0 0 {name=MPC3 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 1840 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1820 -630 0 0 {name=l136 lab=pb1}
 C {devices/lab_pin.sym} 1780 -600 0 0 {name=l137 lab=trim1n}
 C {devices/lab_pin.sym} 1820 -570 0 0 {name=l138 lab=pc3}
 C {devices/lab_pin.sym} 1820 -600 0 0 {name=l139 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -600 0 0 {name=MPC4 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 2040 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -600 0 0 {name=MPC4 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 2040 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2020 -630 0 0 {name=l140 lab=pb2}
 C {devices/lab_pin.sym} 1980 -600 0 0 {name=l141 lab=trim1}
 C {devices/lab_pin.sym} 2020 -570 0 0 {name=l142 lab=pc4}
 C {devices/lab_pin.sym} 2020 -600 0 0 {name=l143 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -600 0 0 {name=MPC5 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 2240 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -600 0 0 {name=MPC5 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 2240 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2220 -630 0 0 {name=l144 lab=pb2}
 C {devices/lab_pin.sym} 2180 -600 0 0 {name=l145 lab=trim1n}
 C {devices/lab_pin.sym} 2220 -570 0 0 {name=l146 lab=pc5}
 C {devices/lab_pin.sym} 2220 -600 0 0 {name=l147 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -600 0 0 {name=MPC6 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 2440 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -600 0 0 {name=MPC6 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 2440 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2420 -630 0 0 {name=l148 lab=pb3}
 C {devices/lab_pin.sym} 2380 -600 0 0 {name=l149 lab=trim1}
 C {devices/lab_pin.sym} 2420 -570 0 0 {name=l150 lab=pc6}
 C {devices/lab_pin.sym} 2420 -600 0 0 {name=l151 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -600 0 0 {name=MPC7 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 2640 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -600 0 0 {name=MPC7 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 2640 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2620 -630 0 0 {name=l152 lab=pb3}
 C {devices/lab_pin.sym} 2580 -600 0 0 {name=l153 lab=trim1n}
 C {devices/lab_pin.sym} 2620 -570 0 0 {name=l154 lab=pc7}
 C {devices/lab_pin.sym} 2620 -600 0 0 {name=l155 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -600 0 0 {name=MPD0 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 2840 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -600 0 0 {name=MPD0 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 2840 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2820 -630 0 0 {name=l156 lab=pc0}
 C {devices/lab_pin.sym} 2780 -600 0 0 {name=l157 lab=trim0}
 C {devices/lab_pin.sym} 2820 -570 0 0 {name=l158 lab=u0}
 C {devices/lab_pin.sym} 2820 -600 0 0 {name=l159 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -600 0 0 {name=MPD1 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 3040 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -600 0 0 {name=MPD1 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 3040 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3020 -630 0 0 {name=l160 lab=pc0}
 C {devices/lab_pin.sym} 2980 -600 0 0 {name=l161 lab=trim0n}
 C {devices/lab_pin.sym} 3020 -570 0 0 {name=l162 lab=u1}
 C {devices/lab_pin.sym} 3020 -600 0 0 {name=l163 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 -600 0 0 {name=MPD2 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 3240 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -600 0 0 {name=MPD2 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 3240 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3220 -630 0 0 {name=l164 lab=pc1}
 C {devices/lab_pin.sym} 3180 -600 0 0 {name=l165 lab=trim0}
 C {devices/lab_pin.sym} 3220 -570 0 0 {name=l166 lab=u2}
 C {devices/lab_pin.sym} 3220 -600 0 0 {name=l167 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3400 -600 0 0 {name=MPD3 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 3440 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -600 0 0 {name=MPD3 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 3440 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3420 -630 0 0 {name=l168 lab=pc1}
 C {devices/lab_pin.sym} 3380 -600 0 0 {name=l169 lab=trim0n}
 C {devices/lab_pin.sym} 3420 -570 0 0 {name=l170 lab=u3}
 C {devices/lab_pin.sym} 3420 -600 0 0 {name=l171 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 -600 0 0 {name=MPD4 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 3640 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -600 0 0 {name=MPD4 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 3640 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3620 -630 0 0 {name=l172 lab=pc2}
 C {devices/lab_pin.sym} 3580 -600 0 0 {name=l173 lab=trim0}
 C {devices/lab_pin.sym} 3620 -570 0 0 {name=l174 lab=u4}
 C {devices/lab_pin.sym} 3620 -600 0 0 {name=l175 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 -600 0 0 {name=MPD5 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 3840 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -600 0 0 {name=MPD5 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 3840 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3820 -630 0 0 {name=l176 lab=pc2}
 C {devices/lab_pin.sym} 3780 -600 0 0 {name=l177 lab=trim0n}
 C {devices/lab_pin.sym} 3820 -570 0 0 {name=l178 lab=u5}
 C {devices/lab_pin.sym} 3820 -600 0 0 {name=l179 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -600 0 0 {name=MPD6 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 4040 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -600 0 0 {name=MPD6 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 4040 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4020 -630 0 0 {name=l180 lab=pc3}
 C {devices/lab_pin.sym} 3980 -600 0 0 {name=l181 lab=trim0}
 C {devices/lab_pin.sym} 4020 -570 0 0 {name=l182 lab=u6}
 C {devices/lab_pin.sym} 4020 -600 0 0 {name=l183 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 -600 0 0 {name=MPD7 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 4240 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -600 0 0 {name=MPD7 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 4240 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4220 -630 0 0 {name=l184 lab=pc3}
 C {devices/lab_pin.sym} 4180 -600 0 0 {name=l185 lab=trim0n}
 C {devices/lab_pin.sym} 4220 -570 0 0 {name=l186 lab=u7}
 C {devices/lab_pin.sym} 4220 -600 0 0 {name=l187 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 -600 0 0 {name=MPD8 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 4440 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 -600 0 0 {name=MPD8 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 4440 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4420 -630 0 0 {name=l188 lab=pc4}
 C {devices/lab_pin.sym} 4380 -600 0 0 {name=l189 lab=trim0}
 C {devices/lab_pin.sym} 4420 -570 0 0 {name=l190 lab=u8}
 C {devices/lab_pin.sym} 4420 -600 0 0 {name=l191 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 4600 -600 0 0 {name=MPD9 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 4640 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 -600 0 0 {name=MPD9 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 4640 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4620 -630 0 0 {name=l192 lab=pc4}
 C {devices/lab_pin.sym} 4580 -600 0 0 {name=l193 lab=trim0n}
 C {devices/lab_pin.sym} 4620 -570 0 0 {name=l194 lab=u9}
 C {devices/lab_pin.sym} 4620 -600 0 0 {name=l195 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 -600 0 0 {name=MPD10 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 4840 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -600 0 0 {name=MPD10 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 4840 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4820 -630 0 0 {name=l196 lab=pc5}
 C {devices/lab_pin.sym} 4780 -600 0 0 {name=l197 lab=trim0}
 C {devices/lab_pin.sym} 4820 -570 0 0 {name=l198 lab=u10}
 C {devices/lab_pin.sym} 4820 -600 0 0 {name=l199 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 5000 -600 0 0 {name=MPD11 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 5040 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 -600 0 0 {name=MPD11 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 5040 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 5020 -630 0 0 {name=l200 lab=pc5}
 C {devices/lab_pin.sym} 4980 -600 0 0 {name=l201 lab=trim0n}
 C {devices/lab_pin.sym} 5020 -570 0 0 {name=l202 lab=u11}
 C {devices/lab_pin.sym} 5020 -600 0 0 {name=l203 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 5200 -600 0 0 {name=MPD12 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 5240 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 -600 0 0 {name=MPD12 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 5240 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 5220 -630 0 0 {name=l204 lab=pc6}
 C {devices/lab_pin.sym} 5180 -600 0 0 {name=l205 lab=trim0}
 C {devices/lab_pin.sym} 5220 -570 0 0 {name=l206 lab=u12}
 C {devices/lab_pin.sym} 5220 -600 0 0 {name=l207 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 5400 -600 0 0 {name=MPD13 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 5440 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 -600 0 0 {name=MPD13 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 5440 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 5420 -630 0 0 {name=l208 lab=pc6}
 C {devices/lab_pin.sym} 5380 -600 0 0 {name=l209 lab=trim0n}
 C {devices/lab_pin.sym} 5420 -570 0 0 {name=l210 lab=u13}
 C {devices/lab_pin.sym} 5420 -600 0 0 {name=l211 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 5600 -600 0 0 {name=MPD14 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 5640 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 -600 0 0 {name=MPD14 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 5640 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 5620 -630 0 0 {name=l212 lab=pc7}
 C {devices/lab_pin.sym} 5580 -600 0 0 {name=l213 lab=trim0}
 C {devices/lab_pin.sym} 5620 -570 0 0 {name=l214 lab=u14}
 C {devices/lab_pin.sym} 5620 -600 0 0 {name=l215 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 5800 -600 0 0 {name=MPD15 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four in series, small drop} 5840 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5800 -600 0 0 {name=MPD15 L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 5840 -580 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 5820 -630 0 0 {name=l216 lab=pc7}
 C {devices/lab_pin.sym} 5780 -600 0 0 {name=l217 lab=trim0n}
 C {devices/lab_pin.sym} 5820 -570 0 0 {name=l218 lab=vref}
 C {devices/lab_pin.sym} 5820 -600 0 0 {name=l219 lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNA0 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 40 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNA0 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 40 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l220 lab=na0}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l221 lab=trim3n}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l222 lab=vss}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l223 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MNA1 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 240 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MNA1 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 240 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 220 570 0 0 {name=l224 lab=na1}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l225 lab=trim3}
 C {devices/lab_pin.sym} 220 630 0 0 {name=l226 lab=vss}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l227 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MNB0 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 440 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MNB0 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 440 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l228 lab=nb0}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l229 lab=trim2n}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l230 lab=na0}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l231 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MNB1 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 640 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MNB1 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 640 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l232 lab=nb1}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l233 lab=trim2}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l234 lab=na0}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l235 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MNB2 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 840 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MNB2 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 840 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l236 lab=nb2}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l237 lab=trim2n}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l238 lab=na1}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l239 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MNB3 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 1040 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MNB3 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 1040 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1020 570 0 0 {name=l240 lab=nb3}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l241 lab=trim2}
 C {devices/lab_pin.sym} 1020 630 0 0 {name=l242 lab=na1}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l243 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MNC0 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 1240 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MNC0 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 1240 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l244 lab=nc0}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l245 lab=trim1n}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l246 lab=nb0}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l247 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=MNC1 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 1440 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=MNC1 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 1440 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1420 570 0 0 {name=l248 lab=nc1}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l249 lab=trim1}
 C {devices/lab_pin.sym} 1420 630 0 0 {name=l250 lab=nb0}
 C {devices/lab_pin.sym} 1420 600 0 0 {name=l251 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MNC2 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 1640 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MNC2 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 1640 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 570 0 0 {name=l252 lab=nc2}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l253 lab=trim1n}
 C {devices/lab_pin.sym} 1620 630 0 0 {name=l254 lab=nb1}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=l255 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MNC3 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 1840 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MNC3 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 1840 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1820 570 0 0 {name=l256 lab=nc3}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l257 lab=trim1}
 C {devices/lab_pin.sym} 1820 630 0 0 {name=l258 lab=nb1}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l259 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MNC4 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 2040 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MNC4 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 2040 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2020 570 0 0 {name=l260 lab=nc4}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l261 lab=trim1n}
 C {devices/lab_pin.sym} 2020 630 0 0 {name=l262 lab=nb2}
 C {devices/lab_pin.sym} 2020 600 0 0 {name=l263 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 600 0 0 {name=MNC5 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 2240 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 600 0 0 {name=MNC5 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 2240 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2220 570 0 0 {name=l264 lab=nc5}
 C {devices/lab_pin.sym} 2180 600 0 0 {name=l265 lab=trim1}
 C {devices/lab_pin.sym} 2220 630 0 0 {name=l266 lab=nb2}
 C {devices/lab_pin.sym} 2220 600 0 0 {name=l267 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=MNC6 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 2440 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=MNC6 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 2440 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2420 570 0 0 {name=l268 lab=nc6}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l269 lab=trim1n}
 C {devices/lab_pin.sym} 2420 630 0 0 {name=l270 lab=nb3}
 C {devices/lab_pin.sym} 2420 600 0 0 {name=l271 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 600 0 0 {name=MNC7 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 2640 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 600 0 0 {name=MNC7 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 2640 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2620 570 0 0 {name=l272 lab=nc7}
 C {devices/lab_pin.sym} 2580 600 0 0 {name=l273 lab=trim1}
 C {devices/lab_pin.sym} 2620 630 0 0 {name=l274 lab=nb3}
 C {devices/lab_pin.sym} 2620 600 0 0 {name=l275 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MND0 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 2840 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MND0 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 2840 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2820 570 0 0 {name=l276 lab=b4}
 C {devices/lab_pin.sym} 2780 600 0 0 {name=l277 lab=trim0n}
 C {devices/lab_pin.sym} 2820 630 0 0 {name=l278 lab=nc0}
 C {devices/lab_pin.sym} 2820 600 0 0 {name=l279 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 600 0 0 {name=MND1 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 3040 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 600 0 0 {name=MND1 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 3040 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3020 570 0 0 {name=l280 lab=b5}
 C {devices/lab_pin.sym} 2980 600 0 0 {name=l281 lab=trim0}
 C {devices/lab_pin.sym} 3020 630 0 0 {name=l282 lab=nc0}
 C {devices/lab_pin.sym} 3020 600 0 0 {name=l283 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 600 0 0 {name=MND2 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 3240 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 600 0 0 {name=MND2 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 3240 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3220 570 0 0 {name=l284 lab=b6}
 C {devices/lab_pin.sym} 3180 600 0 0 {name=l285 lab=trim0n}
 C {devices/lab_pin.sym} 3220 630 0 0 {name=l286 lab=nc1}
 C {devices/lab_pin.sym} 3220 600 0 0 {name=l287 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 600 0 0 {name=MND3 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 3440 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 600 0 0 {name=MND3 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 3440 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3420 570 0 0 {name=l288 lab=b7}
 C {devices/lab_pin.sym} 3380 600 0 0 {name=l289 lab=trim0}
 C {devices/lab_pin.sym} 3420 630 0 0 {name=l290 lab=nc1}
 C {devices/lab_pin.sym} 3420 600 0 0 {name=l291 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 600 0 0 {name=MND4 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 3640 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 600 0 0 {name=MND4 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 3640 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3620 570 0 0 {name=l292 lab=b8}
 C {devices/lab_pin.sym} 3580 600 0 0 {name=l293 lab=trim0n}
 C {devices/lab_pin.sym} 3620 630 0 0 {name=l294 lab=nc2}
 C {devices/lab_pin.sym} 3620 600 0 0 {name=l295 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 600 0 0 {name=MND5 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 3840 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 600 0 0 {name=MND5 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 3840 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3820 570 0 0 {name=l296 lab=b9}
 C {devices/lab_pin.sym} 3780 600 0 0 {name=l297 lab=trim0}
 C {devices/lab_pin.sym} 3820 630 0 0 {name=l298 lab=nc2}
 C {devices/lab_pin.sym} 3820 600 0 0 {name=l299 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 600 0 0 {name=MND6 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 4040 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 600 0 0 {name=MND6 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 4040 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4020 570 0 0 {name=l300 lab=b10}
 C {devices/lab_pin.sym} 3980 600 0 0 {name=l301 lab=trim0n}
 C {devices/lab_pin.sym} 4020 630 0 0 {name=l302 lab=nc3}
 C {devices/lab_pin.sym} 4020 600 0 0 {name=l303 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 600 0 0 {name=MND7 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 4240 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 600 0 0 {name=MND7 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 4240 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4220 570 0 0 {name=l304 lab=b11}
 C {devices/lab_pin.sym} 4180 600 0 0 {name=l305 lab=trim0}
 C {devices/lab_pin.sym} 4220 630 0 0 {name=l306 lab=nc3}
 C {devices/lab_pin.sym} 4220 600 0 0 {name=l307 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 600 0 0 {name=MND8 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 4440 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 600 0 0 {name=MND8 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 4440 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4420 570 0 0 {name=l308 lab=b12}
 C {devices/lab_pin.sym} 4380 600 0 0 {name=l309 lab=trim0n}
 C {devices/lab_pin.sym} 4420 630 0 0 {name=l310 lab=nc4}
 C {devices/lab_pin.sym} 4420 600 0 0 {name=l311 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 600 0 0 {name=MND9 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 4640 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 600 0 0 {name=MND9 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 4640 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4620 570 0 0 {name=l312 lab=b13}
 C {devices/lab_pin.sym} 4580 600 0 0 {name=l313 lab=trim0}
 C {devices/lab_pin.sym} 4620 630 0 0 {name=l314 lab=nc4}
 C {devices/lab_pin.sym} 4620 600 0 0 {name=l315 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 600 0 0 {name=MND10 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 4840 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 600 0 0 {name=MND10 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 4840 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4820 570 0 0 {name=l316 lab=b14}
 C {devices/lab_pin.sym} 4780 600 0 0 {name=l317 lab=trim0n}
 C {devices/lab_pin.sym} 4820 630 0 0 {name=l318 lab=nc5}
 C {devices/lab_pin.sym} 4820 600 0 0 {name=l319 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5000 600 0 0 {name=MND11 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 5040 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 600 0 0 {name=MND11 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 5040 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 5020 570 0 0 {name=l320 lab=b15}
 C {devices/lab_pin.sym} 4980 600 0 0 {name=l321 lab=trim0}
 C {devices/lab_pin.sym} 5020 630 0 0 {name=l322 lab=nc5}
 C {devices/lab_pin.sym} 5020 600 0 0 {name=l323 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 600 0 0 {name=MND12 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 5240 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 600 0 0 {name=MND12 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 5240 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 5220 570 0 0 {name=l324 lab=b16}
 C {devices/lab_pin.sym} 5180 600 0 0 {name=l325 lab=trim0n}
 C {devices/lab_pin.sym} 5220 630 0 0 {name=l326 lab=nc6}
 C {devices/lab_pin.sym} 5220 600 0 0 {name=l327 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5400 600 0 0 {name=MND13 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 5440 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 600 0 0 {name=MND13 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 5440 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 5420 570 0 0 {name=l328 lab=b17}
 C {devices/lab_pin.sym} 5380 600 0 0 {name=l329 lab=trim0}
 C {devices/lab_pin.sym} 5420 630 0 0 {name=l330 lab=nc6}
 C {devices/lab_pin.sym} 5420 600 0 0 {name=l331 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5600 600 0 0 {name=MND14 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four in series, small drop} 5640 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 600 0 0 {name=MND14 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, top step near equal} 5640 620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 5620 570 0 0 {name=l332 lab=b18}
 C {devices/lab_pin.sym} 5580 600 0 0 {name=l333 lab=trim0n}
 C {devices/lab_pin.sym} 5620 630 0 0 {name=l334 lab=nc7}

@@ -29,8 +29,9 @@ C {devices/lab_pin.sym} 80 250 0 0 {name=l6 lab=ml}
 C {devices/lab_pin.sym} 120 280 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 120 250 0 0 {name=l8 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {input pair 2/0.5 for offset} 440 270 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=M3 L=0.5 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {wider, offset towards a miss} 440 270 0 0 0.15 0.15 {}
+T {The vref device is wider than the ml device, so that a full match, which precharge feedthrough lifts about 10 mV above vdd, still reads 0 at code 15 and the trim window keeps a real upper edge.} 0 -520 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 220 0 0 {name=l9 lab=right}
 C {devices/lab_pin.sym} 380 250 0 0 {name=l10 lab=vref}
 C {devices/lab_pin.sym} 420 280 0 0 {name=l11 lab=tail}
