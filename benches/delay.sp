@@ -269,7 +269,7 @@ xcapture2 match2 0 0 vdd vdd captured2 sky130_fd_sc_hd__buf_2
 xcapture3 match3 0 0 vdd vdd captured3 sky130_fd_sc_hd__buf_2
 
 .options klu
-.save v(search) v(match0) v(match1) v(match2) v(ml1) v(sae) v(vref)
+.save v(search) v(match0) v(match1) v(match2) v(ml1) v(ml0) v(mlt) v(sae) v(vref) v(pre_n)
 .tran 100p 135n uic
 
 * match 1 misses in bit 15 at the second search, match 2 in bit 0 at the fourth

@@ -80,7 +80,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
    * - S1
      - At the lowest codes both latch inputs sit below the input pair's threshold at the slow corner and -40 C, so the latch resolves late or not at all and code 0 can pass falsely.
      - serious
-     - Held. The compare data devices are now 1/0.6, which slows a single-bit miss so that it is 0.51 V at sense at ss and -40 C and 0.67 V at 105 C (delay bench) instead of about 0.2 V. The latch still fails to decide a miss at codes 0 to 2 at ss and -40 C in the review run of the margin bench, so the case stays open and listed.
+     - Held, and still open. With 1/0.15 compare devices a single-bit miss is about 0.2 V at sense at ss, below tap 0. Compare data devices of 1/0.6 raised it to 0.51 V at ss and -40 C in the delay bench, but made three full matches read 0 in the whole-macro pattern bench at tt, so they were reverted. The latch also fails to decide a miss at codes 0 to 2 at ss and -40 C in the review run of the margin bench.
      - margin bench (window edges, low-code decisions in its review run), delay bench (miss level at sense)
    * - S2
      - A full match can read 1 at code 15 because ml ends about 10 mV above vdd after precharge, so the trim fails on good parts.

@@ -61,4 +61,14 @@ The PMOS-input trip inverter in search_timing trips near 0.6 V at ss and -40 C i
 Single-bit miss discharged at sense
 -----------------------------------
 
-With 1/0.15 compare devices a single-bit miss was 0.21 V at sense at ss, below tap 0, so every code passed and the trim failed in the margin bench. The compare data devices are now 1/0.6, and the miss is 0.51 V at sense at ss and -40 C. Only the data devices were lengthened, so the search lines keep their load and power.
+With 1/0.15 compare devices a single-bit miss is about 0.2 V at sense at ss, below tap 0, so every code passes and the trim fails in the margin bench. Compare data devices of 1/0.6 slowed the miss to 0.51 V at sense at ss and -40 C and 0.67 V at 105 C in the delay bench, with a search delay of 2.17 ns. In the whole-macro pattern bench at tt, however, three of the 17 full matches then read 0 (words 8 and 11 and the replica), each right after a key that differed from it. The likely cause is charge sharing between the match line and the inner stack nodes, which the longer data devices charge more slowly during precharge. The data devices are back at 1/0.15 and the slow discharge is still open.
+
+Reduced truncation tolerance with d_cosim
+-----------------------------------------
+
+ngspice sets trtol to 1 whenever an XSPICE device is present, which made the pattern run of the whole macro take about 36 minutes of CPU. The benches with d_cosim set xtrtol to 7, the analog default, because the only XSPICE devices are the digital host and its bridges. The pattern run at tt then took about 16 minutes.
+
+Memory of whole-macro runs
+--------------------------
+
+Every transistor of the combined SKY130 models carries its own model cards, about 0.75 MB a device, so a whole-macro run holds about 5.8 GB. Two such runs and the block benches running beside them exhausted the 24 GB of the machine once, and the kernel ended a pattern run. Once built, a run touches only about 0.2 GB a minute, so CI adds 40 GB of swap and runs eight simulations at a time, or three where no swap can be added.

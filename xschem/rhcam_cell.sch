@@ -19,10 +19,10 @@ T {long and weak for qcrit} 40 -20 0 0 0.2 0.2 {}
 T {long and weak for qcrit} 340 -20 0 0 0.2 0.2 {}
 T {long and weak for qcrit} 640 -20 0 0 0.2 0.2 {}
 T {long and weak for qcrit} 940 -20 0 0 0.2 0.2 {}
-T {long, slows the miss to sense} 40 180 0 0 0.2 0.2 {}
-T {long, slows the miss to sense} 340 180 0 0 0.2 0.2 {}
-T {long, slows the miss to sense} 640 180 0 0 0.2 0.2 {}
-T {long, slows the miss to sense} 940 180 0 0 0.2 0.2 {}
+T {1 um for miss matching} 40 180 0 0 0.2 0.2 {}
+T {1 um for miss matching} 340 180 0 0 0.2 0.2 {}
+T {1 um for miss matching} 640 180 0 0 0.2 0.2 {}
+T {1 um for miss matching} 940 180 0 0 0.2 0.2 {}
 T {1 um for miss matching} 40 380 0 0 0.2 0.2 {}
 T {1 um for miss matching} 340 380 0 0 0.2 0.2 {}
 T {1 um for miss matching} 640 380 0 0 0.2 0.2 {}
@@ -95,22 +95,22 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l45 lab=bln}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l46 lab=wl}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l47 lab=dn1}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mcd L=0.6 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mcd L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l49 lab=ml}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l50 lab=d}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l51 lab=cd}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=Mcdn L=0.6 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=Mcdn L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l53 lab=ml}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l54 lab=dn}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l55 lab=cdn}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=Mcd1 L=0.6 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=Mcd1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l57 lab=ml}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l58 lab=d1}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l59 lab=cd1}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=Mcdn1 L=0.6 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=Mcdn1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 170 0 0 {name=l61 lab=ml}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l62 lab=dn1}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l63 lab=cdn1}

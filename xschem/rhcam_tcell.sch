@@ -19,22 +19,22 @@ C {devices/iopin.sym} -300 200 0 0 {name=p3 lab=ml}
 C {devices/ipin.sym} -300 250 0 0 {name=p4 lab=miss}
 C {devices/iopin.sym} -300 300 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -300 400 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mcd L=0.6 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mcd L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l49 lab=ml}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l50 lab=miss}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l51 lab=cd}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=Mcdn L=0.6 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=Mcdn L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l53 lab=ml}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l54 lab=miss}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l55 lab=cdn}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=Mcd1 L=0.6 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=Mcd1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l57 lab=ml}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l58 lab=miss}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l59 lab=cd1}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=Mcdn1 L=0.6 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=Mcdn1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 170 0 0 {name=l61 lab=ml}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l62 lab=miss}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l63 lab=cdn1}
