@@ -19,6 +19,8 @@ rmid vmidsource vmid 500
 
 * search lines from the drivers' edge and output resistance, since driver mismatch does not move the levels
 {lines}
+* The word and the replica are their compare stacks with the data gates at the rails, as the DICE holds them.
+* Mismatch in the DICE does not move the match-line levels, and the stand-in keeps the sample within its CPU time.
 {rows}
 * timing row, forced miss in column 15
 {timing}
@@ -79,9 +81,8 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w={{wn}} l=0.15 ad={{0.29*wn}} as={{0.
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={{wp}} l=0.15 ad={{0.29*wp}} as={{0.29*wp}} pd={{2*(wp+0.29)}} ps={{2*(wp+0.29)}}
 .ends
 
-* stored pattern, sr stages reset; the lines are precharged in the operating point
+* sr stages reset; the lines are precharged in the operating point
 .ic v(xlatchreplica.held)=0 v(xlatchreplica.heldn)={{vdd}} v(xlatchword.held)=0 v(xlatchword.heldn)={{vdd}}
-{storage}
 
 .control
 set num_threads=1

@@ -71,4 +71,4 @@ ngspice sets trtol to 1 whenever an XSPICE device is present, which made the pat
 Memory of whole-macro runs
 --------------------------
 
-Every transistor of the combined SKY130 models carries its own model cards, about 0.75 MB a device, so a whole-macro run holds about 5.8 GB. Two such runs and the block benches running beside them exhausted the 24 GB of the machine once, and the kernel ended a pattern run. Once built, a run touches only about 0.2 GB a minute, so CI adds 40 GB of swap and runs eight simulations at a time, or three where no swap can be added.
+Every transistor of the combined SKY130 models carries its own model cards, about 0.75 MB a device, so a whole-macro run holds about 5.8 GB. Two such runs and the block benches running beside them exhausted the 24 GB of the machine once, and the kernel ended a pattern run. Eight such runs at once on 40 GB of swap thrashed, with each run at under 20% of a core. CI now runs four simulations at a time with swap to take the overflow, or three where no swap can be added.

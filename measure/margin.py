@@ -27,7 +27,7 @@ PRODUCTION_VDD = 1.8
 PRODUCTION_TEMP = 27
 UNTRIMMED_CODE = 8
 CODES = 16
-CELLS = ("rhcam_cell", "rhcam_tcell", "search_timing", "ml_precharge", "sense_latch", "ref_ladder")
+CELLS = ("rhcam_tcell", "search_timing", "ml_precharge", "sense_latch", "ref_ladder")
 PASSES = ("corner",)
 REVIEW_LOW_CODES = (0, 1, 2)
 
@@ -101,16 +101,6 @@ def write_levels(path, taps, full, miss, offset):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def storage_lines(pattern, rows):
-    lines = []
-    for row in rows:
-        for bit in range(16):
-            high, low = ("{vdd}", "0") if pattern >> bit & 1 else ("0", "{vdd}")
-            lines.append(f".ic v(x{row}{bit}.d)={high} v(x{row}{bit}.d1)={high} "
-                         f"v(x{row}{bit}.dn)={low} v(x{row}{bit}.dn1)={low}")
-    return "\n".join(lines)
-
-
 def line_sources():
     """Search lines from sources with the driver's edge and output resistance; the script sets their steps."""
     lines = []
@@ -129,6 +119,7 @@ def line_steps(supply, pattern, miss_bit, flip, on):
         for name, level in (("sl", value), ("sln", 1 - value)):
             high = supply * level if on else 0
             lines.append(f"alter v{name}{bit} pwl = [ 0 0 {LINE_START} 0 {LINE_END} {high:g} ]")
+    lines += [f"alter vmiss{row} dc = {supply * flip:g}" for row in ("replica", "word")]
     return lines
 
 
@@ -253,7 +244,9 @@ def sense_deck(header, netlist, folder, supply, temp, passes=PASSES, pattern=PAT
                steps=BISECTION_STEPS, low_codes=()):
     rows = []
     for row, line in (("replica", "mlreplica"), ("word", "mlword")):
-        rows += [f"x{row}{bit} vss vmid vmid sl{bit} sln{bit} {line} vdd vss rhcam_cell" for bit in range(16)]
+        rows += [f"x{row}{bit} sl{bit} sln{bit} {line} {f'miss{row}' if bit == miss_bit else 'vss'} vdd vss rhcam_tcell"
+                 for bit in range(16)]
+        rows += [f"vmiss{row} miss{row} 0 0"]
     timing = "\n".join(f"xtiming{bit} sl{bit} sln{bit} mlt {'vdd' if bit == 15 else 'vss'} vdd vss rhcam_tcell"
                        for bit in range(16))
     loads = "\n".join(f"xload{name}{bit} {name}{bit} vss searchload" for bit in range(16) for name in ("sl", "sln"))
@@ -262,7 +255,7 @@ def sense_deck(header, netlist, folder, supply, temp, passes=PASSES, pattern=PAT
     template = SENSE_TEMPLATE.read_text()
     return template.format(header=header, netlist=netlist, lines=line_sources(),
                            rows="\n".join(rows), timing=timing, loads=loads,
-                           storage=storage_lines(pattern, ("replica", "word")), script=script)
+                           script=script)
 
 
 def check_netlist(path):

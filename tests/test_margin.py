@@ -59,21 +59,16 @@ def test_only_the_miss_bit_swaps_its_lines():
     full = margin.line_steps(1.6, 0x0081, 7, 0, True)
     miss = margin.line_steps(1.6, 0x0081, 7, 1, True)
     changed = [(a, b) for a, b in zip(full, miss) if a != b]
-    assert len(full) == 32
-    assert changed == [(full[14], miss[14]), (full[15], miss[15])]
+    assert len(full) == 34
+    assert changed == [(full[14], miss[14]), (full[15], miss[15]), (full[32], miss[32]), (full[33], miss[33])]
+    assert full[32] == "alter vmissreplica dc = 0" and miss[33] == "alter vmissword dc = 1.6"
     assert full[14].startswith("alter vsl7 pwl") and full[14].endswith(" 1.6 ]")
     assert miss[14].endswith(" 0 ]") and miss[15].startswith("alter vsln7 pwl") and miss[15].endswith(" 1.6 ]")
     assert full[3].startswith("alter vsln1 pwl") and full[3].endswith(" 1.6 ]")
 
 
 def test_lines_stay_low_without_a_search():
-    assert all(line.endswith(" 0 ]") for line in margin.line_steps(1.6, 0xFFFF, 7, 1, False))
-
-
-def test_storage_follows_the_pattern():
-    lines = margin.storage_lines(0x0002, ["word"]).splitlines()
-    assert lines[1] == ".ic v(xword1.d)={vdd} v(xword1.d1)={vdd} v(xword1.dn)=0 v(xword1.dn1)=0"
-    assert lines[0] == ".ic v(xword0.d)=0 v(xword0.d1)=0 v(xword0.dn)={vdd} v(xword0.dn1)={vdd}"
+    assert all(line.endswith(" 0 ]") for line in margin.line_steps(1.6, 0xFFFF, 7, 1, False)[:32])
 
 
 def test_levels_file_round_trip(tmp_path):

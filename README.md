@@ -32,7 +32,7 @@ The project needs ngspice, xschem, Icarus Verilog, Python 3 with pip, the SKY130
 | `make pattern` | installs the Python packages, netlists the leaf cells, builds the logic for d_cosim, and runs the pattern bench of the whole macro at the typical corner |
 | `make test` | installs the Python packages, builds everything, and runs the measurement tests and the trim logic's self-checking bench |
 
-`make signoff` runs the whole sign-off, which `.ci/run` also does after the tests. A whole run takes over an hour on 8 cores, and each whole-macro simulation needs about 6 GB of memory, so CI limits the sign-off to three simulations at a time.
+`make signoff` runs the whole sign-off, which `.ci/run` also does after the tests. A whole run takes over an hour, and each whole-macro simulation needs about 6 GB of memory, so CI runs four simulations at a time and adds a swap file for the overflow.
 
 ## Layout of the repository
 
