@@ -60,6 +60,71 @@ The reference vref is one of 16 codes of a res_high_po ladder. A code c joins th
 Results
 -------
 
-RESULTS_TABLE
+Every figure below comes from transistor-level simulation of the schematics with estimated wire loads. No layout is drawn yet and the real-number model is not built, so no figure comes from an extracted layout or from the model. Each names the run that made it. The development runs are ``signoff sim signoff/pemtagcam.toml BENCH`` at the corner given, and the CI run is ``signoff run`` on a clean clone with the configuration of this revision.
 
-Figures marked schematic come from transistor-level simulation of the xschem schematics with estimated wire loads. No layout is drawn yet, so no figure comes from an extracted layout, and the model rows have no figure yet.
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+     - Source and run
+   * - function_tt
+     - 0 errors
+     - 0 errors in 42 searches, 17 words each
+     - tt, 1.8 V, 27 C
+     - schematic, CI run
+   * - function
+     - 0 errors
+     - 41 errors at ss, 35 at ff, 2 at sf, 734 at fs; not met
+     - ss, ff, sf, fs
+     - schematic, CI run
+   * - delay
+     - at most 3.0 ns
+     - 1.98 ns
+     - ss, 1.6 V, -40 C
+     - schematic, development run of delay
+   * - margin
+     - at least 60 mV
+     - 600 mV at the fallback code, trim failed
+     - ss, 1.6 V, 2 samples
+     - schematic, development run of margin
+   * - trim_centre
+     - at most 1 step
+     - trim failed, printed as 99
+     - ss, 1.6 V, 2 samples
+     - trim search in Icarus on schematic levels, development run of margin
+   * - cell_yield
+     - 0 failures
+     - 0 failures in 200 samples
+     - ss, 1.6 V, -40 C
+     - schematic, development run of cellyield
+   * - strike_storage
+     - 0 upsets
+     - 0 upsets from 28 fC on each storage node
+     - all five corners
+     - schematic, development runs of strike
+   * - strike_compare
+     - 0 false matches
+     - 0 false matches from 2.8 fC on each compare node
+     - all five corners
+     - schematic, development runs of strike
+   * - qcrit
+     - at least 5.6 fC
+     - no upset up to 40 fC, the top of the search
+     - ss, 1.6 V, 105 C
+     - schematic, development run of qcrit
+   * - power
+     - at most 1.0 mW
+     - 0.95 mW
+     - tt, 1.8 V, 50 MHz
+     - schematic, development run of power
+   * - model_delay
+     - within 10%
+     - not built
+     - 
+     - 
+
+
+The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. The search delay also misses its stretch figure of 1.8 ns, and the pattern at 1.5 V fails, as the function row does at the low-supply corners.

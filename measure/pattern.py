@@ -106,7 +106,7 @@ def judge(record):
                 errors += 1
             elif want_hit and index != expected.index(True):
                 errors += 1
-        results += 1
+        results += WORDS + 1
 
         before = crossed[crossed < rise]
         setup = min(setup, rise - (before[-1] if before.size else time[0]))

@@ -28,7 +28,7 @@ def force(data, name, start_ns, stop_ns, volts):
 def test_clean_run_has_no_errors():
     figures = pattern.judge(record("pattern_late_setup.txt"))
     assert figures["errors"] == 0
-    assert figures["results"] == 4
+    assert figures["results"] == 4 * 18
     assert figures["key_setup_ns"] == pytest.approx(7.25, abs=1e-6)
 
 
@@ -104,7 +104,7 @@ def test_reads_run_folder(tmp_path, monkeypatch, capsys):
     assert pattern.main([]) == 0
     lines = capsys.readouterr().out.split("\n")
     assert "errors = 1" in lines
-    assert "results = 4" in lines
+    assert "results = 72" in lines
 
 
 def test_without_run_folder_fails(monkeypatch, capsys):
