@@ -128,3 +128,54 @@ Every figure below comes from transistor-level simulation of the schematics with
 
 
 The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. The search delay also misses its stretch figure of 1.8 ns, and the pattern at 1.5 V fails, as the function row does at the low-supply corners.
+
+Block figures
+-------------
+
+These come from the block benches on the schematic, in development runs of ``signoff sim signoff/pemtagcam.toml BENCH``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Figure
+     - Value
+     - Where
+   * - ref_ladder
+     - taps, codes 0 to 14
+     - 0.340 to 1.489 V in steps of about 80 mV, code 15 is vdd
+     - ss, 1.6 V, -40 C
+   * - ref_ladder
+     - ladder current
+     - 37 uA at ss, 55.9 uA at ff and 1.95 V
+     - ss, ff
+   * - ref_ladder
+     - worst switch path onto vref
+     - 772 ohm at ss, 484 ohm at ff
+     - ss, ff
+   * - ref_ladder
+     - error 160 ns after a step from code 7 to 8
+     - 6.9 mV at ss, 3.8 mV at ff
+     - ss at -40 C, ff
+   * - ref_ladder
+     - vref kick from 17 latches at the next sae
+     - 4.8 mV at ss, 5.8 mV at ff
+     - ss at -40 C, ff
+   * - bl_eqwd
+     - peak supply current at the wen edges
+     - 0.39 mA at tt, 0.19 mA at ss, 0.50 mA at ff
+     - tt, ss, ff
+   * - bl_bias
+     - divider current
+     - 5.7 uA at ss, 8.1 uA at ff
+     - ss, ff
+   * - search_timing
+     - search to sae
+     - 902 ps at ss, 525 ps at tt, 394 ps at ff
+     - ss, tt, ff
+   * - sense_latch
+     - decision time at 60 mV of input
+     - 425 ps at ss
+     - ss
+
+The equaliser leaves bl 65 mV above vmid 8 ns after wen falls at ss, -40 C and 1.6 V. No row depends on it, because the word line is never high while wen is low.
