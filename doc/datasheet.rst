@@ -129,6 +129,10 @@ Every figure below comes from transistor-level simulation of the schematics with
 
 The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. The search delay also misses its stretch figure of 1.8 ns, and the pattern at 1.5 V fails, as the function row does at the low-supply corners.
 
+.. image:: pattern.png
+
+The plot above shows the first searches of the pattern at tt in the CI run, on the schematic: word 0 one bit off, word 0 as a hit, then word 1 the same way. doc/plots.py made it from that run's waveform file. The small ringing after each edge is numerical, from the trapezoidal integration at the raised truncation tolerance.
+
 Block figures
 -------------
 

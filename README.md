@@ -37,7 +37,7 @@ Every figure below comes from transistor-level simulation of the schematics with
 | power | at most 1.0 mW | 0.95 mW | tt, 1.8 V, 50 MHz | schematic, development run of power |
 | model_delay | within 10% | not built | | |
 
-The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. The search delay also misses its stretch figure of 1.8 ns, and the pattern at 1.5 V fails, as the function row does at the low-supply corners.
+doc/pattern.png, made by doc/plots.py from the pattern run at tt of the CI run, shows the first searches on the schematic. The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. The search delay also misses its stretch figure of 1.8 ns, and the pattern at 1.5 V fails, as the function row does at the low-supply corners.
 
 ## Use
 
