@@ -131,7 +131,7 @@ The rows that are not met, and every part of the specification not built yet, ar
 
 .. image:: pattern.png
 
-The plot above shows the first searches of the pattern at tt in the CI run, on the schematic: word 0 one bit off, word 0 as a hit, then word 1 the same way. doc/plots.py made it from that run's waveform file. The small ringing after each edge is numerical, from the trapezoidal integration at the raised truncation tolerance.
+The plot above shows the first searches of the pattern at tt in the CI run, on the schematic: word 0 one bit off, word 0 as a hit, then word 1 the same way. doc/plots.py made it from that run's waveform file. The small ringing after each edge is most likely numerical, from the trapezoidal integration, and has not been checked with Gear integration.
 
 Block figures
 -------------
