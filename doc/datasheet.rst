@@ -104,12 +104,12 @@ Every figure below comes from transistor-level simulation of the schematics with
      - 0 upsets
      - 0 upsets from 28 fC on each storage node
      - all five corners
-     - schematic, development runs of strike
+     - schematic, development runs of strike made before the last change to search_timing and sense_latch
    * - strike_compare
      - 0 false matches
      - 0 false matches from 2.8 fC on each compare node
      - all five corners
-     - schematic, development runs of strike
+     - schematic, development runs of strike made before the last change to search_timing and sense_latch
    * - qcrit
      - at least 5.6 fC
      - no upset up to 40 fC, the top of the search
@@ -127,7 +127,7 @@ Every figure below comes from transistor-level simulation of the schematics with
      - 
 
 
-The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. The search delay also misses its stretch figure of 1.8 ns, and the pattern at 1.5 V fails, as the function row does at the low-supply corners.
+The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. The search delay also misses its stretch figure of 1.8 ns, and the pattern at 1.5 V fails, as the function row does at every corner but tt.
 
 .. image:: pattern.png
 

@@ -31,13 +31,13 @@ Every figure below comes from transistor-level simulation of the schematics with
 | margin | at least 60 mV | 600 mV at the fallback code, trim failed | ss, 1.6 V, 2 samples | schematic, development run of margin |
 | trim_centre | at most 1 step | trim failed, printed as 99 | ss, 1.6 V, 2 samples | trim search in Icarus on schematic levels, development run of margin |
 | cell_yield | 0 failures | 0 failures in 200 samples | ss, 1.6 V, -40 C | schematic, development run of cellyield |
-| strike_storage | 0 upsets | 0 upsets from 28 fC on each storage node | all five corners | schematic, development runs of strike |
-| strike_compare | 0 false matches | 0 false matches from 2.8 fC on each compare node | all five corners | schematic, development runs of strike |
+| strike_storage | 0 upsets | 0 upsets from 28 fC on each storage node | all five corners | schematic, development runs of strike made before the last change to search_timing and sense_latch |
+| strike_compare | 0 false matches | 0 false matches from 2.8 fC on each compare node | all five corners | schematic, development runs of strike made before the last change to search_timing and sense_latch |
 | qcrit | at least 5.6 fC | no upset up to 40 fC, the top of the search | ss, 1.6 V, 105 C | schematic, development run of qcrit |
 | power | at most 1.0 mW | 0.95 mW | tt, 1.8 V, 50 MHz | schematic, development run of power |
 | model_delay | within 10% | not built | | |
 
-doc/pattern.png, made by doc/plots.py from the pattern run at tt of the CI run, shows the first searches on the schematic. The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. The search delay also misses its stretch figure of 1.8 ns, and the pattern at 1.5 V fails, as the function row does at the low-supply corners.
+doc/pattern.png, made by doc/plots.py from the pattern run at tt of the CI run, shows the first searches on the schematic. The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. The search delay also misses its stretch figure of 1.8 ns, and the pattern at 1.5 V fails, as the function row does at every corner but tt.
 
 ## Use
 
