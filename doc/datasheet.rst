@@ -87,13 +87,13 @@ Every figure below comes from transistor-level simulation of the schematics with
      - schematic, development run of delay
    * - margin
      - at least 60 mV
-     - 600 mV at the fallback code, trim failed
-     - ss, 1.6 V, 2 samples
-     - schematic, development run of margin
+     - 586 to 601 mV at the fallback code 8, the trim having failed
+     - ss and ff, 1.6 V, 2 samples each
+     - schematic, development runs of margin
    * - trim_centre
      - at most 1 step
-     - trim failed, printed as 99
-     - ss, 1.6 V, 2 samples
+     - trim failed in every sample, printed as 99
+     - ss and ff, 1.6 V, 2 samples each
      - trim search in Icarus on schematic levels, development run of margin
    * - cell_yield
      - 0 failures
