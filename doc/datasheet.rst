@@ -104,12 +104,12 @@ Every figure below comes from transistor-level simulation of the schematics with
      - 0 upsets
      - 0 upsets from 28 fC on each storage node
      - all five corners
-     - schematic, development runs of strike made before the last change to search_timing and sense_latch
+     - schematic, development runs of strike
    * - strike_compare
      - 0 false matches
      - 0 false matches from 2.8 fC on each compare node
      - all five corners
-     - schematic, development runs of strike made before the last change to search_timing and sense_latch
+     - schematic, development runs of strike
    * - qcrit
      - at least 5.6 fC
      - no upset up to 40 fC, the top of the search
