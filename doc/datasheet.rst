@@ -82,9 +82,9 @@ Every figure below comes from transistor-level simulation of the schematics with
      - schematic, CI run
    * - delay
      - at most 3.0 ns
-     - 1.98 ns
-     - ss, 1.6 V, -40 C
-     - schematic, development run of delay
+     - 1.98 ns at -40 C, 1.80 ns at 105 C
+     - ss, 1.6 V
+     - schematic, CI run
    * - margin
      - at least 60 mV
      - 586 to 601 mV at the fallback code 8, the trim having failed
