@@ -52,4 +52,4 @@ Each simulation runs on one thread. The figures below are wall-clock times of si
      -
      - development run at tt
 
-The pattern and power runs are the longest. Loading the whole macro takes about 100 s, because every transistor of the combined models carries its own model cards, and each such run holds about 5.8 GB. Memory, not cores, therefore sets how many run at once. The margin, cell yield and strike runs together take about 160 minutes of CPU. The whole CI run is estimated from these times at about 90 minutes with four simulations at a time, against the 30 minutes that the specification aims at. The logic bench, the model and the flow are not built yet and have no time.
+The pattern and power runs are the longest. Loading the whole macro takes about 100 s, because every transistor of the combined models carries its own model cards, and each such run holds about 5.8 GB. Memory, not cores, therefore sets how many run at once. The margin, cell yield and strike runs together take about 160 minutes of CPU. The first whole CI run took 95 minutes with four simulations at a time, against the 30 minutes that the specification aims at. The logic bench, the model and the flow are not built yet and have no time.

@@ -87,14 +87,14 @@ Every figure below comes from transistor-level simulation of the schematics with
      - schematic, CI run
    * - margin
      - at least 60 mV
-     - 586 to 601 mV at the fallback code 8, the trim having failed
-     - ss and ff, 1.6 V, 2 samples each
-     - schematic, development runs of margin
+     - 566 to 615 mV at the fallback code 8, the trim having failed
+     - ss and ff, 1.6 V, 200 samples each
+     - schematic, CI run
    * - trim_centre
      - at most 1 step
      - trim failed in every sample, printed as 99
-     - ss and ff, 1.6 V, 2 samples each
-     - trim search in Icarus on schematic levels, development run of margin
+     - ss and ff, 1.6 V, 200 samples each
+     - trim search in Icarus on schematic levels, CI run
    * - cell_yield
      - 0 failures
      - 0 failures in 200 samples

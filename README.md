@@ -28,12 +28,12 @@ Every figure below comes from transistor-level simulation of the schematics with
 | function_tt | 0 errors | 0 errors in 42 searches, 17 words each | tt, 1.8 V, 27 C | schematic, CI run |
 | function | 0 errors | 41 errors at ss, 35 at ff, 2 at sf, 734 at fs; not met | ss, ff, sf, fs | schematic, CI run |
 | delay | at most 3.0 ns | 1.98 ns at -40 C, 1.80 ns at 105 C | ss, 1.6 V | schematic, CI run |
-| margin | at least 60 mV | 586 to 601 mV at the fallback code 8, the trim having failed | ss and ff, 1.6 V, 2 samples each | schematic, development runs of margin |
-| trim_centre | at most 1 step | trim failed in every sample, printed as 99 | ss and ff, 1.6 V, 2 samples each | trim search in Icarus on schematic levels, development run of margin |
-| cell_yield | 0 failures | 0 failures in 200 samples | ss, 1.6 V, -40 C | schematic, development run of cellyield |
-| strike_storage | 0 upsets | 0 upsets from 28 fC on each storage node | all five corners | schematic, development runs of strike |
-| strike_compare | 0 false matches | 0 false matches from 2.8 fC on each compare node | all five corners | schematic, development runs of strike |
-| qcrit | at least 5.6 fC | no upset up to 40 fC, the top of the search | ss, 1.6 V, 105 C | schematic, development run of qcrit |
+| margin | at least 60 mV | 566 to 615 mV at the fallback code 8, the trim having failed | ss and ff, 1.6 V, 200 samples each | schematic, CI run |
+| trim_centre | at most 1 step | trim failed in every sample, printed as 99 | ss and ff, 1.6 V, 200 samples each | trim search in Icarus on schematic levels, CI run |
+| cell_yield | 0 failures | 0 failures in 200 samples | ss, 1.6 V, -40 C | schematic, CI run |
+| strike_storage | 0 upsets | 0 upsets from 28 fC on each storage node | all five corners | schematic, CI run |
+| strike_compare | 0 false matches | 0 false matches from 2.8 fC on each compare node | all five corners | schematic, CI run |
+| qcrit | at least 5.6 fC | no upset up to 40 fC, the top of the search | ss, 1.6 V, 105 C | schematic, CI run |
 | power | at most 1.0 mW | 0.95 mW | tt, 1.8 V, 50 MHz | schematic, development run of power |
 | model_delay | within 10% | not built | | |
 
