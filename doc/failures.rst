@@ -72,3 +72,18 @@ Memory of whole-macro runs
 --------------------------
 
 Every transistor of the combined SKY130 models carries its own model cards, about 0.75 MB a device, so a whole-macro run holds about 5.8 GB. Two such runs and the block benches running beside them exhausted the 24 GB of the machine once, and the kernel ended a pattern run. Eight such runs at once on 40 GB of swap thrashed, with each run at under 20% of a core. CI now runs four simulations at a time with swap to take the overflow, or three where no swap can be added.
+
+Wide d_cosim ports
+------------------
+
+With one 61-bit output vector the pattern bench hung at the first write, because the Icarus shim of d_cosim holds one 32-bit word a port. The host's outputs are now ports of at most 32 bits in their declared order.
+
+SPARSE solver on the whole macro
+--------------------------------
+
+The first whole-macro pattern run hit the 40-minute time-out, because the SPARSE solver reordered the matrix at nearly every step. The whole-macro decks use KLU, which cut a 20 ns test from 108 s to 18 s.
+
+Trim bench reading a stale done
+-------------------------------
+
+The first trim self-checking bench read the done flag left over from the previous case and failed three cases. It now waits half a cycle after start.
