@@ -39,7 +39,7 @@ rml1 vdd ml1 1k
 rml2 vdd ml2 1k
 rml3 vdd ml3 1k
 
-x1 wl0 wl1 wl2 wl3 bl0 bln0 bl1 bln1 bl2 bln2 bl3 bln3 sl0 sln0 sl1 sln1 sl2 sln2 sl3 sln3 ml0 ml1 ml2 ml3 vdd vss rhcam_tile
+x1 vdd vss wl0 wl1 wl2 wl3 bl0 bln0 bl1 bln1 bl2 bln2 bl3 bln3 sl0 sln0 sl1 sln1 sl2 sln2 sl3 sln3 ml0 ml1 ml2 ml3 rhcam_tile
 
 * strike shape, a 50 ps triangle of unit height
 vshape shape 0 pwl(0 0 500p 0 525p 1 550p 0)

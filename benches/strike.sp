@@ -9,7 +9,7 @@ vground vss 0 0
 * one search each 20 ns from 10 ns, key steady from the start
 vsearch search_in 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 rsearch search_in search_a 200
-xbufsearch search_a vss vss vdd vdd search sky130_fd_sc_hd__buf_2
+xbufsearch vdd vss search_a vss vss vdd vdd search sky130_fd_sc_hd__buf_2
 vkeyhigh keyhigh 0 {vdd}
 
 * key 0x5a56, bit 0 first, steady through the run
@@ -88,13 +88,13 @@ rwl1 wl1 vss 200
 rwl2 wl2 vss 200
 rwl3 wl3 vss 200
 xt0 wl0 wl1 wl2 wl3 bl0 bln0 bl1 bln1 bl2 bln2 bl3 bln3
-+ sl0 sln0 sl1 sln1 sl2 sln2 sl3 sln3 ml0 ml1 ml2 ml3 vdd vss rhcam_tile
-xt1 wl0 wl1 wl2 wl3 bl4 bln4 bl5 bln5 bl6 bln6 bl7 bln7
-+ sl4 sln4 sl5 sln5 sl6 sln6 sl7 sln7 ml0 ml1 ml2 ml3 vdd vss rhcam_tile
-xt2 wl0 wl1 wl2 wl3 bl8 bln8 bl9 bln9 bl10 bln10 bl11 bln11
-+ sl8 sln8 sl9 sln9 sl10 sln10 sl11 sln11 ml0 ml1 ml2 ml3 vdd vss rhcam_tile
-xt3 wl0 wl1 wl2 wl3 bl12 bln12 bl13 bln13 bl14 bln14 bl15 bln15
-+ sl12 sln12 sl13 sln13 sl14 sln14 sl15 sln15 ml0 ml1 ml2 ml3 vdd vss rhcam_tile
++ sl0 sln0 sl1 sln1 sl2 sln2 sl3 sln3 ml0 ml1 ml2 ml3 rhcam_tile
+xt1 vdd vss wl0 wl1 wl2 wl3 bl4 bln4 bl5 bln5 bl6 bln6 bl7 bln7
++ sl4 sln4 sl5 sln5 sl6 sln6 sl7 sln7 ml0 ml1 ml2 ml3 rhcam_tile
+xt2 vdd vss wl0 wl1 wl2 wl3 bl8 bln8 bl9 bln9 bl10 bln10 bl11 bln11
++ sl8 sln8 sl9 sln9 sl10 sln10 sl11 sln11 ml0 ml1 ml2 ml3 rhcam_tile
+xt3 vdd vss wl0 wl1 wl2 wl3 bl12 bln12 bl13 bln13 bl14 bln14 bl15 bln15
++ sl12 sln12 sl13 sln13 sl14 sln14 sl15 sln15 ml0 ml1 ml2 ml3 rhcam_tile
 
 * bitlines held near half supply as by the equaliser
 vmid mid 0 {vdd/2}

@@ -4,11 +4,11 @@
 + key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 search trim0 trim1 trim2 trim3
 + match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 match16
 
-xarray
+xarray vdd vss
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16
 + bl0 bln0 bl1 bln1 bl2 bln2 bl3 bln3 bl4 bln4 bl5 bln5 bl6 bln6 bl7 bln7 bl8 bln8 bl9 bln9 bl10 bln10 bl11 bln11 bl12 bln12 bl13 bln13 bl14 bln14 bl15 bln15
 + sl0 sln0 sl1 sln1 sl2 sln2 sl3 sln3 sl4 sln4 sl5 sln5 sl6 sln6 sl7 sln7 sl8 sln8 sl9 sln9 sl10 sln10 sl11 sln11 sl12 sln12 sl13 sln13 sl14 sln14 sl15 sln15
-+ ml0 ml1 ml2 ml3 ml4 ml5 ml6 ml7 ml8 ml9 ml10 ml11 ml12 ml13 ml14 ml15 ml16 mlt vdd vss rhcam_array
++ ml0 ml1 ml2 ml3 ml4 ml5 ml6 ml7 ml8 ml9 ml10 ml11 ml12 ml13 ml14 ml15 ml16 mlt rhcam_array
 
 * bitline bias and write drivers
 xbias vmid vdd vss bl_bias

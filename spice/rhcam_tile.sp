@@ -1,4 +1,4 @@
-.subckt rhcam_tile wl0 wl1 wl2 wl3 bl0 bln0 bl1 bln1 bl2 bln2 bl3 bln3 sl0 sln0 sl1 sln1 sl2 sln2 sl3 sln3 ml0 ml1 ml2 ml3 vdd vss
+.subckt rhcam_tile vdd vss wl0 wl1 wl2 wl3 bl0 bln0 bl1 bln1 bl2 bln2 bl3 bln3 sl0 sln0 sl1 sln1 sl2 sln2 sl3 sln3 ml0 ml1 ml2 ml3
 
 * word 0
 xw0b0 wl0 bl0 bln0 sl0 sln0 ml0 vdd vss rhcam_cell
