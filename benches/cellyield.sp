@@ -1,6 +1,6 @@
 cellyield, write and hold of one cell with its bitline and word-line drivers
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

@@ -1,6 +1,6 @@
 search to match delay, single-bit miss
 .include $ROOT/spice/rhcam_tile.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * one tile row four across, words 0 to 3
 xtile0 vdd 0 wl0 wl1 wl2 wl3 bl0 bln0 bl1 bln1 bl2 bln2 bl3 bln3

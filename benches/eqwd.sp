@@ -1,6 +1,6 @@
 eqwd, bitline equaliser and write driver on a column of 17 cells
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * the block and the column on one supply, the drivers and the divider on their own
 vsupply vdd 0 {vdd}

@@ -3,7 +3,7 @@ pattern: write 16 words and the replica, then search hits, misses and single-bit
 .include $ROOT/spice/rhcam_tile.sp
 .include $ROOT/spice/rhcam_array.sp
 .include $ROOT/spice/pemtagcam.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SPARSE refactors the matrix at nearly every step of this circuit, KLU does not
 .options klu

@@ -3,7 +3,7 @@ power: 50 MHz searches with seeded random keys
 .include $ROOT/spice/rhcam_tile.sp
 .include $ROOT/spice/rhcam_array.sp
 .include $ROOT/spice/pemtagcam.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply ramp, with every node starting from 0 V
 vsupply vdd 0 pwl(0 0 20n {vdd})

@@ -1,7 +1,7 @@
 strike, particle strikes on storage nodes in standby and on compare nodes of single-bit misses before sae
 
 .include $ROOT/spice/rhcam_tile.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -9,7 +9,7 @@ vground vss 0 0
 * one search each 20 ns from 10 ns, key steady from the start
 vsearch search_in 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 rsearch search_in search_a 200
-xbufsearch vdd vss search_a vss vss vdd vdd search sky130_fd_sc_hd__buf_2
+xbufsearch search_a vss vss vdd vdd search sky130_fd_sc_hd__buf_2
 vkeyhigh keyhigh 0 {vdd}
 
 * key 0x5a56, bit 0 first, steady through the run
@@ -87,7 +87,7 @@ rwl0 wl0 vss 200
 rwl1 wl1 vss 200
 rwl2 wl2 vss 200
 rwl3 wl3 vss 200
-xt0 wl0 wl1 wl2 wl3 bl0 bln0 bl1 bln1 bl2 bln2 bl3 bln3
+xt0 vdd vss wl0 wl1 wl2 wl3 bl0 bln0 bl1 bln1 bl2 bln2 bl3 bln3
 + sl0 sln0 sl1 sln1 sl2 sln2 sl3 sln3 ml0 ml1 ml2 ml3 rhcam_tile
 xt1 vdd vss wl0 wl1 wl2 wl3 bl4 bln4 bl5 bln5 bl6 bln6 bl7 bln7
 + sl4 sln4 sl5 sln5 sl6 sln6 sl7 sln7 ml0 ml1 ml2 ml3 rhcam_tile
