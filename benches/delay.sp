@@ -1,5 +1,6 @@
 search to match delay, single-bit miss
 .include $ROOT/spice/rhcam_tile.sp
+.include $ROOT/spice/rhcam_timing.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * one tile row four across, words 0 to 3
@@ -12,88 +13,73 @@ xtile2 vdd 0 wl0 wl1 wl2 wl3 bl8 bln8 bl9 bln9 bl10 bln10 bl11 bln11
 xtile3 vdd 0 wl0 wl1 wl2 wl3 bl12 bln12 bl13 bln13 bl14 bln14 bl15 bln15
 + sl12 sln12 sl13 sln13 sl14 sln14 sl15 sln15 ml0 ml1 ml2 ml3 rhcam_tile
 
-* timing row, forced single-bit miss in the far column
-xtiming0 sl0 sln0 mlt 0 vdd 0 rhcam_tcell
-xtiming1 sl1 sln1 mlt 0 vdd 0 rhcam_tcell
-xtiming2 sl2 sln2 mlt 0 vdd 0 rhcam_tcell
-xtiming3 sl3 sln3 mlt 0 vdd 0 rhcam_tcell
-xtiming4 sl4 sln4 mlt 0 vdd 0 rhcam_tcell
-xtiming5 sl5 sln5 mlt 0 vdd 0 rhcam_tcell
-xtiming6 sl6 sln6 mlt 0 vdd 0 rhcam_tcell
-xtiming7 sl7 sln7 mlt 0 vdd 0 rhcam_tcell
-xtiming8 sl8 sln8 mlt 0 vdd 0 rhcam_tcell
-xtiming9 sl9 sln9 mlt 0 vdd 0 rhcam_tcell
-xtiming10 sl10 sln10 mlt 0 vdd 0 rhcam_tcell
-xtiming11 sl11 sln11 mlt 0 vdd 0 rhcam_tcell
-xtiming12 sl12 sln12 mlt 0 vdd 0 rhcam_tcell
-xtiming13 sl13 sln13 mlt 0 vdd 0 rhcam_tcell
-xtiming14 sl14 sln14 mlt 0 vdd 0 rhcam_tcell
-xtiming15 sl15 sln15 mlt vdd vdd 0 rhcam_tcell
-cwire_mlt mlt 0 14.4f
+* timing row
+xtiming vdd 0 sl0 sln0 sl1 sln1 sl2 sln2 sl3 sln3 sl4 sln4 sl5 sln5 sl6 sln6 sl7 sln7
++ sl8 sln8 sl9 sln9 sl10 sln10 sl11 sln11 sl12 sln12 sl13 sln13 sl14 sln14 sl15 sln15 mlt rhcam_timing
 
-* rest of the array on each search line: 13 rows of two 1/0.15 compare gates and 13 rows of wire
-xload_sl0 0 sl0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xload_sln0 0 sln0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+* rest of the array on each search line: 13 rows of two 0.5/0.3 compare gates and 13 rows of wire
+xload_sl0 0 sl0 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xload_sln0 0 sln0 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 cload_sl0 sl0 0 9.8f
 cload_sln0 sln0 0 9.8f
-xload_sl1 0 sl1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xload_sln1 0 sln1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xload_sl1 0 sl1 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xload_sln1 0 sln1 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 cload_sl1 sl1 0 9.8f
 cload_sln1 sln1 0 9.8f
-xload_sl2 0 sl2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xload_sln2 0 sln2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xload_sl2 0 sl2 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xload_sln2 0 sln2 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 cload_sl2 sl2 0 9.8f
 cload_sln2 sln2 0 9.8f
-xload_sl3 0 sl3 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xload_sln3 0 sln3 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xload_sl3 0 sl3 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xload_sln3 0 sln3 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 cload_sl3 sl3 0 9.8f
 cload_sln3 sln3 0 9.8f
-xload_sl4 0 sl4 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xload_sln4 0 sln4 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xload_sl4 0 sl4 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xload_sln4 0 sln4 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 cload_sl4 sl4 0 9.8f
 cload_sln4 sln4 0 9.8f
-xload_sl5 0 sl5 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xload_sln5 0 sln5 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xload_sl5 0 sl5 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xload_sln5 0 sln5 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 cload_sl5 sl5 0 9.8f
 cload_sln5 sln5 0 9.8f
-xload_sl6 0 sl6 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xload_sln6 0 sln6 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xload_sl6 0 sl6 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xload_sln6 0 sln6 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 cload_sl6 sl6 0 9.8f
 cload_sln6 sln6 0 9.8f
-xload_sl7 0 sl7 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xload_sln7 0 sln7 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xload_sl7 0 sl7 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xload_sln7 0 sln7 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 cload_sl7 sl7 0 9.8f
 cload_sln7 sln7 0 9.8f
-xload_sl8 0 sl8 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xload_sln8 0 sln8 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xload_sl8 0 sl8 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xload_sln8 0 sln8 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 cload_sl8 sl8 0 9.8f
 cload_sln8 sln8 0 9.8f
-xload_sl9 0 sl9 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xload_sln9 0 sln9 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xload_sl9 0 sl9 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xload_sln9 0 sln9 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 cload_sl9 sl9 0 9.8f
 cload_sln9 sln9 0 9.8f
-xload_sl10 0 sl10 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xload_sln10 0 sln10 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xload_sl10 0 sl10 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xload_sln10 0 sln10 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 cload_sl10 sl10 0 9.8f
 cload_sln10 sln10 0 9.8f
-xload_sl11 0 sl11 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xload_sln11 0 sln11 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xload_sl11 0 sl11 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xload_sln11 0 sln11 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 cload_sl11 sl11 0 9.8f
 cload_sln11 sln11 0 9.8f
-xload_sl12 0 sl12 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xload_sln12 0 sln12 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xload_sl12 0 sl12 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xload_sln12 0 sln12 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 cload_sl12 sl12 0 9.8f
 cload_sln12 sln12 0 9.8f
-xload_sl13 0 sl13 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xload_sln13 0 sln13 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xload_sl13 0 sl13 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xload_sln13 0 sln13 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 cload_sl13 sl13 0 9.8f
 cload_sln13 sln13 0 9.8f
-xload_sl14 0 sl14 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xload_sln14 0 sln14 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xload_sl14 0 sl14 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xload_sln14 0 sln14 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 cload_sl14 sl14 0 9.8f
 cload_sln14 sln14 0 9.8f
-xload_sl15 0 sl15 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xload_sln15 0 sln15 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xload_sl15 0 sl15 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xload_sln15 0 sln15 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 cload_sl15 sl15 0 9.8f
 cload_sln15 sln15 0 9.8f
 
@@ -195,25 +181,25 @@ vwdata12 wdata12_in 0 pwl(0n 0 35n 0 35.1n {vdd} 45n {vdd} 45.1n 0)
 vwdata13 wdata13_in 0 pwl(0n 0 5n 0 5.1n {vdd} 35n {vdd} 35.1n 0)
 vwdata14 wdata14_in 0 pwl(0n 0 35n 0 35.1n {vdd} 45n {vdd} 45.1n 0)
 vwdata15 wdata15_in 0 pwl(0n 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
-vkey0 key0_in 0 pwl(0n 0 50n 0 50.1n {vdd} 90n {vdd} 90.1n 0 110n 0 110.1n {vdd})
-vkey1 key1_in 0 pwl(0n 0 50n 0 50.1n {vdd})
+vkey0 key0_in 0 pwl(0n 0 350n 0 350.1n {vdd} 390n {vdd} 390.1n 0 410n 0 410.1n {vdd})
+vkey1 key1_in 0 pwl(0n 0 350n 0 350.1n {vdd})
 vkey2 key2_in 0 pwl(0n 0)
 vkey3 key3_in 0 pwl(0n 0)
 vkey4 key4_in 0 pwl(0n 0)
 vkey5 key5_in 0 pwl(0n 0)
-vkey6 key6_in 0 pwl(0n 0 50n 0 50.1n {vdd})
-vkey7 key7_in 0 pwl(0n 0 50n 0 50.1n {vdd})
-vkey8 key8_in 0 pwl(0n 0 50n 0 50.1n {vdd})
+vkey6 key6_in 0 pwl(0n 0 350n 0 350.1n {vdd})
+vkey7 key7_in 0 pwl(0n 0 350n 0 350.1n {vdd})
+vkey8 key8_in 0 pwl(0n 0 350n 0 350.1n {vdd})
 vkey9 key9_in 0 pwl(0n 0)
-vkey10 key10_in 0 pwl(0n 0 50n 0 50.1n {vdd})
+vkey10 key10_in 0 pwl(0n 0 350n 0 350.1n {vdd})
 vkey11 key11_in 0 pwl(0n 0)
 vkey12 key12_in 0 pwl(0n 0)
-vkey13 key13_in 0 pwl(0n 0 50n 0 50.1n {vdd})
+vkey13 key13_in 0 pwl(0n 0 350n 0 350.1n {vdd})
 vkey14 key14_in 0 pwl(0n 0)
-vkey15 key15_in 0 pwl(0n 0 70n 0 70.1n {vdd})
+vkey15 key15_in 0 pwl(0n 0 370n 0 370.1n {vdd})
 
-* searches at 60, 80, 100 and 120 ns, key one half cycle ahead
-vsearch search_in 0 pwl(0 0 60n 0 60.1n {vdd} 70n {vdd} 70.1n 0 80n 0 80.1n {vdd} 90n {vdd} 90.1n 0 100n 0 100.1n {vdd} 110n {vdd} 110.1n 0 120n 0 120.1n {vdd} 130n {vdd} 130.1n 0)
+* searches at 360, 380, 400 and 420 ns, key one half cycle ahead, once vref has settled
+vsearch search_in 0 pwl(0 0 360n 0 360.1n {vdd} 370n {vdd} 370.1n 0 380n 0 380.1n {vdd} 390n {vdd} 390.1n 0 400n 0 400.1n {vdd} 410n {vdd} 410.1n 0 420n 0 420.1n {vdd} 430n {vdd} 430.1n 0)
 
 * mid-scale trim code
 vtrim trim_high 0 {vdd}
@@ -270,16 +256,21 @@ xcapture3 match3 0 0 vdd vdd captured3 sky130_fd_sc_hd__buf_2
 
 .options klu
 .save v(search) v(match0) v(match1) v(match2) v(ml1) v(ml0) v(mlt) v(sae) v(vref) v(pre_n)
-.tran 100p 135n uic
+.tran 100p 435n uic
 
 * match 1 misses in bit 15 at the second search, match 2 in bit 0 at the fourth
-.meas tran delay_bit15 trig v(search) val='vdd/2' rise=1 td=75n targ v(match1) val='vdd/2' fall=1 td=75n
-.meas tran delay_bit0 trig v(search) val='vdd/2' rise=1 td=115n targ v(match2) val='vdd/2' fall=1 td=115n
-.meas tran delay_hit trig v(search) val='vdd/2' rise=1 td=75n targ v(match0) val='vdd/2' rise=1 td=75n
+.meas tran delay_bit15 trig v(search) val='vdd/2' rise=1 td=375n targ v(match1) val='vdd/2' fall=1 td=375n
+.meas tran delay_bit0 trig v(search) val='vdd/2' rise=1 td=415n targ v(match2) val='vdd/2' fall=1 td=415n
+.meas tran delay_hit trig v(search) val='vdd/2' rise=1 td=375n targ v(match0) val='vdd/2' rise=1 td=375n
 .meas tran t_search_ns param='max(delay_bit15, delay_bit0)*1e9'
 .meas tran t_hit_ns param='delay_hit*1e9'
 
 * single-bit miss and vref when sae rises
-.meas tran miss_at_sense_v find v(ml1) when v(sae)='vdd/2' rise=1 td=75n
-.meas tran vref_at_sense_v find v(vref) when v(sae)='vdd/2' rise=1 td=75n
+.meas tran miss_at_sense_v find v(ml1) when v(sae)='vdd/2' rise=1 td=375n
+.meas tran vref_at_sense_v find v(vref) when v(sae)='vdd/2' rise=1 td=375n
+.meas tran full_at_sense_v find v(ml0) when v(sae)='vdd/2' rise=1 td=375n
+.meas tran miss_at_sense_share param='miss_at_sense_v/vdd'
+.meas tran vref_idle_v find v(vref) at=355n
+.meas tran vref_kick_mv param='1000*(vref_idle_v-vref_at_sense_v)'
+.meas tran vref_share param='vref_idle_v/vdd'
 .end

@@ -1,6 +1,7 @@
 pattern: write 16 words and the replica, then search hits, misses and single-bit misses
 
 .include $ROOT/spice/rhcam_tile.sp
+.include $ROOT/spice/rhcam_timing.sp
 .include $ROOT/spice/rhcam_array.sp
 .include $ROOT/spice/pemtagcam.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -146,7 +147,7 @@ save match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 m
 save match16 result_index3 result_index2 result_index1 result_index0 result_hit result_valid
 * ngspice drops trtol to 1 for any XSPICE device; the digital bridges need no such step, so the analog default of 7 is restored
 set xtrtol=7
-tran 1n 1.66u uic
+tran 1n 1.28u uic
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.txt vdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wen wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 search trim0 trim1 trim2 trim3 match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 match16 result_index3 result_index2 result_index1 result_index0 result_hit result_valid

@@ -5,7 +5,7 @@
 // Icarus keeps the declared port order, and d_cosim lists each port from its
 // top bit, so the deck names the nodes in that order.
 module pattern_host #(
-    parameter logic [3:0] TRIM = 4'd8,
+    parameter logic [3:0] TRIM = 4'd10,
     parameter real        HALF_PERIOD = 10.0,
     parameter int         RESET_CYCLES = 4
 ) (
@@ -21,32 +21,16 @@ module pattern_host #(
     output logic [3:0]  result_index
 );
 
-  // Every word and the replica have even parity, so any two differ in at
-  // least two bits and a key with one bit flipped matches no stored word.
+  // Word k is word 0 with its k lowest bits inverted, so neighbouring words
+  // differ in one bit. The hit of each word is then a single-bit miss for
+  // its neighbours, in every bit position from 0 to 14 across the run.
   function automatic logic [15:0] word(input int address);
-    case (address)
-      0:  return 16'h52e6;
-      1:  return 16'hf2a7;
-      2:  return 16'h269e;
-      3:  return 16'h6511;
-      4:  return 16'h128b;
-      5:  return 16'hd23f;
-      6:  return 16'h892f;
-      7:  return 16'h1818;
-      8:  return 16'h0000;
-      9:  return 16'h5d9d;
-      10: return 16'h9533;
-      11: return 16'he8e2;
-      12: return 16'h81e7;
-      13: return 16'h36f6;
-      14: return 16'h0999;
-      15: return 16'hffff;
-      default: return 16'h3600;
-    endcase
+    if (address == 16) return 16'h3600;
+    return 16'h52e6 ^ 16'((32'd1 << address) - 1);
   endfunction
 
   localparam int WRITES = 17;
-  localparam int SEARCHES = 42;
+  localparam int SEARCHES = 23;
   localparam int STEPS = WRITES + SEARCHES;
 
   logic clk = 1'b0;
@@ -76,21 +60,20 @@ module pattern_host #(
   always @(posedge clk) if (!rst_n) trim <= TRIM;
 
   // The 16 words and the replica are written first. Each word is then
-  // searched one bit off, in the bit position equal to its address, and at
-  // once as a hit, so every full match follows a different key. Four keys of
-  // odd parity miss every word, and each is followed by the word that differs
-  // from it in 15 bits. The replica is searched last, as a hit and one bit off.
+  // searched as a hit, each right after a different key, and word 15 one bit
+  // off in bit 15. Four keys miss every word in two or more bits. The replica
+  // is searched last, as a hit and one bit off.
   function automatic logic [15:0] search_key(input int number);
-    int index;
-    if (number < 32) begin
-      index = number / 2;
-      return number % 2 == 0 ? word(index) ^ (16'd1 << index) : word(index);
-    end
-    if (number < 40) begin
-      index = 2 + (number - 32) / 2;
-      return number % 2 == 0 ? ~word(index) ^ 16'd1 : word(index);
-    end
-    return number == 40 ? word(16) : word(16) ^ 16'h0100;
+    case (number)
+      16:      return word(15) ^ 16'h8000;
+      17:      return word(0) ^ 16'hf000;
+      18:      return word(3) ^ 16'h0f01;
+      19:      return word(7) ^ 16'h80f0;
+      20:      return word(12) ^ 16'h6003;
+      21:      return word(16);
+      22:      return word(16) ^ 16'h0100;
+      default: return word(number);
+    endcase
   endfunction
 
   int step = 0;

@@ -1,6 +1,7 @@
 power: 50 MHz searches with seeded random keys
 
 .include $ROOT/spice/rhcam_tile.sp
+.include $ROOT/spice/rhcam_timing.sp
 .include $ROOT/spice/rhcam_array.sp
 .include $ROOT/spice/pemtagcam.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -8,17 +9,20 @@ power: 50 MHz searches with seeded random keys
 * supply ramp, with every node starting from 0 V
 vsupply vdd 0 pwl(0 0 20n {vdd})
 
-* the macro has its own supply, so the logic's buffers stay out of its power
-vmacro macro_vdd 0 pwl(0 0 20n {vdd})
+* each block of the macro has its own supply, so the logic's buffers stay out of its power
+varray array_vdd 0 pwl(0 0 20n {vdd})
+vsearch search_vdd 0 pwl(0 0 20n {vdd})
+vsense sense_vdd 0 pwl(0 0 20n {vdd})
+vreference reference_vdd 0 pwl(0 0 20n {vdd})
 vground vss 0 0
 
 * macro
-xmacro macro_vdd vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wen wdata0
+xmacro array_vdd search_vdd sense_vdd reference_vdd vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wen wdata0
 + wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13
 + wdata14 wdata15 key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14
 + key15 search trim0 trim1 trim2 trim3 match0 match1 match2 match3 match4 match5 match6 match7
 + match8 match9 match10 match11 match12 match13 match14 match15 match16
-+ pemtagcam
++ pemtagcam_core
 
 * host and controller in Icarus, clocked at 50 MHz inside
 ahost [ host_match16 host_match15 host_match14 host_match13 host_match12 host_match11 host_match10
@@ -141,13 +145,20 @@ areceive [ logic_match16 logic_match15 logic_match14 logic_match13 logic_match12
 * ngspice drops trtol to 1 for any XSPICE device; the digital bridges need no such step, so the analog default of 7 is restored
 .control
 set xtrtol=7
-save i(vmacro) v(macro_vdd)
+save i(varray) i(vsearch) i(vsense) i(vreference) v(array_vdd)
 tran 1n 1.26u uic
 
 * searches start at 790 ns, twenty whole cycles from the fourth rising edge of search
-let power = -v(macro_vdd)*i(vmacro)
-meas tran p_average avg power from=850n to=1250n
-let p_mw = p_average*1e3
-print p_mw
+let supply = v(array_vdd)
+foreach block array search sense reference
+  let power_$block = -supply*i(v$block)
+  meas tran p_average_$block avg power_$block from=850n to=1250n
+end
+let p_array_mw = p_average_array*1e3
+let p_search_mw = p_average_search*1e3
+let p_sense_mw = p_average_sense*1e3
+let p_reference_mw = p_average_reference*1e3
+let p_mw = p_array_mw + p_search_mw + p_sense_mw + p_reference_mw
+print p_array_mw p_search_mw p_sense_mw p_reference_mw p_mw
 .endc
 .end

@@ -2,7 +2,7 @@
 
 // Ports as in the pattern host, so the power deck wires d_cosim the same way.
 module power_host #(
-    parameter logic [3:0]  TRIM = 4'd8,
+    parameter logic [3:0]  TRIM = 4'd10,
     parameter real         HALF_PERIOD = 10.0,
     parameter int          RESET_CYCLES = 4,
     parameter int          SEARCHES = 24,

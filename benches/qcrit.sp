@@ -73,7 +73,8 @@ gdn1 0 x1.xw0b0.dn1 shape 0 0
 save x1.xw0b0.d x1.xw0b0.dn x1.xw0b0.d1 x1.xw0b0.dn1 bl0 bln0
 
 let gain_per_fc = 4e-5
-let worst_fc = 100
+let ceiling_fc = 2560
+let worst_fc = 1e6
 let worst_node = -1
 let node = 0
 let probe_d = 0
@@ -81,13 +82,13 @@ let probe_dn = 0
 let probe_d1 = 0
 let probe_dn1 = 0
 
-* the top of the range first, then bisection only where it upsets
+* the charge doubles from 40 fC until the node upsets, then eight bisection steps
 repeat 4
   let low = 0
-  let high = 40
-  let charge = high
+  let high = 0
+  let charge = 40
   let steps = 0
-  while steps lt 11
+  while steps lt 8
     let gain_d = charge*gain_per_fc*(node = 0)
     let gain_dn = charge*gain_per_fc*(node = 1)
     let gain_d1 = charge*gain_per_fc*(node = 2)
@@ -106,15 +107,25 @@ repeat 4
     set runplot = $curplot
     setplot const
     let upset = {$runplot}.crossed
-    if steps = 0
+    if charge = 40
       let probe_d = probe_d + (node = 0)*{$runplot}.swing_d
       let probe_dn = probe_dn + (node = 1)*{$runplot}.swing_dn
       let probe_d1 = probe_d1 + (node = 2)*{$runplot}.swing_d1
       let probe_dn1 = probe_dn1 + (node = 3)*{$runplot}.swing_dn1
     end
     destroy $runplot
-    if steps = 0 & upset = 0
-      let steps = 11
+    if high = 0
+      if upset
+        let high = charge
+        let charge = (low + high)/2
+      else
+        let low = charge
+        let charge = 2*charge
+        if charge gt ceiling_fc
+          let high = ceiling_fc
+          let steps = 8
+        end
+      end
     else
       if upset
         let high = charge
@@ -148,10 +159,10 @@ meas tran v_bln_strike_v find v(bln0) at=537.5p
 meas tran level_high_v find v(x1.xw0b0.d) at=490p
 meas tran level_low_v find v(x1.xw0b0.dn) at=490p
 
-* 40 fC with no upset on any node reads as 40, a floor
+* no upset up to the ceiling on any node reads as the ceiling, a floor
 let qcrit_fc = worst_fc
 let qcrit_node = worst_node
-let upset_found = worst_fc lt 40
+let upset_found = worst_fc lt ceiling_fc
 echo "qcrit_fc = $&qcrit_fc"
 echo "qcrit_node = $&qcrit_node"
 echo "upset_found = $&upset_found"

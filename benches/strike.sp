@@ -1,6 +1,7 @@
 strike, particle strikes on storage nodes in standby and on compare nodes of single-bit misses before sae
 
 .include $ROOT/spice/rhcam_tile.sp
+.include $ROOT/spice/rhcam_timing.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vsupply vdd 0 {vdd}
@@ -131,25 +132,17 @@ rbln14 mid bln14 5k
 rbl15 mid bl15 5k
 rbln15 mid bln15 5k
 
-* timing row, forced single-bit miss in column 15
-xtiming0 sl0 sln0 mlt vss vdd vss rhcam_tcell
-xtiming1 sl1 sln1 mlt vss vdd vss rhcam_tcell
-xtiming2 sl2 sln2 mlt vss vdd vss rhcam_tcell
-xtiming3 sl3 sln3 mlt vss vdd vss rhcam_tcell
-xtiming4 sl4 sln4 mlt vss vdd vss rhcam_tcell
-xtiming5 sl5 sln5 mlt vss vdd vss rhcam_tcell
-xtiming6 sl6 sln6 mlt vss vdd vss rhcam_tcell
-xtiming7 sl7 sln7 mlt vss vdd vss rhcam_tcell
-xtiming8 sl8 sln8 mlt vss vdd vss rhcam_tcell
-xtiming9 sl9 sln9 mlt vss vdd vss rhcam_tcell
-xtiming10 sl10 sln10 mlt vss vdd vss rhcam_tcell
-xtiming11 sl11 sln11 mlt vss vdd vss rhcam_tcell
-xtiming12 sl12 sln12 mlt vss vdd vss rhcam_tcell
-xtiming13 sl13 sln13 mlt vss vdd vss rhcam_tcell
-xtiming14 sl14 sln14 mlt vss vdd vss rhcam_tcell
-xtiming15 sl15 sln15 mlt vdd vdd vss rhcam_tcell
-* wire estimate, 96 um of match line at 0.15 fF/um
-cwire_mlt mlt vss 14.4f
+* four cells of the replica word, which are placed as the cell itself and not as the drawn tile
+rwl16 wl16 vss 200
+xr0 wl16 bl0 bln0 sl0 sln0 ml16 vdd vss rhcam_cell
+xr1 wl16 bl1 bln1 sl1 sln1 ml16 vdd vss rhcam_cell
+xr2 wl16 bl2 bln2 sl2 sln2 ml16 vdd vss rhcam_cell
+xr3 wl16 bl3 bln3 sl3 sln3 ml16 vdd vss rhcam_cell
+xprecharge16 pre_n ml16 vdd ml_precharge
+
+* timing row
+xtiming vdd vss sl0 sln0 sl1 sln1 sl2 sln2 sl3 sln3 sl4 sln4 sl5 sln5 sl6 sln6 sl7 sln7
++ sl8 sln8 sl9 sln9 sl10 sln10 sl11 sln11 sl12 sln12 sl13 sln13 sl14 sln14 sl15 sln15 mlt rhcam_timing
 xstrobe search mlt pre_n sae vdd vss search_timing
 
 * precharge, latches and reference at the mid-scale code
@@ -192,6 +185,10 @@ gstorage4 0 xt2.xw1b0.d shape_storage 0 1.12m
 gstorage5 0 xt2.xw1b1.dn shape_storage 0 1.12m
 gstorage6 0 xt2.xw1b2.d1 shape_storage 0 1.12m
 gstorage7 0 xt2.xw1b3.dn1 shape_storage 0 1.12m
+gstorage8 xr0.d 0 shape_storage 0 1.12m
+gstorage9 xr1.dn 0 shape_storage 0 1.12m
+gstorage10 xr2.d1 0 shape_storage 0 1.12m
+gstorage11 xr3.dn1 0 shape_storage 0 1.12m
 
 * 2.8 fC into each compare node of the missing bit, words 0 and 2 miss a stored 1, words 1 and 3 a stored 0
 gcompare1w0 0 ml0 shape1 0 112u
@@ -276,8 +273,14 @@ gcompare_late3 0 ml3 shape_late 0 112u
 .ic v(xt3.xw3b2.d)={vdd} v(xt3.xw3b2.dn)=0 v(xt3.xw3b2.d1)={vdd} v(xt3.xw3b2.dn1)=0
 .ic v(xt3.xw3b3.d)=0 v(xt3.xw3b3.dn)={vdd} v(xt3.xw3b3.d1)=0 v(xt3.xw3b3.dn1)={vdd}
 
+.ic v(xr0.d)={vdd} v(xr0.dn)=0 v(xr0.d1)={vdd} v(xr0.dn1)=0
+.ic v(xr1.d)=0 v(xr1.dn)={vdd} v(xr1.d1)=0 v(xr1.dn1)={vdd}
+.ic v(xr2.d)={vdd} v(xr2.dn)=0 v(xr2.d1)={vdd} v(xr2.dn1)=0
+.ic v(xr3.d)=0 v(xr3.dn)={vdd} v(xr3.d1)=0 v(xr3.dn1)={vdd}
+
 .control
-save vdd search sae vref ml0 ml1 ml2 ml3 match0 match1 match2 match3 xt3.xw0b3.cd1
+save vdd search sae vref ml0 ml1 ml2 ml3 match0 match1 match2 match3
+save xt0.xw2b0.cd xt0.xw3b1.cdn xt3.xw0b3.cd1 xt0.xw2b0.cdn xt3.xw1b2.cdn1 xt0.xw3b1.cd xt3.xw0b3.cdn1 xt3.xw1b2.cd1
 save xt1.xw0b0.d xt1.xw0b0.dn xt1.xw0b0.d1 xt1.xw0b0.dn1
 save xt1.xw0b1.d xt1.xw0b1.dn xt1.xw0b1.d1 xt1.xw0b1.dn1
 save xt1.xw0b2.d xt1.xw0b2.dn xt1.xw0b2.d1 xt1.xw0b2.dn1
@@ -286,6 +289,7 @@ save xt2.xw1b0.d xt2.xw1b0.dn xt2.xw1b0.d1 xt2.xw1b0.dn1
 save xt2.xw1b1.d xt2.xw1b1.dn xt2.xw1b1.d1 xt2.xw1b1.dn1
 save xt2.xw1b2.d xt2.xw1b2.dn xt2.xw1b2.d1 xt2.xw1b2.dn1
 save xt2.xw1b3.d xt2.xw1b3.dn xt2.xw1b3.d1 xt2.xw1b3.dn1
+save xr0.d xr0.dn xr0.d1 xr0.dn1 xr1.d xr1.dn xr1.d1 xr1.dn1 xr2.d xr2.dn xr2.d1 xr2.dn1 xr3.d xr3.dn xr3.d1 xr3.dn1
 
 * the first search alone gives the sae instant, then the compare strikes end on it
 tran 0.5n 13n uic
@@ -313,18 +317,30 @@ let half = vecmax(v(vdd))/2
 let delay = $delay_value
 
 * storage upsets, checked in standby before the first search and at the end
-compose stored_values values 1 0 1 0 0 1 0 1
+* nodes are named in full, d dn d1 dn1 of each cell, because the sign-off renames
+* inner nodes of the extracted tile only where a name is written out
+compose stored_values values 1 0 1 0 0 1 0 1 1 0 1 0
+compose levels_early values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose levels_late values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+let position = 0
+foreach node xt1.xw0b0.d xt1.xw0b0.dn xt1.xw0b0.d1 xt1.xw0b0.dn1 xt1.xw0b1.d xt1.xw0b1.dn xt1.xw0b1.d1 xt1.xw0b1.dn1 xt1.xw0b2.d xt1.xw0b2.dn xt1.xw0b2.d1 xt1.xw0b2.dn1 xt1.xw0b3.d xt1.xw0b3.dn xt1.xw0b3.d1 xt1.xw0b3.dn1 xt2.xw1b0.d xt2.xw1b0.dn xt2.xw1b0.d1 xt2.xw1b0.dn1 xt2.xw1b1.d xt2.xw1b1.dn xt2.xw1b1.d1 xt2.xw1b1.dn1 xt2.xw1b2.d xt2.xw1b2.dn xt2.xw1b2.d1 xt2.xw1b2.dn1 xt2.xw1b3.d xt2.xw1b3.dn xt2.xw1b3.d1 xt2.xw1b3.dn1 xr0.d xr0.dn xr0.d1 xr0.dn1 xr1.d xr1.dn xr1.d1 xr1.dn1 xr2.d xr2.dn xr2.d1 xr2.dn1 xr3.d xr3.dn xr3.d1 xr3.dn1
+  meas tran level_early find v($node) at=8n
+  meas tran level_late find v($node) at=80n
+  let levels_early[position] = level_early
+  let levels_late[position] = level_late
+  let position = position + 1
+end
 let upsets = 0
 let index = 0
-foreach cell xt1.xw0b0 xt1.xw0b1 xt1.xw0b2 xt1.xw0b3 xt2.xw1b0 xt2.xw1b1 xt2.xw1b2 xt2.xw1b3
+repeat 12
   let high = stored_values[index]
-  foreach instant 8n 80n
-    meas tran level_d find v({$cell}.d) at=$instant
-    meas tran level_dn find v({$cell}.dn) at=$instant
-    meas tran level_d1 find v({$cell}.d1) at=$instant
-    meas tran level_dn1 find v({$cell}.dn1) at=$instant
-    let stored_high = (level_d gt half) & (level_d1 gt half) & (level_dn lt half) & (level_dn1 lt half)
-    let stored_low = (level_d lt half) & (level_d1 lt half) & (level_dn gt half) & (level_dn1 gt half)
+  let first = 4*index
+  let second = first + 1
+  let third = first + 2
+  let fourth = first + 3
+  foreach levels levels_early levels_late
+    let stored_high = ({$levels}[first] gt half) & ({$levels}[third] gt half) & ({$levels}[second] lt half) & ({$levels}[fourth] lt half)
+    let stored_low = ({$levels}[first] lt half) & ({$levels}[third] lt half) & ({$levels}[second] gt half) & ({$levels}[fourth] gt half)
     let right = (high & stored_high) | (not(high) & stored_low)
     let upsets = upsets + not(right)
   end
@@ -358,13 +374,30 @@ let ml_bump_mv = (ml_sense_struck - ml_sense_inner)*1000
 let struck_below_vref_mv = (vref_sense - ml_sense_struck)*1000
 let sae_delay_ns = delay*1e9
 
-* probes, the dip of a struck storage node, and an inner node at the peak of its strike against the first search
-let probe_storage_v = vecmax(v(xt1.xw0b0.d)) - vecmin(v(xt1.xw0b0.d))
-let inner_struck = 50n + delay - 25p
+* probes, the smallest swing of a struck storage node around its strike, and the
+* smallest bump of a struck inner compare node against the same instant of the first search
+let probe_storage_v = 10
+foreach node xt1.xw0b0.d xt1.xw0b1.dn xt1.xw0b2.d1 xt1.xw0b3.dn1 xt2.xw1b0.d xt2.xw1b1.dn xt2.xw1b2.d1 xt2.xw1b3.dn1 xr0.d xr1.dn xr2.d1 xr3.dn1
+  meas tran node_max max v($node) from=1.9n to=3n
+  meas tran node_min min v($node) from=1.9n to=3n
+  if node_max - node_min lt probe_storage_v
+    let probe_storage_v = node_max - node_min
+  end
+end
+let probe_compare_v = 10
 let inner_clean = 10n + delay - 25p
-meas tran inner_struck_v find v(xt3.xw0b3.cd1) at=$&inner_struck
-meas tran inner_clean_v find v(xt3.xw0b3.cd1) at=$&inner_clean
-let probe_compare_v = inner_struck_v - inner_clean_v
+* the first two strike in search 1, the next four in search 2, the last two in search 3
+let index = 0
+foreach node xt0.xw2b0.cd xt0.xw3b1.cdn xt3.xw0b3.cd1 xt0.xw2b0.cdn xt3.xw1b2.cdn1 xt0.xw3b1.cd xt3.xw0b3.cdn1 xt3.xw1b2.cd1
+  let search = 1 + (index gt 1) + (index gt 5)
+  let inner_struck = 10n + 20n*search + delay - 25p
+  meas tran inner_struck_v find v($node) at=$&inner_struck
+  meas tran inner_clean_v find v($node) at=$&inner_clean
+  if inner_struck_v - inner_clean_v lt probe_compare_v
+    let probe_compare_v = inner_struck_v - inner_clean_v
+  end
+  let index = index + 1
+end
 
 echo "upsets = $&upsets"
 echo "false_matches = $&false_matches"

@@ -92,3 +92,38 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - serious
      - The margin bench has a review mode that trims at 1.8 V and 27 C within the same ngspice run, so with the same mismatch draw, and holds that code at the corner. In the one sample run at ss it held code 9 and gave 503 mV against 446 mV at the corner's own code. The CI figure is still the margin at the corner's own code, because the review mode doubles the CPU time of a sample, so the case stays open and listed.
      - margin bench review mode
+
+Review of the sense timing
+--------------------------
+
+The sense timing was changed after the first whole-circuit landing, because a single-bit miss had fully discharged by sense (V2 below). The new scheme, written in the sense timing document, was given with the specification to one reviewer who had no part in it. The reviewer built the word, the timing row, the strobe, the ladder and five latches on schematic transistors and swept every code at seven conditions. The plan was then changed as the table says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Trimmed on transistors at 1.8 V and 27 C, the window was codes 4 to 13 at ss against a centre of the two levels near code 10.3, and the margin at the held code at fs, 1.6 V and 105 C was 195 mV before the budget's own lines and 49 mV after them. The budget had taken the separation at ss and -40 C, where it is largest.
+     - serious
+     - The latch's input pair is symmetric, which moves the upper edge from 13 to 14 or 15 (T3). The margin budget takes the least separation, at fs, 1.6 V and 105 C, and keeps 98 mV over 60 mV. The margin and trim_centre rows are judged on the levels and offsets at sense, as the specification defines them, and a trim on transistors at every corner prints its distance from that centre.
+     - margin, trim_centre, trim bench row
+   * - T2
+     - With vref below about 0.75 V at ss and -40 C (0.70 V at fs and 105 C) the latch never resolved a single-bit miss, because the miss falls below threshold before the latch regenerates. The SR stage then kept the previous result, so a trim that searched the miss first would see it read 0 at code 0 and fail.
+     - serious
+     - The trim searches the full match before the miss at every code, so an undecided miss keeps the full match's 1 and the code fails. The input pair is larger and shorter (3/0.3) with a 4/0.15 tail, which lowers the floor by about one code. The floor still sets the window's lower edge at cold, one or two codes above the miss level, and this is recorded with the latch.
+     - trim bench at every corner, trim self-checking bench
+   * - T3
+     - The vref input device was wider than the ml device, an offset of 85 to 110 mV towards a miss, so a full match 110 mV above code 14 read 0 and the upper edge was 13.
+     - minor
+     - Symmetric 3/0.3 pair. The trim already accepts a window that reaches code 15.
+     - trim bench, margin bench offsets
+   * - T4
+     - The share of a single-bit miss moved by 0.079 between trim at ss, 1.8 V and 27 C and use at 1.6 V and -40 C, against 0.04 to 0.06 in the plan, so the drift line was 63 mV against 50 mV.
+     - minor
+     - The drift line is 65 mV.
+     - margin at the held code

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
-LEVELS = [ROOT / "spice" / name for name in ("rhcam_tile.sp", "rhcam_array.sp", "pemtagcam.sp")]
+LEVELS = [ROOT / "spice" / name for name in ("rhcam_tile.sp", "rhcam_timing.sp", "rhcam_array.sp", "pemtagcam.sp")]
 CELLS = ["rhcam_cell", "rhcam_tcell", "bl_eqwd", "bl_bias", "sl_driver", "search_timing", "ml_precharge",
          "sense_latch", "ref_ladder"]
 MACRO_PORTS = ("vdd vss " + " ".join(f"wl{word}" for word in range(17)) + " wen "

@@ -23,10 +23,10 @@ T {1 um for miss matching} 40 180 0 0 0.2 0.2 {}
 T {1 um for miss matching} 340 180 0 0 0.2 0.2 {}
 T {1 um for miss matching} 640 180 0 0 0.2 0.2 {}
 T {1 um for miss matching} 940 180 0 0 0.2 0.2 {}
-T {1 um for miss matching} 40 380 0 0 0.2 0.2 {}
-T {1 um for miss matching} 340 380 0 0 0.2 0.2 {}
-T {1 um for miss matching} 640 380 0 0 0.2 0.2 {}
-T {1 um for miss matching} 940 380 0 0 0.2 0.2 {}
+T {area of 1/0.15, a third of its current} 40 380 0 0 0.2 0.2 {}
+T {area of 1/0.15, a third of its current} 340 380 0 0 0.2 0.2 {}
+T {area of 1/0.15, a third of its current} 640 380 0 0 0.2 0.2 {}
+T {area of 1/0.15, a third of its current} 940 380 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -300 0 0 {name=p1 lab=wl}
 C {devices/iopin.sym} -300 -200 0 0 {name=p2 lab=bl}
 C {devices/iopin.sym} -300 -100 0 0 {name=p3 lab=bln}
@@ -115,22 +115,22 @@ C {devices/lab_pin.sym} 920 170 0 0 {name=l61 lab=ml}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l62 lab=dn1}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l63 lab=cdn1}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Msd L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Msd L=0.3 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l65 lab=cd}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l66 lab=sln}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=Msdn L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=Msdn L=0.3 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l69 lab=cdn}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l70 lab=sl}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=Msd1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=Msd1 L=0.3 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 370 0 0 {name=l73 lab=cd1}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l74 lab=sln}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=Msdn1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=Msdn1 L=0.3 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 370 0 0 {name=l77 lab=cdn1}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l78 lab=sl}
 C {devices/lab_pin.sym} 920 430 0 0 {name=l79 lab=vss}

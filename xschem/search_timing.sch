@@ -6,7 +6,7 @@ S {}
 E {}
 T {strobe from the timing row} 0 -700 0 0 0.3 0.3 {}
 T {non-overlapped precharge} 0 100 0 0 0.3 0.3 {}
-T {The pull-up is wide and the pull-down long, so the inverter trips high and sae follows the fall of mlt closely.} 0 -750 0 0 0.2 0.2 {}
+T {The timing row falls four times as fast as a single-bit miss, and the detector trips near half the supply. The strobe needs no search gate, because mlt is precharged whenever search is low.} 0 -750 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -500 -600 0 0 {name=p1 lab=search}
 C {devices/ipin.sym} -500 -550 0 0 {name=p2 lab=mlt}
 C {devices/opin.sym} -400 -500 0 0 {name=p3 lab=pre_n}
@@ -14,61 +14,47 @@ C {devices/opin.sym} -400 -450 0 0 {name=p4 lab=sae}
 C {devices/iopin.sym} -400 -400 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 -350 0 0 {name=p6 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} -200 -450 0 0 {name=MS1 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {wide, high trip point} -160 -430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -450 0 0 {name=MS1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {balanced, trips near vdd/2} -160 -430 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -180 -480 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -220 -450 0 0 {name=l2 lab=mlt}
-C {devices/lab_pin.sym} -180 -420 0 0 {name=l3 lab=tripped}
+C {devices/lab_pin.sym} -180 -420 0 0 {name=l3 lab=detect}
 C {devices/lab_pin.sym} -180 -450 0 0 {name=l4 lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} -200 -300 0 0 {name=MS2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {long, high trip point} -160 -280 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -180 -330 0 0 {name=l5 lab=tripped}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -300 0 0 {name=MS2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {balanced, trips near vdd/2} -160 -280 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -180 -330 0 0 {name=l5 lab=detect}
 C {devices/lab_pin.sym} -220 -300 0 0 {name=l6 lab=mlt}
 C {devices/lab_pin.sym} -180 -270 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} -180 -300 0 0 {name=l8 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 100 -600 0 0 {name=MS3 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {nand, drives the sae driver} 140 -580 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 120 -630 0 0 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 80 -600 0 0 {name=l10 lab=tripped}
-C {devices/lab_pin.sym} 120 -570 0 0 {name=l11 lab=strobenand}
-C {devices/lab_pin.sym} 120 -600 0 0 {name=l12 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -450 0 0 {name=MS3 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {stage effort near 3} 140 -430 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 120 -480 0 0 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 80 -450 0 0 {name=l10 lab=detect}
+C {devices/lab_pin.sym} 120 -420 0 0 {name=l11 lab=strobe_n}
+C {devices/lab_pin.sym} 120 -450 0 0 {name=l12 lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8.sym} 100 -450 0 0 {name=MS4 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {nand, drives the sae driver} 140 -430 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 120 -480 0 0 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 80 -450 0 0 {name=l14 lab=search}
-C {devices/lab_pin.sym} 120 -420 0 0 {name=l15 lab=strobenand}
-C {devices/lab_pin.sym} 120 -450 0 0 {name=l16 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=MS4 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {stage effort near 3} 140 -280 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 120 -330 0 0 {name=l13 lab=strobe_n}
+C {devices/lab_pin.sym} 80 -300 0 0 {name=l14 lab=detect}
+C {devices/lab_pin.sym} 120 -270 0 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 120 -300 0 0 {name=l16 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=MS5 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {series pair, drives the sae driver} 140 -280 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 120 -330 0 0 {name=l17 lab=strobenand}
-C {devices/lab_pin.sym} 80 -300 0 0 {name=l18 lab=tripped}
-C {devices/lab_pin.sym} 120 -270 0 0 {name=l19 lab=strobestack}
-C {devices/lab_pin.sym} 120 -300 0 0 {name=l20 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 100 -150 0 0 {name=MS6 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {series pair, drives the sae driver} 140 -130 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 120 -180 0 0 {name=l21 lab=strobestack}
-C {devices/lab_pin.sym} 80 -150 0 0 {name=l22 lab=search}
-C {devices/lab_pin.sym} 120 -120 0 0 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 120 -150 0 0 {name=l24 lab=vss}
-
-C {sky130_fd_pr/pfet_01v8.sym} 400 -450 0 0 {name=MS7 L=0.15 W=24 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -450 0 0 {name=MS5 L=0.15 W=24 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {drives 17 latch tails and wire} 440 -430 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 420 -480 0 0 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 380 -450 0 0 {name=l26 lab=strobenand}
-C {devices/lab_pin.sym} 420 -420 0 0 {name=l27 lab=sae}
-C {devices/lab_pin.sym} 420 -450 0 0 {name=l28 lab=vdd}
+C {devices/lab_pin.sym} 420 -480 0 0 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 380 -450 0 0 {name=l18 lab=strobe_n}
+C {devices/lab_pin.sym} 420 -420 0 0 {name=l19 lab=sae}
+C {devices/lab_pin.sym} 420 -450 0 0 {name=l20 lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MS8 L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MS6 L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {drives 17 latch tails and wire} 440 -280 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 420 -330 0 0 {name=l29 lab=sae}
-C {devices/lab_pin.sym} 380 -300 0 0 {name=l30 lab=strobenand}
-C {devices/lab_pin.sym} 420 -270 0 0 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 420 -300 0 0 {name=l32 lab=vss}
+C {devices/lab_pin.sym} 420 -330 0 0 {name=l21 lab=sae}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l22 lab=strobe_n}
+C {devices/lab_pin.sym} 420 -270 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 420 -300 0 0 {name=l24 lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MD1 L=0.3 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {slow delay stage} 40 220 0 0 0.15 0.15 {}

@@ -15,23 +15,23 @@ C {devices/opin.sym} -300 -150 0 0 {name=p4 lab=match}
 C {devices/iopin.sym} -300 -100 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -300 -50 0 0 {name=p6 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {tail, sets decision speed} 240 420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail, fast decision at low codes} 240 420 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l1 lab=tail}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l2 lab=sae}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l4 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 100 250 0 0 {name=M2 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {input pair 2/0.5 for offset} 140 270 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 250 0 0 {name=M2 L=0.3 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input pair, area of 2/0.5} 140 270 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 120 220 0 0 {name=l5 lab=left}
 C {devices/lab_pin.sym} 80 250 0 0 {name=l6 lab=ml}
 C {devices/lab_pin.sym} 120 280 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 120 250 0 0 {name=l8 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=M3 L=0.5 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {wider, offset towards a miss} 440 270 0 0 0.15 0.15 {}
-T {The vref device is wider than the ml device, so that a full match, which precharge feedthrough lifts about 10 mV above vdd, still reads 0 at code 15 and the trim window keeps a real upper edge.} 0 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=M3 L=0.3 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {matched to the ml device} 440 270 0 0 0.15 0.15 {}
+T {The input pair is symmetric. A full match can read 1 at code 15, where vref is vdd, and the trim accepts a window that reaches code 15. Below about 0.75 V on vref at ss and -40 C neither input device conducts before the miss has fallen away, so the latch does not decide and the SR stage keeps the previous result.} 0 -520 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 220 0 0 {name=l9 lab=right}
 C {devices/lab_pin.sym} 380 250 0 0 {name=l10 lab=vref}
 C {devices/lab_pin.sym} 420 280 0 0 {name=l11 lab=tail}
