@@ -7,9 +7,9 @@ CONFIG := signoff/pemtagcam.toml
 CELLS := rhcam_cell rhcam_tcell bl_eqwd bl_bias sl_driver search_timing ml_precharge sense_latch ref_ladder
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists deps test pattern signoff clean
+.PHONY: all netlists deps test pattern signoff clean layout crossings
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -18,6 +18,18 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "no netlist for $*"; rm -f $@; exit 1; }
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/gds/rhcam_tile.gds
+
+# magic keeps running on a script error, so the GDS is removed first and checked after
+build/gds/rhcam_tile.gds: layout/rhcam_tile.tcl
+	@mkdir -p build/gds build/layout
+	@rm -f $@
+	cd build/layout && TILE_GDS=../gds/rhcam_tile.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rhcam_tile.tcl </dev/null > rhcam_tile.log 2>&1
+	@grep -E '^(homologous_um|cell_um|tile_um|magic_drc) =' build/layout/rhcam_tile.log
+	@test -s $@ || { echo "no GDS for rhcam_tile, see build/layout/rhcam_tile.log"; exit 1; }
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -31,6 +43,10 @@ pattern: deps netlists rtl
 signoff: deps netlists rtl
 	signoff run $(CONFIG)
 
+# outside CI, each block's shortest bench at the crossings of the ranges, on two cores
+crossings: deps netlists rtl
+	signoff run crossings/crossings.toml -j 2 --out build/crossings
+
 clean:
 	rm -rf build
 
@@ -40,7 +56,7 @@ TRIM_RTL := rtl/pemtagcam_trim.sv $(CONTROL_RTL)
 
 .PHONY: rtl
 
-rtl: build/rtl/trim_levels.vvp build/rtl/pemtagcam_trim_tb.vvp build/rtl/pattern_host.vvp build/rtl/power_host.vvp
+rtl: build/rtl/trim_levels.vvp build/rtl/pemtagcam_trim_tb.vvp build/rtl/pattern_host.vvp build/rtl/power_host.vvp build/rtl/trim_host.vvp
 
 build/rtl/trim_levels.vvp: tb/trim_levels.sv $(TRIM_RTL)
 	@mkdir -p build/rtl
@@ -55,5 +71,9 @@ build/rtl/pattern_host.vvp: benches/pattern_host.sv $(CONTROL_RTL)
 	$(IVERILOG) -o $@ $^
 
 build/rtl/power_host.vvp: benches/power_host.sv $(CONTROL_RTL)
+	@mkdir -p build/rtl
+	$(IVERILOG) -o $@ $^
+
+build/rtl/trim_host.vvp: benches/trim_host.sv $(TRIM_RTL)
 	@mkdir -p build/rtl
 	$(IVERILOG) -o $@ $^

@@ -17,71 +17,71 @@ xtile3 vdd 0 wl0 wl1 wl2 wl3 bl12 bln12 bl13 bln13 bl14 bln14 bl15 bln15
 xtiming vdd 0 sl0 sln0 sl1 sln1 sl2 sln2 sl3 sln3 sl4 sln4 sl5 sln5 sl6 sln6 sl7 sln7
 + sl8 sln8 sl9 sln9 sl10 sln10 sl11 sln11 sl12 sln12 sl13 sln13 sl14 sln14 sl15 sln15 mlt rhcam_timing
 
-* rest of the array on each search line: 13 rows of two 0.5/0.3 compare gates and 13 rows of wire
-xload_sl0 0 sl0 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xload_sln0 0 sln0 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-cload_sl0 sl0 0 9.8f
-cload_sln0 sln0 0 9.8f
-xload_sl1 0 sl1 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xload_sln1 0 sln1 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-cload_sl1 sl1 0 9.8f
-cload_sln1 sln1 0 9.8f
-xload_sl2 0 sl2 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xload_sln2 0 sln2 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-cload_sl2 sl2 0 9.8f
-cload_sln2 sln2 0 9.8f
-xload_sl3 0 sl3 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xload_sln3 0 sln3 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-cload_sl3 sl3 0 9.8f
-cload_sln3 sln3 0 9.8f
-xload_sl4 0 sl4 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xload_sln4 0 sln4 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-cload_sl4 sl4 0 9.8f
-cload_sln4 sln4 0 9.8f
-xload_sl5 0 sl5 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xload_sln5 0 sln5 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-cload_sl5 sl5 0 9.8f
-cload_sln5 sln5 0 9.8f
-xload_sl6 0 sl6 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xload_sln6 0 sln6 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-cload_sl6 sl6 0 9.8f
-cload_sln6 sln6 0 9.8f
-xload_sl7 0 sl7 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xload_sln7 0 sln7 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-cload_sl7 sl7 0 9.8f
-cload_sln7 sln7 0 9.8f
-xload_sl8 0 sl8 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xload_sln8 0 sln8 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-cload_sl8 sl8 0 9.8f
-cload_sln8 sln8 0 9.8f
-xload_sl9 0 sl9 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xload_sln9 0 sln9 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-cload_sl9 sl9 0 9.8f
-cload_sln9 sln9 0 9.8f
-xload_sl10 0 sl10 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xload_sln10 0 sln10 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-cload_sl10 sl10 0 9.8f
-cload_sln10 sln10 0 9.8f
-xload_sl11 0 sl11 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xload_sln11 0 sln11 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-cload_sl11 sl11 0 9.8f
-cload_sln11 sln11 0 9.8f
-xload_sl12 0 sl12 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xload_sln12 0 sln12 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-cload_sl12 sl12 0 9.8f
-cload_sln12 sln12 0 9.8f
-xload_sl13 0 sl13 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xload_sln13 0 sln13 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-cload_sl13 sl13 0 9.8f
-cload_sln13 sln13 0 9.8f
-xload_sl14 0 sl14 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xload_sln14 0 sln14 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-cload_sl14 sl14 0 9.8f
-cload_sln14 sln14 0 9.8f
-xload_sl15 0 sl15 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xload_sln15 0 sln15 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-cload_sl15 sl15 0 9.8f
-cload_sln15 sln15 0 9.8f
+* rest of the array on each search line: 13 rows of two 0.5/0.3 compare gates and 13 rows of wire at 2.75 fF, as in the extracted tile
+xload_sl0 0 sl0 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xload_sln0 0 sln0 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+cload_sl0 sl0 0 36f
+cload_sln0 sln0 0 36f
+xload_sl1 0 sl1 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xload_sln1 0 sln1 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+cload_sl1 sl1 0 36f
+cload_sln1 sln1 0 36f
+xload_sl2 0 sl2 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xload_sln2 0 sln2 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+cload_sl2 sl2 0 36f
+cload_sln2 sln2 0 36f
+xload_sl3 0 sl3 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xload_sln3 0 sln3 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+cload_sl3 sl3 0 36f
+cload_sln3 sln3 0 36f
+xload_sl4 0 sl4 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xload_sln4 0 sln4 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+cload_sl4 sl4 0 36f
+cload_sln4 sln4 0 36f
+xload_sl5 0 sl5 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xload_sln5 0 sln5 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+cload_sl5 sl5 0 36f
+cload_sln5 sln5 0 36f
+xload_sl6 0 sl6 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xload_sln6 0 sln6 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+cload_sl6 sl6 0 36f
+cload_sln6 sln6 0 36f
+xload_sl7 0 sl7 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xload_sln7 0 sln7 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+cload_sl7 sl7 0 36f
+cload_sln7 sln7 0 36f
+xload_sl8 0 sl8 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xload_sln8 0 sln8 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+cload_sl8 sl8 0 36f
+cload_sln8 sln8 0 36f
+xload_sl9 0 sl9 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xload_sln9 0 sln9 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+cload_sl9 sl9 0 36f
+cload_sln9 sln9 0 36f
+xload_sl10 0 sl10 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xload_sln10 0 sln10 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+cload_sl10 sl10 0 36f
+cload_sln10 sln10 0 36f
+xload_sl11 0 sl11 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xload_sln11 0 sln11 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+cload_sl11 sl11 0 36f
+cload_sln11 sln11 0 36f
+xload_sl12 0 sl12 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xload_sln12 0 sln12 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+cload_sl12 sl12 0 36f
+cload_sln12 sln12 0 36f
+xload_sl13 0 sl13 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xload_sln13 0 sln13 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+cload_sl13 sl13 0 36f
+cload_sln13 sln13 0 36f
+xload_sl14 0 sl14 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xload_sln14 0 sln14 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+cload_sl14 sl14 0 36f
+cload_sln14 sln14 0 36f
+xload_sl15 0 sl15 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xload_sln15 0 sln15 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+cload_sl15 sl15 0 36f
+cload_sln15 sln15 0 36f
 
 * bitline drivers and bias
 xbias vmid vdd 0 bl_bias

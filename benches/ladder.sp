@@ -63,10 +63,12 @@ set supply = "$&value"
 let value = $supply / 2
 set half = "$&value"
 
+* Accumulators are shell variables, because a vector made after an analysis lives in that analysis's plot.
 * taps and the series resistance of the two switch trees at every code
 alterparam hold = 1
-let worst_switch = 0
-let worst_current = 0
+set worst_switch = 0
+set worst_current = 0
+set worst_tap_error = 0
 set code = 0
 while $code lt 16
   alterparam first = $code
@@ -74,63 +76,91 @@ while $code lt 16
   reset
   op
   let tap = v(vref)
-  echo "ladder.tap$code = $&tap"
+  echo "tap$code = $&tap"
   let current = -i(vladdersupply)
-  if current gt worst_current
-    let worst_current = current
+  if current gt $worst_current
+    set worst_current = "$&current"
   end
   if $code lt 15
+    let error = abs(tap - ($code + 4) / 19 * $supply)
+    if error gt $worst_tap_error
+      set worst_tap_error = "$&error"
+    end
     let bottom = $code + 4
     set bottom = "$&bottom"
     let upper = (v(vddladder) - v(xladder.u$code)) / current
     let lower = v(xladder.b$bottom) / current
-    if upper gt worst_switch
-      let worst_switch = upper
+    if upper gt $worst_switch
+      set worst_switch = "$&upper"
     end
-    if lower gt worst_switch
-      let worst_switch = lower
+    if lower gt $worst_switch
+      set worst_switch = "$&lower"
     end
   end
   let value = $code + 1
   set code = "$&value"
 end
-let current_ua = worst_current * 1e6
-echo "ladder.current_ua = $&current_ua"
-echo "ladder.switch_ohm = $&worst_switch"
 
-* code step 7 to 8 at 20 ns, every tree switch changes, no searches
+* code steps at 20 ns, read 8 cycles of 20 ns later against the new code's operating point
+* 5 to 6 has the highest source resistance, 7 to 8 changes every tree switch, 1 to 2 is at the low taps
 save v(vref) v(sae)
-alterparam first = 7
-alterparam second = 8
-reset
-tran 100p 800n
-meas tran settled find v(vref) at=780n
-meas tran after_hold find v(vref) at=180n
-let step_error_mv = 1000 * abs(after_hold - settled)
-echo "ladder.step_error_mv = $&step_error_mv"
-
-* kickback, ten back-to-back searches at code 9 from 50 ns
-alterparam hold = 0
-alterparam first = 9
-alterparam second = 9
-reset
-tran 100p 250n
-meas tran before find v(vref) at=49n
-let worst_kick = 0
-set count = 2
-while $count le 10
-  meas tran at_sense find v(vref) when v(sae)=$half rise=$count
-  let kick = abs(at_sense - before)
-  if kick gt worst_kick
-    let worst_kick = kick
+set step_error = 0
+foreach from 5 7 1
+  let value = $from + 1
+  set to = "$&value"
+  alterparam first = $to
+  alterparam second = $to
+  reset
+  op
+  let value = v(vref)
+  set final = "$&value"
+  alterparam first = $from
+  reset
+  tran 100p 190n
+  meas tran after_hold find v(vref) at=180n
+  let error = abs(after_hold - $final)
+  if error gt $step_error
+    set step_error = "$&error"
   end
-  let value = $count + 1
-  set count = "$&value"
 end
-meas tran lowest min v(vref) from=50n to=250n
-let kick_mv = 1000 * worst_kick
-let peak_kick_mv = 1000 * (before - lowest)
-echo "ladder.kick_at_sense_mv = $&kick_mv"
-echo "ladder.kick_peak_mv = $&peak_kick_mv"
+
+* kickback, ten back-to-back searches from 50 ns at the operating code 9 and at code 5
+alterparam hold = 0
+set kick = 0
+set peak = 0
+foreach code 9 5
+  alterparam first = $code
+  alterparam second = $code
+  reset
+  tran 100p 250n
+  meas tran before find v(vref) at=49n
+  set count = 2
+  while $count le 10
+    meas tran at_sense find v(vref) when v(sae)=$half rise=$count
+    let error = abs(at_sense - before)
+    if error gt $kick
+      set kick = "$&error"
+    end
+    let value = $count + 1
+    set count = "$&value"
+  end
+  meas tran lowest min v(vref) from=50n to=250n
+  let error = before - lowest
+  if error gt $peak
+    set peak = "$&error"
+  end
+end
+
+let current_ua = $worst_current * 1e6
+let tap_error_mv = $worst_tap_error * 1000
+let step_error_mv = $step_error * 1000
+let kick_at_sense_mv = $kick * 1000
+let kick_peak_mv = $peak * 1000
+echo "current_ua = $&current_ua"
+echo "switch_ohm = $worst_switch"
+echo "tap_error_mv = $&tap_error_mv"
+echo "step_error_mv = $&step_error_mv"
+echo "kick_at_sense_mv = $&kick_at_sense_mv"
+echo "kick_peak_mv = $&kick_peak_mv"
 .endc
 .end

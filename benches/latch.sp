@@ -112,9 +112,9 @@ while $count lt 12
 end
 let offset_mv = 500 * ($below + $above)
 
-echo "latch.offset_mv = $&offset_mv"
-echo "latch.t_decide_ps = $t_decide_ps"
-echo "latch.t_decide_low_ps = $t_decide_low_ps"
-echo "latch.wrong_decisions = $wrong"
+echo "offset_mv = $&offset_mv"
+echo "t_decide_ps = $t_decide_ps"
+echo "t_decide_low_ps = $t_decide_low_ps"
+echo "wrong_decisions = $wrong"
 .endc
 .end

@@ -49,39 +49,39 @@ xdriver13 key13 search sl13 sln13 vdd vss sl_driver
 xdriver14 key14 search sl14 sln14 vdd vss sl_driver
 xdriver15 key15 search sl15 sln15 vdd vss sl_driver
 
-* estimate of the 12 other words and the replica on each search line, 4.2 fF a row
-cload_sl0 sl0 vss 55f
-cload_sln0 sln0 vss 55f
-cload_sl1 sl1 vss 55f
-cload_sln1 sln1 vss 55f
-cload_sl2 sl2 vss 55f
-cload_sln2 sln2 vss 55f
-cload_sl3 sl3 vss 55f
-cload_sln3 sln3 vss 55f
-cload_sl4 sl4 vss 55f
-cload_sln4 sln4 vss 55f
-cload_sl5 sl5 vss 55f
-cload_sln5 sln5 vss 55f
-cload_sl6 sl6 vss 55f
-cload_sln6 sln6 vss 55f
-cload_sl7 sl7 vss 55f
-cload_sln7 sln7 vss 55f
-cload_sl8 sl8 vss 55f
-cload_sln8 sln8 vss 55f
-cload_sl9 sl9 vss 55f
-cload_sln9 sln9 vss 55f
-cload_sl10 sl10 vss 55f
-cload_sln10 sln10 vss 55f
-cload_sl11 sl11 vss 55f
-cload_sln11 sln11 vss 55f
-cload_sl12 sl12 vss 55f
-cload_sln12 sln12 vss 55f
-cload_sl13 sl13 vss 55f
-cload_sln13 sln13 vss 55f
-cload_sl14 sl14 vss 55f
-cload_sln14 sln14 vss 55f
-cload_sl15 sl15 vss 55f
-cload_sln15 sln15 vss 55f
+* the 12 other words and the replica on each search line, two 0.5/0.3 gates and 2.75 fF of extracted wire a row
+cload_sl0 sl0 vss 78f
+cload_sln0 sln0 vss 78f
+cload_sl1 sl1 vss 78f
+cload_sln1 sln1 vss 78f
+cload_sl2 sl2 vss 78f
+cload_sln2 sln2 vss 78f
+cload_sl3 sl3 vss 78f
+cload_sln3 sln3 vss 78f
+cload_sl4 sl4 vss 78f
+cload_sln4 sln4 vss 78f
+cload_sl5 sl5 vss 78f
+cload_sln5 sln5 vss 78f
+cload_sl6 sl6 vss 78f
+cload_sln6 sln6 vss 78f
+cload_sl7 sl7 vss 78f
+cload_sln7 sln7 vss 78f
+cload_sl8 sl8 vss 78f
+cload_sln8 sln8 vss 78f
+cload_sl9 sl9 vss 78f
+cload_sln9 sln9 vss 78f
+cload_sl10 sl10 vss 78f
+cload_sln10 sln10 vss 78f
+cload_sl11 sl11 vss 78f
+cload_sln11 sln11 vss 78f
+cload_sl12 sl12 vss 78f
+cload_sln12 sln12 vss 78f
+cload_sl13 sl13 vss 78f
+cload_sln13 sln13 vss 78f
+cload_sl14 sl14 vss 78f
+cload_sln14 sln14 vss 78f
+cload_sl15 sl15 vss 78f
+cload_sln15 sln15 vss 78f
 
 * words 0 to 3, four tiles across, word lines low
 rwl0 wl0 vss 200

@@ -1,4 +1,5 @@
 search path timing, search to sl, timing row to sae, sae to 17 latches
+.include $ROOT/spice/rhcam_timing.sp
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -9,7 +10,7 @@ xbuffer1 searchsource searchmid vdd vss inverter wn=0.65 wp=1
 xbuffer2 searchmid search vdd vss inverter wn=1.3 wp=2
 cwire_search search vss 10f
 
-* keys alternate so that sl and sln both rise, column 15 holds the forced miss
+* keys alternate so that sl and sln both rise
 xdriver0 vdd search sl0 sln0 vdd vss sl_driver
 xdriver1 vss search sl1 sln1 vdd vss sl_driver
 xdriver2 vdd search sl2 sln2 vdd vss sl_driver
@@ -27,32 +28,16 @@ xdriver13 vss search sl13 sln13 vdd vss sl_driver
 xdriver14 vdd search sl14 sln14 vdd vss sl_driver
 xdriver15 vss search sl15 sln15 vdd vss sl_driver
 
-* timing row
-xtiming0 sl0 sln0 mlt vss vdd vss rhcam_tcell
-xtiming1 sl1 sln1 mlt vss vdd vss rhcam_tcell
-xtiming2 sl2 sln2 mlt vss vdd vss rhcam_tcell
-xtiming3 sl3 sln3 mlt vss vdd vss rhcam_tcell
-xtiming4 sl4 sln4 mlt vss vdd vss rhcam_tcell
-xtiming5 sl5 sln5 mlt vss vdd vss rhcam_tcell
-xtiming6 sl6 sln6 mlt vss vdd vss rhcam_tcell
-xtiming7 sl7 sln7 mlt vss vdd vss rhcam_tcell
-xtiming8 sl8 sln8 mlt vss vdd vss rhcam_tcell
-xtiming9 sl9 sln9 mlt vss vdd vss rhcam_tcell
-xtiming10 sl10 sln10 mlt vss vdd vss rhcam_tcell
-xtiming11 sl11 sln11 mlt vss vdd vss rhcam_tcell
-xtiming12 sl12 sln12 mlt vss vdd vss rhcam_tcell
-xtiming13 sl13 sln13 mlt vss vdd vss rhcam_tcell
-xtiming14 sl14 sln14 mlt vss vdd vss rhcam_tcell
-xtiming15 sl15 sln15 mlt vdd vdd vss rhcam_tcell
+* timing row, forced columns 0, 5, 10 and 15
+xtiming vdd vss sl0 sln0 sl1 sln1 sl2 sln2 sl3 sln3 sl4 sln4 sl5 sln5 sl6 sln6 sl7 sln7
++ sl8 sln8 sl9 sln9 sl10 sln10 sl11 sln11 sl12 sln12 sl13 sln13 sl14 sln14 sl15 sln15 mlt rhcam_timing
 xprechargetiming pre_n mlt vdd ml_precharge
-* wire estimate, 96 um of match line at 0.15 fF/um
-cwire_mlt mlt vss 14.4f
 
 xstrobe search mlt pre_n sae vdd vss search_timing
 
-* compare gates of the 17 other rows on each search line, 2 per cell
+* compare gates of the 17 other rows on each search line, two 0.5/0.3 per cell
 .subckt searchload line vss
-xgates vss line vss vss sky130_fd_pr__nfet_01v8 w=34 l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58
+xgates vss line vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.3 ad=4.93 as=4.93 pd=34.58 ps=34.58
 * wire estimate, 17 rows
 cwire line vss 15f
 .ends
@@ -142,9 +127,9 @@ xlatch15 mlrest vref sae match15 vdd vss sense_latch
 cmatch15 match15 vss 5f
 xlatch16 mlrest vref sae match16 vdd vss sense_latch
 cmatch16 match16 vss 5f
-vreference referencesource 0 {0.7*vdd}
-rreference referencesource vref 2k
-creference vref vss 5p
+* reference ladder at code 9
+xladder vdd vss vss vdd vref vdd vss ref_ladder
+cwire_vref vref vss 22f
 
 * wire estimates along the 18 rows, about 110 um at 0.2 fF/um
 cwire_pre pre_n vss 22f
@@ -155,7 +140,25 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
+* timing line precharged, every sr stage at match = 0
 .ic v(mlt)={vdd}
+.ic v(xlatch0.held)=0 v(xlatch0.heldn)={vdd}
+.ic v(xlatch1.held)=0 v(xlatch1.heldn)={vdd}
+.ic v(xlatch2.held)=0 v(xlatch2.heldn)={vdd}
+.ic v(xlatch3.held)=0 v(xlatch3.heldn)={vdd}
+.ic v(xlatch4.held)=0 v(xlatch4.heldn)={vdd}
+.ic v(xlatch5.held)=0 v(xlatch5.heldn)={vdd}
+.ic v(xlatch6.held)=0 v(xlatch6.heldn)={vdd}
+.ic v(xlatch7.held)=0 v(xlatch7.heldn)={vdd}
+.ic v(xlatch8.held)=0 v(xlatch8.heldn)={vdd}
+.ic v(xlatch9.held)=0 v(xlatch9.heldn)={vdd}
+.ic v(xlatch10.held)=0 v(xlatch10.heldn)={vdd}
+.ic v(xlatch11.held)=0 v(xlatch11.heldn)={vdd}
+.ic v(xlatch12.held)=0 v(xlatch12.heldn)={vdd}
+.ic v(xlatch13.held)=0 v(xlatch13.heldn)={vdd}
+.ic v(xlatch14.held)=0 v(xlatch14.heldn)={vdd}
+.ic v(xlatch15.held)=0 v(xlatch15.heldn)={vdd}
+.ic v(xlatch16.held)=0 v(xlatch16.heldn)={vdd}
 
 .control
 save v(search) v(sl0) v(sln1) v(sl15) v(sln15) v(mlt) v(sae) v(pre_n) v(match0)
@@ -163,8 +166,6 @@ let value = @vsupply[dc]
 set supply = "$&value"
 let value = $supply / 2
 set half = "$&value"
-let value = 0.75 * $supply
-set trip = "$&value"
 let value = 0.1 * $supply
 set floor = "$&value"
 tran 10p 12n
@@ -175,8 +176,8 @@ let t_sl = t_sl_rise
 if t_sln_rise gt t_sl_rise
   let t_sl = t_sln_rise
 end
-meas tran t_row trig v(sln15) val=$half rise=1 targ v(mlt) val=$trip fall=1
-meas tran t_sae trig v(mlt) val=$trip fall=1 targ v(sae) val=$half rise=1
+meas tran t_row trig v(sln15) val=$half rise=1 targ v(mlt) val=$half fall=1
+meas tran t_sae trig v(mlt) val=$half fall=1 targ v(sae) val=$half rise=1
 meas tran t_search_sae trig v(search) val=$half rise=1 targ v(sae) val=$half rise=1
 meas tran mlt_at_sae find v(mlt) when v(sae)=$half rise=1
 meas tran t_match trig v(sae) val=$half rise=1 targ v(match0) val=$half rise=1
@@ -200,13 +201,13 @@ let t_search_sae_ps = t_search_sae * 1e12
 let t_match_ps = t_match * 1e12
 let precharge_gap_ps = gap * 1e12
 let precharge_lead_ps = lead * 1e12
-echo "timing.t_sl_ps = $&t_sl_ps"
-echo "timing.t_row_ps = $&t_row_ps"
-echo "timing.t_sae_ps = $&t_sae_ps"
-echo "timing.t_search_sae_ps = $&t_search_sae_ps"
-echo "timing.t_match_ps = $&t_match_ps"
-echo "timing.mlt_at_sae_v = $&mlt_at_sae"
-echo "timing.precharge_gap_ps = $&precharge_gap_ps"
-echo "timing.precharge_lead_ps = $&precharge_lead_ps"
+echo "t_sl_ps = $&t_sl_ps"
+echo "t_row_ps = $&t_row_ps"
+echo "t_sae_ps = $&t_sae_ps"
+echo "t_search_sae_ps = $&t_search_sae_ps"
+echo "t_match_ps = $&t_match_ps"
+echo "mlt_at_sae_v = $&mlt_at_sae"
+echo "precharge_gap_ps = $&precharge_gap_ps"
+echo "precharge_lead_ps = $&precharge_lead_ps"
 .endc
 .end

@@ -87,3 +87,53 @@ Trim bench reading a stale done
 -------------------------------
 
 The first trim self-checking bench read the done flag left over from the previous case and failed three cases. It now waits half a cycle after start.
+
+Array supply at the hundredth node
+----------------------------------
+
+rhcam_array listed vdd and vss after its 98 signal ports, so vdd was the 100th node of its call inside pemtagcam. ngspice 45 turns a node at that place whose name equals a parameter into a separate local node, and the sign-off sets a parameter named vdd. Every DICE PMOS and the timing row's data gates therefore hung on a floating node named `{vdd}` in every whole-macro run, the DICE nodes sat near 0.2 V after power-up, and the pattern passed at tt by chance while the other corners failed. The supplies now come first in the ports of rhcam_array and rhcam_tile, and a test in `make test` expands the macro netlist and fails on a node name in braces or a device body that does not reach the macro's supply.
+
+Strobe after a fully discharged miss
+------------------------------------
+
+The first timing row was a single-bit miss itself, timed through an inverter whose trip followed the PMOS threshold (about 0.6 V at ss, 1.6 V and -40 C), and a single-bit miss fell about 5.7 mV/ps. By sense it had reached 0.02 to 0.17 V, below tap 0 and below the latch's input range, so every trim failed. The timing row now has four forced columns and falls four times as fast, the detector trips near half the supply, and the compare search-line devices are 0.5/0.3, which keeps their gate area and carries a third of the current. A single-bit miss is now 0.40 of the supply at sense at ss, 1.6 V and -40 C and 0.52 at 105 C in the delay bench, and the delay fell from 1.98 ns to 1.35 ns.
+
+Unnamed inner nodes of the extracted tile
+-----------------------------------------
+
+The first extraction of rhcam_tile named none of the DICE or compare nodes, because the sign-off flattens the GDS and keeps only the labels of the top cell, and every inner net of the cell has a twin under the DICE symmetry, so the match gives it no name either. A strike source on `x1.xw0b0.d` would then have made a new floating node, and the strike rows would have passed with no charge reaching the cell. The tile now labels d, dn, d1, dn1, cd, cdn, cd1 and cdn1 of all 16 cells in its top cell with the names that the benches use, and both benches print the smallest swing of any struck node.
+
+Labels on diffusion lost on reading
+-----------------------------------
+
+Labels of the compare nodes placed on diffusion came back from the GDS on mvpdiff, a layer that no device uses, so the compare nodes stayed unnamed. Each compare node now carries a diffusion contact with local interconnect, and its label is on the local interconnect.
+
+Strike node names built at run time
+-----------------------------------
+
+The strike bench built node names such as `{$cell}.d` in its control section. The sign-off renames `xt1.xw0b0.d` to `xt1.xw0b0_d` for the extracted tile only where the name is written out, so every measure failed on the extracted tile. The bench now lists the nodes by their full names.
+
+Critical-charge search without an upset
+---------------------------------------
+
+The qcrit bench stopped at 40 fC without any upset, so its figure was a floor and not a critical charge. The charge now doubles from 40 fC until the struck node upsets and is then bisected in eight steps, up to a ceiling of 2560 fC, which is printed as a floor through upset_found = 0. The extracted tile upsets at 1172 fC at tt, and the schematic tile does not upset up to the ceiling at tt.
+
+Tile boundary twice its size
+----------------------------
+
+The first layout set Magic's FIXED_BBOX from `box values`, which gives units of 5 nm where the property takes units of 10 nm, so the boundary of each cell came out twice as large and the tile's area figure was 973 um². The script now writes the boundary from the cell size in those units, and the area figure is 623 um².
+
+Ladder at twice the resistance
+------------------------------
+
+The ladder's segments were doubled to halve its current, with 5.1 pF of MIM capacitance on vref. At ss, 1.6 V and -40 C vref was then still 22 mV short of the new tap 160 ns after a one-code step, against 10 mV. For a string, the time constant at the middle codes is the supply times the capacitance over four times the string current, however the segments are split. With at least 5 pF and eight cycles of hold, the current cannot fall below that of the 7.5 um segments. Segments of 8.5 um left 8.7 mV at ss, but 10.2 mV at ff, 1.6 V, 105 C with high resistors and capacitors, because res_high_po rises with temperature. The segments are back at 7.5 um, which leaves 8.0 mV at that crossing, and only the capacitors changed. A lower ladder current needs a longer hold in the trim.
+
+Block bench figures not read
+----------------------------
+
+The ladder, latch and timing benches printed their figures as `ladder.tap0 = ...`, with the bench's name in front. The sign-off reads only plain names, so none of these figures reached a row. The benches now print plain names.
+
+Latch at the low taps
+---------------------
+
+The latch bench's low-code case, a single-bit miss 60 mV above the code 2 tap after a lower level, reads wrong at tt, ss, sf and fs and at both crossings, and right only at ff and 1.95 V. At 0.32 of the supply both inputs sit near the threshold of the 3/0.3 input pair, so the latch does not resolve within the strobe. No fix is in place yet. A sign-off row on it would fail at most corners, so it stands only in the crossings configuration.

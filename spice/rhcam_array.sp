@@ -60,7 +60,75 @@ xr15 wl16 bl15 bln15 sl15 sln15 ml16 vdd vss rhcam_cell
 xtiming vdd vss sl0 sln0 sl1 sln1 sl2 sln2 sl3 sln3 sl4 sln4 sl5 sln5 sl6 sln6 sl7 sln7
 + sl8 sln8 sl9 sln9 sl10 sln10 sl11 sln11 sl12 sln12 sl13 sln13 sl14 sln14 sl15 sln15 mlt rhcam_timing
 
-* wire estimates of the replica row, as in four tiles
-cwire_wl16 wl16 vss 14.4f
-cwire_ml16 ml16 vss 14.4f
+* wiring of the replica row as in four extracted tiles
+cwire_wl16 wl16 vss 28.2f
+cwire_ml16 ml16 vss 20.4f
+
+* search lines across the replica and timing rows, 2.75 fF a row as in the extracted tile
+cwire_sl0 sl0 vss 5.5f
+cwire_sln0 sln0 vss 5.5f
+cwire_sl1 sl1 vss 5.5f
+cwire_sln1 sln1 vss 5.5f
+cwire_sl2 sl2 vss 5.5f
+cwire_sln2 sln2 vss 5.5f
+cwire_sl3 sl3 vss 5.5f
+cwire_sln3 sln3 vss 5.5f
+cwire_sl4 sl4 vss 5.5f
+cwire_sln4 sln4 vss 5.5f
+cwire_sl5 sl5 vss 5.5f
+cwire_sln5 sln5 vss 5.5f
+cwire_sl6 sl6 vss 5.5f
+cwire_sln6 sln6 vss 5.5f
+cwire_sl7 sl7 vss 5.5f
+cwire_sln7 sln7 vss 5.5f
+cwire_sl8 sl8 vss 5.5f
+cwire_sln8 sln8 vss 5.5f
+cwire_sl9 sl9 vss 5.5f
+cwire_sln9 sln9 vss 5.5f
+cwire_sl10 sl10 vss 5.5f
+cwire_sln10 sln10 vss 5.5f
+cwire_sl11 sl11 vss 5.5f
+cwire_sln11 sln11 vss 5.5f
+cwire_sl12 sl12 vss 5.5f
+cwire_sln12 sln12 vss 5.5f
+cwire_sl13 sl13 vss 5.5f
+cwire_sln13 sln13 vss 5.5f
+cwire_sl14 sl14 vss 5.5f
+cwire_sln14 sln14 vss 5.5f
+cwire_sl15 sl15 vss 5.5f
+cwire_sln15 sln15 vss 5.5f
+
+* bitlines across the replica row, 2 fF a row as in the extracted tile
+cwire_bl0 bl0 vss 2f
+cwire_bln0 bln0 vss 2f
+cwire_bl1 bl1 vss 2f
+cwire_bln1 bln1 vss 2f
+cwire_bl2 bl2 vss 2f
+cwire_bln2 bln2 vss 2f
+cwire_bl3 bl3 vss 2f
+cwire_bln3 bln3 vss 2f
+cwire_bl4 bl4 vss 2f
+cwire_bln4 bln4 vss 2f
+cwire_bl5 bl5 vss 2f
+cwire_bln5 bln5 vss 2f
+cwire_bl6 bl6 vss 2f
+cwire_bln6 bln6 vss 2f
+cwire_bl7 bl7 vss 2f
+cwire_bln7 bln7 vss 2f
+cwire_bl8 bl8 vss 2f
+cwire_bln8 bln8 vss 2f
+cwire_bl9 bl9 vss 2f
+cwire_bln9 bln9 vss 2f
+cwire_bl10 bl10 vss 2f
+cwire_bln10 bln10 vss 2f
+cwire_bl11 bl11 vss 2f
+cwire_bln11 bln11 vss 2f
+cwire_bl12 bl12 vss 2f
+cwire_bln12 bln12 vss 2f
+cwire_bl13 bl13 vss 2f
+cwire_bln13 bln13 vss 2f
+cwire_bl14 bl14 vss 2f
+cwire_bln14 bln14 vss 2f
+cwire_bl15 bl15 vss 2f
+cwire_bln15 bln15 vss 2f
 .ends

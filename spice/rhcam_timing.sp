@@ -19,6 +19,6 @@ xm13 sl13 sln13 mlt vss vdd vss rhcam_tcell
 xm14 sl14 sln14 mlt vss vdd vss rhcam_tcell
 xm15 sl15 sln15 mlt vdd vdd vss rhcam_tcell
 
-* wire estimate, 96 um of match line at 0.15 fF/um
-cwire_mlt mlt vss 14.4f
+* match-line wiring of four extracted tiles
+cwire_mlt mlt vss 20.4f
 .ends
