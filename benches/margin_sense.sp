@@ -1,70 +1,72 @@
-margin sample, levels, latch offsets, trim and confirming searches in one run
+margin sample, production trim at 1.8 V and 27 C, then levels, offsets and the held code at the corner
 .include {header}
 .include {netlist}
-.options klu
+.include {root}/spice/rhcam_timing.sp
+.options klu bypass=1
 
 * The control script changes sources with alter and never resets, so that the run keeps one mismatch draw.
+
+* match-line wiring of the word and the replica, as in four extracted tiles
+.param match_line_wire=20.4f
 
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
 
-* one search from 0.2 ns
+* search from the logic, through the output resistance of its buffer
 vsearch searchsource 0 pwl(0 0 0.2n 0 0.3n {{vdd}})
-xbuffer1 searchsource searchmid vdd vss inverter wn=0.65 wp=1
-xbuffer2 searchmid search vdd vss inverter wn=1.3 wp=2
+rsearch searchsource search {search_ohms}
 cwire_search search vss 10f
-* bitlines held at vdd/2 by the equaliser
-vmid vmidsource 0 {{vdd/2}}
-rmid vmidsource vmid 500
 
-* search lines from the drivers' edge and output resistance, since driver mismatch does not move the levels
-{lines}
+* key from the logic, through the output resistance of its buffer
+{keys}
+
+* search-line drivers
+{drivers}
+
 * The word and the replica are their compare stacks with the data gates at the rails, as the DICE holds them.
 * Mismatch in the DICE does not move the match-line levels, and the stand-in keeps the sample within its CPU time.
 {rows}
-* timing row, forced miss in column 15
-{timing}
+xtiming vdd vss {lines} mlt rhcam_timing
 xprechargetiming pre_n mlt vdd ml_precharge
-xprechargereplica pre_n mlreplica vdd ml_precharge
-xprechargeword pre_n mlword vdd ml_precharge
-* wire estimates, 96 um of match line at 0.15 fF/um
-cwire_mlt mlt vss 14.4f
-cwire_mlreplica mlreplica vss 14.4f
-cwire_mlword mlword vss 14.4f
+xprechargereplica pre_n mlreplica trialreplica ml_precharge
+xprechargeword pre_n mlword trialword ml_precharge
+cwire_mlreplica mlreplica vss {{match_line_wire}}
+cwire_mlword mlword vss {{match_line_wire}}
 
 xstrobe search mlt pre_n sae vdd vss search_timing
 
-* The offset bisection opens rjoin and drives the latch inputs and strobe through rforce, so that it needs no search.
-vforcereplica forcereplicasource 0 {{vdd}}
-vforceword forcewordsource 0 {{vdd}}
-vforcestrobe forcestrobesource 0 pwl(0 0 0.1n 0 0.2n {{vdd}})
-rjoinreplica mlreplica inreplica 1
-rjoinword mlword inword 1
-rjoinstrobe sae saelatch 1
-rforcereplica forcereplicasource inreplica 1e9
-rforceword forcewordsource inword 1e9
-rforcestrobe forcestrobesource saelatch 1e9
-xlatchreplica inreplica vref saelatch matchreplica vdd vss sense_latch
-xlatchword inword vref saelatch matchword vdd vss sense_latch
+* Each latch sits on its own match line. The precharge device of each line is fed from its own source, at vdd
+* for a search and at the trial level for the offset search, so that the line floats at the trial level from
+* pre_n rising to sae and the latch decides on it with its own kickback.
+vtrialreplica trialreplica 0 {{vdd}}
+vtrialword trialword 0 {{vdd}}
+xlatchreplica mlreplica vref sae matchreplica vdd vss sense_latch
+xlatchword mlword vref sae matchword vdd vss sense_latch
+
+* capture inputs of the logic and wire
+xcapturereplica matchreplica capturedreplica vdd vss inverter wn=0.42 wp=0.63
+xcaptureword matchword capturedword vdd vss inverter wn=0.42 wp=0.63
 cmatchreplica matchreplica vss 5f
 cmatchword matchword vss 5f
 
-* compare gates of the 15 other words on each search line, 2 per cell
+* compare gates of the other 15 rows on each search line, 2 per cell, and 18 rows of wiring at 2.75 fF a row as
+* in the extracted tile
 .subckt searchload line vss
-xgates vss line vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* wire estimate, 15 rows
-cwire line vss 13f
+xgates vss line vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+cwire line vss 49.5f
 .ends
 {loads}
-* the other 15 latches on sae, tail and reset gates
+
+* the other 15 latches on sae and vref, tail, reset and reference gates
 xsaetails vss sae vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xsaeresets vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xvrefgates vss vref vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=0.5 ad=10.9 as=10.9 pd=75.58 ps=75.58
 * the other 15 match lines on pre_n
 xpreloads vdd pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 cwire_pre pre_n vss 22f
 cwire_sae sae vss 22f
 
-* ladder, trim code from the logic through 300 ohm
+* ladder, trim code from the logic's register through 300 ohm
 vtrim0 trimsource0 0 0
 vtrim1 trimsource1 0 0
 vtrim2 trimsource2 0 0
@@ -81,12 +83,13 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w={{wn}} l=0.15 ad={{0.29*wn}} as={{0.
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={{wp}} l=0.15 ad={{0.29*wp}} as={{0.29*wp}} pd={{2*(wp+0.29)}} ps={{2*(wp+0.29)}}
 .ends
 
-* sr stages reset; the lines are precharged in the operating point
+* sr stages reset, the lines are precharged in the operating point
 .ic v(xlatchreplica.held)=0 v(xlatchreplica.heldn)={{vdd}} v(xlatchword.held)=0 v(xlatchword.heldn)={{vdd}}
 
 .control
 set num_threads=1
-save v(sae) v(mlreplica) v(mlword) v(vref) v(matchreplica) v(matchword) v(xlatchreplica.outl) v(xlatchreplica.outr) v(xlatchword.outl) v(xlatchword.outr)
+save v(sae) v(mlreplica) v(mlword) v(vref) v(matchreplica) v(matchword)
+save v(xlatchreplica.outl) v(xlatchreplica.outr) v(xlatchword.outl) v(xlatchword.outr)
 {script}
 .endc
 .end

@@ -127,3 +127,63 @@ The sense timing was changed after the first whole-circuit landing, because a si
      - minor
      - The drift line is 65 mV.
      - margin at the held code
+
+Review of the first landing
+---------------------------
+
+The first whole-circuit landing was read as a designer reads it: the leaf netlists, the SPICE levels, the benches, the expanded netlists and the waveforms of its clean-clone CI run, and diagnostic reruns of the same decks. Each finding is kept here with its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - vdd was the 100th node of the array's call inside the macro, and ngspice 45 made it a floating local node named ``{vdd}`` because a parameter has that name. No whole-macro run powered the array. The DICE nodes sat near 0.2 V, and the pattern failed at every corner but tt.
+     - serious
+     - Supplies first in the ports of rhcam_array and rhcam_tile. A test expands the macro netlist and fails on a node name in braces or on a device body that does not reach the macro's supply.
+     - the supply test in ``make test``, function at every corner
+   * - V2
+     - The strobe came after a single-bit miss had fully discharged (0.02 to 0.17 V at sense at ss), below tap 0 and below the latch's input range, so every trim failed. The trip inverter followed the PMOS threshold.
+     - serious
+     - A four-column timing row that falls four times as fast as a miss, a detector that trips near half the supply, and 0.5/0.3 compare search-line devices. The scheme was reviewed on its own (T1 to T4 above).
+     - delay bench (miss at sense as a share of the supply), trim_centre, margin at the held code, trim bench
+   * - V3
+     - No trim ran on transistors at any corner, so only the levels harness judged the trim.
+     - serious
+     - The trim bench runs the trim logic through d_cosim against the replica word, its latch and the real ladder, one run a corner, and prints the chosen code, the window and its distance from the centre of the run's own levels.
+     - trim_transistors row
+   * - V4
+     - The margin bench trimmed at the corner itself, drove the search lines from sources and found offsets with ideal switches on the latch inputs.
+     - serious
+     - Each sample is trimmed at 1.8 V and 27 C within the same run and holds its code at 1.6 V. The search lines come from sl_driver, and each offset is found with the latch on its released match line.
+     - margin, margin_untrimmed, trim_centre
+   * - V5
+     - CI took 59 minutes of 120 before the drawn core and the new benches, with every whole-macro run holding 5.8 GB.
+     - serious
+     - A budget in slot-minutes with a ceiling for each bench in the CPU document, a shorter pattern (23 searches in place of 42, each hit a single-bit miss for its neighbours), and the 75-minute bar printed by .ci/run.
+     - the time that .ci/run prints
+   * - V6
+     - vref read 0.83 V at sense against a 0.99 V tap in the delay bench.
+     - minor
+     - It was settling from power-up, not kickback (0.815 V 75 ns after the ramp). The delay bench searches on a settled vref, and vref carries 5 pF of MIM capacitance, which keeps its value at the low codes.
+     - ladder_settling and ladder_kickback rows, vref_kick_mv in the delay bench
+   * - V7
+     - Benches named a machine path for the kit, the ringing after the match edges was not checked, qcrit stopped at 40 fC without an upset, and four block benches had no row.
+     - minor
+     - Benches reach the kit through PDK_ROOT. Gear integration removed the ringing (17 mV to 0.07 mV) and moved no figure by more than 2%, so the benches keep the default. qcrit doubles its charge until an upset and then bisects. The block benches carry rows of the project's own.
+     - block rows, qcrit
+   * - V8
+     - The crossings of the ranges were not run.
+     - minor
+     - ``make crossings`` runs each block's shortest bench at slow and cold and at fast and hot, both at 1.6 V, with the passives at the opposite extreme. The results are in the crossings document.
+     - crossings document
+   * - V9
+     - With the array powered the power was 1.054 mW against 1.0 mW.
+     - serious
+     - Power is printed by block. The search-line drivers were the largest part and are now no larger than the delay needs.
+     - power row

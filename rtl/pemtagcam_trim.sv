@@ -53,7 +53,9 @@ module pemtagcam_trim #(
 
   assign busy        = state != IDLE;
   assign step_passes = full_reads_one && !result_match[16];
-  assign window_middle = 4'((5'(window_low) + 5'(window_high)) >> 1);
+  // The midpoint rounds up, because the top of the window is held at code 14
+  // or 15 by the end of the ladder while the full match lies above it.
+  assign window_middle = 4'((5'(window_low) + 5'(window_high) + 5'd1) >> 1);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

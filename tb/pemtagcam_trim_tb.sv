@@ -146,13 +146,13 @@ module pemtagcam_trim_tb;
       failed++;
     end
 
-    run_case("normal",         4, 11, 1'b0,  7, 1'b1,  4, 11);
+    run_case("normal",         4, 11, 1'b0,  8, 1'b1,  4, 11);
     run_case("single code",    9,  9, 1'b0,  9, 1'b1,  9,  9);
     run_case("no code",       10,  6, 1'b1,  8, 1'b0,  0,  0);
     run_case("every code",     0, 15, 1'b1,  8, 1'b1,  0, 15);
     run_case("touches 0",      0,  9, 1'b1,  8, 1'b1,  0,  9);
-    run_case("reaches 15",     6, 15, 1'b0, 10, 1'b1,  6, 15);
-    run_case("high window",   13, 14, 1'b0, 13, 1'b1, 13, 14);
+    run_case("reaches 15",     6, 15, 1'b0, 11, 1'b1,  6, 15);
+    run_case("high window",   13, 14, 1'b0, 14, 1'b1, 13, 14);
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "trim bench failed");

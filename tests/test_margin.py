@@ -1,47 +1,33 @@
+import shutil
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure import margin
 
+CASES = Path(__file__).parent / "cases"
 TAPS = 0.3 + 0.1 * np.arange(16)
 
 
-def test_figures_are_read_by_prefix():
-    log = "level.full_word = 1.58\nother.full_word = 3\nlevel.miss_word =  0.412 \nnoise"
-    assert margin.read_figures(log, "level") == {"full_word": 1.58, "miss_word": 0.412}
+def sense_log(**changes):
+    """The recorded sense log, with lines replaced, or dropped where the value is None."""
+    lines = []
+    for line in (CASES / "margin_sense.log").read_text().splitlines():
+        name = line.split("=")[0].strip()
+        if name in changes:
+            if changes[name] is None:
+                continue
+            line = f"{name} = {changes[name]}"
+        lines.append(line)
+    return "\n".join(lines)
 
 
-def test_garbled_figure_fails():
-    with pytest.raises(margin.MarginError):
-        margin.read_figures("level.full_word = nan-ish", "level")
-
-
-def test_taps_are_read_in_code_order():
-    log = "\n".join(f"tap.{code} = {0.2 + 0.05 * code}" for code in reversed(range(16)))
-    taps = margin.read_taps(log)
-    assert taps[0] == pytest.approx(0.2)
-    assert taps[15] == pytest.approx(0.95)
-
-
-def test_missing_or_falling_tap_fails():
-    with pytest.raises(margin.MarginError):
-        margin.read_taps("\n".join(f"tap.{code} = {code}" for code in range(15)))
-    with pytest.raises(margin.MarginError):
-        margin.read_taps("\n".join(f"tap.{code} = {15 - code}" for code in range(16)))
-
-
-def test_trim_result_is_read():
-    text = "trim_code = 9\nwindow_low = 5\nwindow_high = 14\ntrim_fail = 0\n$finish called"
-    assert margin.read_trim(text) == {"code": 9, "low": 5, "high": 14, "fail": 0}
-
-
-def test_incomplete_or_garbled_trim_result_fails():
-    with pytest.raises(margin.MarginError):
-        margin.read_trim("trim_code = 9\nwindow_low = 5\ntrim_fail = 0")
-    with pytest.raises(margin.MarginError):
-        margin.read_trim("trim_code = x\nwindow_low = 5\nwindow_high = 14\ntrim_fail = 0")
-    with pytest.raises(margin.MarginError):
-        margin.read_trim("trim_code = 16\nwindow_low = 5\nwindow_high = 14\ntrim_fail = 0")
+def passes(log):
+    found = margin.read_run(log)
+    return (margin.read_pass(found, "production", ("replica",), False),
+            margin.read_pass(found, "corner", margin.ROWS, True))
 
 
 def test_centre_is_net_of_offset():
@@ -53,81 +39,138 @@ def test_margin_takes_the_nearer_level():
     assert margin.margin_mv(1.0, 1.5, 0.6, 0.02) == pytest.approx(420)
     assert margin.margin_mv(1.0, 1.3, 0.4, 0.02) == pytest.approx(280)
     assert margin.margin_mv(1.0, 1.3, 0.4, -0.02) == pytest.approx(320)
+    assert margin.margin_mv(1.0, 1.6, 0.7, 0.0) == pytest.approx(300)
+    assert margin.margin_mv(1.0, 1.2, 0.7, 0.0) == pytest.approx(200)
 
 
-def test_only_the_miss_bit_swaps_its_lines():
-    full = margin.line_steps(1.6, 0x0081, 7, 0, True)
-    miss = margin.line_steps(1.6, 0x0081, 7, 1, True)
-    changed = [(a, b) for a, b in zip(full, miss) if a != b]
-    assert len(full) == 34
-    assert changed == [(full[14], miss[14]), (full[15], miss[15]), (full[32], miss[32]), (full[33], miss[33])]
-    assert full[32] == "alter vmissreplica dc = 0" and miss[33] == "alter vmissword dc = 1.6"
-    assert full[14].startswith("alter vsl7 pwl") and full[14].endswith(" 1.6 ]")
-    assert miss[14].endswith(" 0 ]") and miss[15].startswith("alter vsln7 pwl") and miss[15].endswith(" 1.6 ]")
-    assert full[3].startswith("alter vsln1 pwl") and full[3].endswith(" 1.6 ]")
+def test_trim_error_is_a_distance_or_99():
+    good = {"code": 9, "fail": 0}
+    assert margin.trim_error_steps(good, TAPS, 1.5, 0.5, 0.0) == pytest.approx(2.0)
+    assert margin.trim_error_steps({"code": 5, "fail": 0}, TAPS, 1.5, 0.5, 0.0) == pytest.approx(2.0)
+    assert margin.trim_error_steps({"code": 7, "fail": 1}, TAPS, 1.5, 0.5, 0.0) == 99
 
 
-def test_lines_stay_low_without_a_search():
-    assert all(line.endswith(" 0 ]") for line in margin.line_steps(1.6, 0xFFFF, 7, 1, False)[:32])
+def test_only_the_miss_bit_flips():
+    full = margin.key_bits(0x0081, 7, 0)
+    miss = margin.key_bits(0x0081, 7, 1)
+    assert full[0] == 1 and full[7] == 1 and sum(full) == 2
+    assert miss[7] == 0 and sum(miss) == 1
 
 
-def test_levels_file_round_trip(tmp_path):
-    path = tmp_path / "levels.txt"
-    margin.write_levels(path, TAPS, 1.58, 0.7, 0.01)
-    lines = path.read_text().splitlines()
-    assert lines[0] == "tap0 0.300000"
-    assert lines[-3:] == ["full 1.580000", "miss 0.700000", "offset 0.010000"]
+def test_search_sets_keys_and_data_gates():
+    lines = margin.search_lines(1.6, 0x0081, 7, 1)
+    assert lines[0].startswith("alter vsearch pwl") and lines[0].endswith(" 1.6 ]")
+    assert "alter vkey0 dc = 1.6" in lines and "alter vkey7 dc = 0" in lines and "alter vkey1 dc = 0" in lines
+    assert "alter vmissreplica dc = 1.6" in lines and "alter vmissword dc = 1.6" in lines
+    full = margin.search_lines(1.6, 0x0081, 7, 0)
+    assert "alter vkey7 dc = 1.6" in full and "alter vmissword dc = 0" in full
 
 
-def test_trim_search_against_known_levels(tmp_path):
-    taps = 1.6 * (4 + np.arange(16)) / 19
-    path = tmp_path / "levels.txt"
-    margin.write_levels(path, taps, 1.58, 0.7, 0.01)
-    assert margin.run_trim(path) == {"code": 9, "low": 5, "high": 14, "fail": 0}
+def test_code_bits_in_order():
+    assert margin.code_lines(1.8, 9) == ["alter vtrim0 dc = 1.8", "alter vtrim1 dc = 0", "alter vtrim2 dc = 0",
+                                         "alter vtrim3 dc = 1.8"]
 
 
-def test_trim_script_sets_the_result():
-    script = margin.trim_script({"code": 9, "low": 5, "high": 14, "fail": 0}).splitlines()
-    assert script[0] == "*ng_script"
-    assert "set trim_code = 9" in script and "set window_low = 5" in script and "set trim_fail = 0" in script
+def test_production_runs_first_at_its_own_supply_and_temperature():
+    script = margin.control_script(1.6, -40.0, "/run").splitlines()
+    production, corner = script.index("* production pass"), script.index("* corner pass")
+    assert production < corner
+    assert script[production + 1:production + 3] == ["option temp=27", "alter vsupply dc = 1.8"]
+    assert script[corner + 1:corner + 3] == ["option temp=-40.0", "alter vsupply dc = 1.6"]
+    assert "set held_code = $trim_code" in script[production:corner]
+    assert script.index("set held_code = $trim_code") < corner
+    assert "let code = $held_code" in script[corner:]
 
 
-def sense_log(**changes):
-    values = {f"corner.tap{code}": 0.3 + 0.08 * code for code in range(16)}
-    values.update({"corner.full_replica": 1.58, "corner.miss_replica": 0.7, "corner.full_word": 1.57,
-                   "corner.miss_word": 0.74, "corner.offset_replica": 0.004, "corner.offset_word": -0.006,
-                   "corner.t_sense": 1.1e-9, "corner.trim_code": 9, "corner.window_low": 5,
-                   "corner.window_high": 13, "corner.trim_fail": 0})
-    values.update(changes)
-    return "\n".join(f"{name} = {value}" for name, value in values.items() if value is not None)
+def test_passes_are_read():
+    production, corner = passes(sense_log() + "\nother.full_word = 3\nnoise")
+    assert production["taps"][15] == pytest.approx(1.8)
+    assert corner["taps"][10] == pytest.approx(1.16502)
+    assert production["trim"] == {"code": 10, "low": 6, "high": 14, "fail": 0}
+    assert corner["trim"]["code"] == 9
+    assert corner["miss_word"] == pytest.approx(0.676246)
 
 
-def test_pass_is_read():
-    found = margin.read_run(sense_log() + "\nother.full_word = 3\nnoise")
-    corner = margin.read_pass(found, "corner")
-    assert corner["taps"][2] == pytest.approx(0.46)
-    assert corner["miss_word"] == pytest.approx(0.74)
-    assert corner["trim_code"] == 9
+def test_margin_is_taken_at_the_held_code():
+    production, corner = passes(sense_log())
+    found = dict(margin.figures(production, corner))
+    taps = corner["taps"]
+    assert found["margin_mv"] == pytest.approx(margin.margin_mv(taps[10], 1.61111, 0.676246, 0.0220575))
+    assert found["margin_corner_trim_mv"] == pytest.approx(margin.margin_mv(taps[9], 1.61111, 0.676246, 0.0220575))
+    assert found["margin_untrimmed_mv"] == pytest.approx(margin.margin_mv(taps[8], 1.61111, 0.676246, 0.0220575))
+    assert found["margin_mv"] != pytest.approx(found["margin_corner_trim_mv"])
+    centre = margin.centre_position(production["taps"], 1.81415, 0.963732, 0.040304)
+    assert found["trim_error_steps"] == pytest.approx(abs(10 - centre))
+    assert found["window_low"] == 6 and found["corner_window_low"] == 5
+    assert found["confirm_errors"] == 0
 
 
-def test_missing_level_or_strobe_fails():
+def test_failed_production_trim_prints_99():
+    production, corner = passes(sense_log(**{"production.trim_fail": 1, "production.trim_code": 8}))
+    found = dict(margin.figures(production, corner))
+    assert found["trim_error_steps"] == 99
+    assert found["held_code"] == 8
+
+
+@pytest.mark.parametrize("changes", [
+    {"corner.miss_word": None},
+    {"production.offset_replica": None},
+    {"production.tap7": None},
+    {"corner.trim_code": None},
+    {"corner.t_sense_miss": -1},
+    {"corner.full_replica": -1},
+    {"corner.tap3": 0.2},
+    {"corner.seen_below_word": 0},
+    {"production.seen_above_replica": 0},
+    {"production.trim_code": 16},
+])
+def test_missing_or_impossible_value_fails(changes):
     with pytest.raises(margin.MarginError):
-        margin.read_pass(margin.read_run(sense_log(**{"corner.miss_word": None})), "corner")
-    with pytest.raises(margin.MarginError):
-        margin.read_pass(margin.read_run(sense_log(**{"corner.t_sense": -1})), "corner")
-    with pytest.raises(margin.MarginError):
-        margin.read_pass(margin.read_run(sense_log(**{"corner.tap3": 0.2})), "corner")
-    with pytest.raises(margin.MarginError):
-        margin.read_run("corner.full_word = 1.5V?")
+        passes(sense_log(**changes))
 
 
-def test_confirming_pair_counts_wrong_decisions():
-    assert margin.confirmed({"confirm.flip0.word": 1.6, "confirm.flip1.word": 0.0}, 1.6) == 0
-    assert margin.confirmed({"confirm.flip0.word": 0.0, "confirm.flip1.word": 0.0}, 1.6) == 1
-    assert margin.confirmed({"confirm.flip0.word": 1.6, "confirm.flip1.word": 1.6}, 1.6) == 1
-    assert margin.confirmed({"confirm.flip0.word": 0.0, "confirm.flip1.word": 1.6}, 1.6) == 2
+def test_garbled_value_fails():
     with pytest.raises(margin.MarginError):
-        margin.confirmed({"confirm.flip0.word": 1.6}, 1.6)
+        margin.read_run(sense_log(**{"corner.full_word": "1.6V?"}))
+    with pytest.raises(margin.MarginError):
+        margin.read_run(sense_log(**{"production.trim_code": "$trim_code"}))
+
+
+def test_wrong_decisions_are_counted():
+    assert margin.wrong_decisions({"decision_full_word": 1, "decision_miss_word": 0}, "word") == 0
+    assert margin.wrong_decisions({"decision_full_word": 0, "decision_miss_word": 0}, "word") == 1
+    assert margin.wrong_decisions({"decision_full_word": 1, "decision_miss_word": 1}, "word") == 1
+    assert margin.wrong_decisions({"decision_full_word": 0, "decision_miss_word": 1}, "word") == 2
+    with pytest.raises(margin.MarginError):
+        margin.wrong_decisions({"decision_full_word": 1.6, "decision_miss_word": 0}, "word")
+
+
+def harness():
+    if not shutil.which("vvp"):
+        pytest.fail("vvp is not installed")
+    if not margin.TRIM_HARNESS.exists():
+        pytest.fail(f"no trim harness at {margin.TRIM_HARNESS}; run make rtl")
+
+
+def test_trim_script_writes_the_result(tmp_path):
+    harness()
+    script, result = tmp_path / "trim.sh", tmp_path / "trim.ngs"
+    script.write_text(margin.trim_script())
+    done = subprocess.run(["bash", str(script), str(CASES / "trim_levels_centre.txt"), str(result)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert result.read_text().splitlines() == ["*ng_script", "set trim_code = 8", "set window_low = 2",
+                                               "set window_high = 14", "set trim_fail = 0"]
+
+
+@pytest.mark.parametrize("case", ["trim_levels_garbled.txt", "trim_levels_missing.txt", "no_such_file.txt"])
+def test_trim_script_fails_on_a_bad_levels_file(tmp_path, case):
+    harness()
+    script, result = tmp_path / "trim.sh", tmp_path / "trim.ngs"
+    script.write_text(margin.trim_script())
+    done = subprocess.run(["bash", str(script), str(CASES / case), str(result)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert result.read_text().splitlines() == ["*ng_script"]
 
 
 def test_netlist_must_hold_every_block(tmp_path):

@@ -55,7 +55,7 @@ def test_levels_centre(levels_program):
 def test_levels_window_at_code_15(levels_program):
     done = run(levels_program, f"+levels={CASES / 'trim_levels_top.txt'}")
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout) == {"trim_code": 9, "window_low": 4, "window_high": 15, "trim_fail": 0}
+    assert figures(done.stdout) == {"trim_code": 10, "window_low": 4, "window_high": 15, "trim_fail": 0}
 
 
 def test_levels_no_window(levels_program):
