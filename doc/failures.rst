@@ -137,3 +137,18 @@ Latch at the low taps
 ---------------------
 
 The latch bench's low-code case, a single-bit miss 60 mV above the code 2 tap after a lower level, reads wrong at tt, ss, sf and fs and at both crossings, and right only at ff and 1.95 V. At 0.32 of the supply both inputs sit near the threshold of the 3/0.3 input pair, so the latch does not resolve within the strobe. No fix is in place yet. A sign-off row on it would fail at most corners, so it stands only in the crossings configuration.
+
+Power over the limit once the array was powered
+-----------------------------------------------
+
+With the array supply mended the power at tt was 1.054 mW. The first smaller search-line drivers were then offset by the extracted tile, whose search lines carry 2.75 fF of wiring a row against the 0.75 fF of the estimate, and the total rose to 1.116 mW (0.545 mW in the search-line drivers and lines). Drivers smaller again (final stage 6/3) and a bitline bias of half the current brought it to 1.056 mW. The ladder cannot draw less without a longer trim hold, so the row is still open.
+
+Latch offset outside the bisection range
+----------------------------------------
+
+The margin bench's offset search first covered -15 to 135 mV around the tap. With the released match line the offset spreads from about -50 to 110 mV over mismatch, so three of 32 samples found no trial on one side and the bench failed them, as it must. The search now covers -100 to 160 mV in five steps.
+
+Transistor trim below the centre of the levels
+----------------------------------------------
+
+The first trim on transistors chose code 8 at tt against a centre of 10.9 from the replica's levels. The latch decides a single-bit miss while the line is still falling about 3 mV/ps, so a miss reads 0 at a tap about 250 mV below its level at sense and the window's lower edge lies about three codes low. The midpoint also rounded down. It now rounds up, which gives code 9 (1.9 steps off), and the lower edge is still open.
