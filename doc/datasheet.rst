@@ -51,11 +51,11 @@ The SPICE subcircuit lists the ports in the order vdd, vss, wl0 to wl16, wen, wd
 Operation
 ---------
 
-One search takes a cycle of 20 ns at 50 MHz. The key is presented at the falling edge before the search while the search lines are held low. search rises at the rising edge and falls at the falling edge. While search is high the search lines carry the key and its complement, and every word whose match line falls is a miss. The strobe sae rises when the timing row, a forced single-bit miss on its own match line, falls through a skewed inverter. The 17 sense latches then compare their match lines with vref and hold the result until the next strobe. Precharge starts only after the search lines have fallen.
+One search takes a cycle of 20 ns at 50 MHz. The key is presented at the falling edge before the search while the search lines are held low. search rises at the rising edge and falls at the falling edge. While search is high the search lines carry the key and its complement, and every word whose match line falls is a miss. The strobe sae rises when the timing row falls through a detector that trips near half the supply. The timing row has four columns forced to miss, so it falls four times as fast as a single-bit miss, which is then between 0.4 and 0.6 of the supply at sense. The 17 sense latches then compare their match lines with vref and hold the result until the next strobe. Precharge starts only after the search lines have fallen. The sense timing document gives the scheme and its margin budget.
 
 A write takes two cycles. wen and wdata rise at the first rising edge, the selected word line is high during the low phase of that cycle, and wen falls at the next falling edge. While wen is low the bitlines are equalised to VDD/2.
 
-The reference vref is one of 16 codes of a res_high_po ladder. A code c joins the supply rails to a window of the string, so vref is (c + 4)/19 of the supply and code 15 is vdd itself. The trim logic writes a pattern into the replica and searches it with the same key and with one bit inverted at every code. It applies the midpoint of the codes at which both read correctly. It reports a failure and leaves code 8 when no code passes, when every code passes or when the window touches code 0. A window that reaches code 15 is accepted with code 15 as its upper edge.
+The reference vref is one of 16 codes of a res_high_po ladder. A code c joins the supply rails to a window of the string, so vref is (c + 4)/19 of the supply and code 15 is vdd itself. The trim logic writes a pattern into the replica and searches it with the same key and with one bit inverted at every code. It applies the midpoint of the codes at which both read correctly, rounded up. Each code is held eight cycles before its two searches, and the full match is searched before the miss. It reports a failure and leaves code 8 when no code passes, when every code passes or when the window touches code 0. A window that reaches code 15 is accepted with code 15 as its upper edge.
 
 Results
 -------
@@ -133,10 +133,47 @@ The rows that are not met, and every part of the specification not built yet, ar
 
 The plot above shows the first searches of the pattern at tt in the CI run, on the schematic: word 0 one bit off, word 0 as a hit, then word 1 the same way. doc/plots.py made it from that run's waveform file. The small ringing after each edge is most likely numerical, from the trapezoidal integration, and has not been checked with Gear integration.
 
+Drawn tile
+----------
+
+The core is drawn as rhcam_tile, four words by four bits of one drawn rhcam_cell placed by abutment, by the Magic script layout/rhcam_tile.tcl. Each cell is two identical halves side by side, one holding d and dn1 and the other d1 and dn, so each storage node faces its homologous node half a cell away. The script measures the distance from the drawn shapes and prints it. The tile has its own configuration, signoff/rhcam_tile.toml, with DRC, LVS, extraction and a critical-charge row on the tile alone. Every bench that places the tile simulates its extraction, capacitance only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - cell
+     - 5.400 by 7.195 um, 38.9 um2
+     - ``make layout``
+   * - tile
+     - 21.600 by 28.780 um, 621.6 um2
+     - ``make layout``
+   * - homologous distance, diffusion edge to diffusion edge
+     - 2.205 um, d to d1 and dn to dn1
+     - ``make layout``
+   * - DRC, KLayout deck and Magic's full rules
+     - 0 errors
+     - ``signoff run signoff/rhcam_tile.toml``, development run
+   * - LVS
+     - match
+     - ``signoff run signoff/rhcam_tile.toml``, development run
+   * - match-line wiring of one word across the tile
+     - 5.1 fF
+     - ``signoff extract signoff/rhcam_tile.toml``
+   * - search-line wiring across the tile's four rows
+     - 11.0 fF
+     - ``signoff extract signoff/rhcam_tile.toml``
+
+.. image:: tile.png
+
+doc/tile.py made the picture above from the GDS that ``make layout`` builds.
+
 Block figures
 -------------
 
-These come from the block benches on the schematic, in development runs of ``signoff sim signoff/pemtagcam.toml BENCH``.
+These come from the block benches on the schematic, in development runs of ``signoff sim signoff/pemtagcam.toml BENCH``, before the last reduction of the search-line drivers and of the bitline bias current. Each block bench carries rows of the project's own in the configuration, met at the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -144,42 +181,42 @@ These come from the block benches on the schematic, in development runs of ``sig
    * - Block
      - Figure
      - Value
-     - Where
-   * - ref_ladder
-     - taps, codes 0 to 14
-     - 0.340 to 1.489 V in steps of about 80 mV, code 15 is vdd
-     - ss, 1.6 V, -40 C
+     - Row, limit
    * - ref_ladder
      - ladder current
-     - 37 uA at ss, 55.9 uA at ff and 1.95 V
-     - ss, ff
+     - 37.2 uA at ss, 46.2 uA at tt, 55.9 uA at ff
+     - ladder_current, at most 60 uA
    * - ref_ladder
-     - worst switch path onto vref
-     - 772 ohm at ss, 484 ohm at ff
-     - ss, ff
+     - vref capacitance, five MIM capacitors of 22.25 by 22.25 um
+     - 5.02 pF typical, 4.44 to 5.57 pF over the capacitor corners
+     -
    * - ref_ladder
-     - error 160 ns after a step from code 7 to 8
-     - 6.9 mV at ss, 3.8 mV at ff
-     - ss at -40 C, ff
+     - error 8 cycles of 20 ns after a one-code step
+     - 6.7 mV at ss, 4.2 mV at tt
+     - ladder_settling, at most 10 mV
    * - ref_ladder
-     - vref kick from 17 latches at the next sae
-     - 4.8 mV at ss, 5.8 mV at ff
-     - ss at -40 C, ff
+     - vref at sense against its tap, back-to-back searches with 17 latches
+     - 3.8 mV at ss, 6.0 mV at tt
+     - ladder_kickback, at most 10 mV
    * - bl_eqwd
-     - peak supply current at the wen edges
-     - 0.39 mA at tt, 0.19 mA at ss, 0.50 mA at ff
-     - tt, ss, ff
-   * - bl_bias
-     - divider current
-     - 5.7 uA at ss, 8.1 uA at ff
-     - ss, ff
+     - peak supply current of one column at the wen edges
+     - 0.19 mA at ss, 0.39 mA at tt, 0.50 mA at ff
+     - eqwd_peak_current, at most 1.0 mA
+   * - bl_eqwd
+     - gap between equaliser off and drivers on, and back
+     - 110 and 126 ps at ff, the least of the corners
+     - eqwd_gap_on and eqwd_gap_off, at least 0 ps
    * - search_timing
      - search to sae
-     - 902 ps at ss, 525 ps at tt, 394 ps at ff
-     - ss, tt, ff
+     - 848 ps at ss, 512 ps at tt
+     - sense_instant, at most 1000 ps
+   * - search_timing
+     - precharge end ahead of the search lines, and start after them
+     - 91 and 279 ps at ff, the least of the corners
+     - precharge_lead and precharge_gap, at least 50 ps
    * - sense_latch
-     - decision time at 60 mV of input
-     - 425 ps at ss
-     - ss
+     - offset without mismatch
+     - 17.6 mV at ss, 28.0 mV at tt, 33.9 mV at ff
+     - latch_offset, within 40 mV
 
 The equaliser leaves bl 65 mV above vmid 8 ns after wen falls at ss, -40 C and 1.6 V. No row depends on it, because the word line is never high while wen is low.

@@ -80,8 +80,8 @@ The plan was reviewed before design work by reviewers who saw only the specifica
    * - S1
      - At the lowest codes both latch inputs sit below the input pair's threshold at the slow corner and -40 C, so the latch resolves late or not at all and code 0 can pass falsely.
      - serious
-     - Held, and still open. With 1/0.15 compare devices a single-bit miss is about 0.2 V at sense at ss, below tap 0. Compare data devices of 1/0.6 raised it to 0.51 V at ss and -40 C in the delay bench, but made three full matches read 0 in the whole-macro pattern bench at tt, so they were reverted. The latch also fails to decide a miss at codes 0 to 2 at ss and -40 C in the review run of the margin bench.
-     - margin bench (window edges, low-code decisions in its review run), delay bench (miss level at sense)
+     - Partly fixed, and still listed. The sense timing now holds a single-bit miss at 0.43 of the supply at sense at ss and -40 C, so the window's lower edge lies at codes 4 to 7, and the trim searches the full match before the miss, so an undecided miss fails its code (T2). The latch still does not decide below about 0.75 V on vref at ss and -40 C, and the latch_decisions row of the crossings misses at code 2.
+     - margin bench (window edges), trim bench, crossings document
    * - S2
      - A full match can read 1 at code 15 because ml ends about 10 mV above vdd after precharge, so the trim fails on good parts.
      - serious
@@ -90,13 +90,13 @@ The plan was reviewed before design work by reviewers who saw only the specifica
    * - S3
      - The margin bench trims again at each test condition, while a part is trimmed once in production and keeps its code.
      - serious
-     - The margin bench has a review mode that trims at 1.8 V and 27 C within the same ngspice run, so with the same mismatch draw, and holds that code at the corner. In the one sample run at ss it held code 9 and gave 503 mV against 446 mV at the corner's own code. The CI figure is still the margin at the corner's own code, because the review mode doubles the CPU time of a sample, so the case stays open and listed.
-     - margin bench review mode
+     - Fixed. Each sample is trimmed at 1.8 V and 27 C within its own run, so with its own mismatch draw, and the margin row is taken at that held code at 1.6 V and the corner's temperature. The margin at the corner's own code and before trim are printed beside it.
+     - margin bench
 
 Review of the sense timing
 --------------------------
 
-The sense timing was changed after the first whole-circuit landing, because a single-bit miss had fully discharged by sense (V2 below). The new scheme, written in the sense timing document, was given with the specification to one reviewer who had no part in it. The reviewer built the word, the timing row, the strobe, the ladder and five latches on schematic transistors and swept every code at seven conditions. The plan was then changed as the table says.
+The sense timing was changed after the first whole-circuit landing, because a single-bit miss had fully discharged by sense (V2 below). The new scheme, written in the sense timing document, was reviewed with the specification alone, by a reviewer who had no part in it. The review's own runs built the word, the timing row, the strobe, the ladder and five latches on schematic transistors and swept every code at seven conditions. The plan was then changed as the table says.
 
 .. list-table::
    :header-rows: 1

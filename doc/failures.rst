@@ -96,7 +96,7 @@ rhcam_array listed vdd and vss after its 98 signal ports, so vdd was the 100th n
 Strobe after a fully discharged miss
 ------------------------------------
 
-The first timing row was a single-bit miss itself, timed through an inverter whose trip followed the PMOS threshold (about 0.6 V at ss, 1.6 V and -40 C), and a single-bit miss fell about 5.7 mV/ps. By sense it had reached 0.02 to 0.17 V, below tap 0 and below the latch's input range, so every trim failed. The timing row now has four forced columns and falls four times as fast, the detector trips near half the supply, and the compare search-line devices are 0.5/0.3, which keeps their gate area and carries a third of the current. A single-bit miss is now 0.40 of the supply at sense at ss, 1.6 V and -40 C and 0.52 at 105 C in the delay bench, and the delay fell from 1.98 ns to 1.35 ns.
+The first timing row was a single-bit miss itself, timed through an inverter whose trip followed the PMOS threshold (about 0.6 V at ss, 1.6 V and -40 C), and a single-bit miss fell about 5.7 mV/ps. By sense it had reached 0.02 to 0.17 V, below tap 0 and below the latch's input range, so every trim failed. The timing row now has four forced columns and falls four times as fast, the detector trips near half the supply, and the compare search-line devices are 0.5/0.3, which keeps their gate area and carries about half of the current. A single-bit miss is now 0.40 of the supply at sense at ss, 1.6 V and -40 C and 0.52 at 105 C in the delay bench, and the delay fell from 1.98 ns to 1.35 ns.
 
 Unnamed inner nodes of the extracted tile
 -----------------------------------------

@@ -1,7 +1,7 @@
 Sense timing
 ============
 
-The sense instant is set by the timing row, an eighteenth match line that every search discharges several times faster than a single-bit miss. Its detector trips near half the supply, and two inverters carry the trip to sae. A single-bit miss is then a fixed share of the way down at sense, whatever the corner, and the trim window lies inside the ladder with both of its edges between codes 1 and 14.
+The sense instant is set by the timing row, an eighteenth match line that every search discharges several times faster than a single-bit miss. Its detector trips near half the supply, and two inverters carry the trip to sae. A single-bit miss is then between 0.4 and 0.6 of the supply at sense at every corner and temperature, and the lower edge of the trim window lies inside the ladder, between codes 1 and 14.
 
 The first cut timed sae from a timing row that was itself a single-bit miss, through an inverter whose trip followed the PMOS threshold. At ss, 1.6 V and -40 C that inverter tripped near 0.6 V, and a single-bit miss had fallen to 0.02 to 0.17 V by sense, below tap 0 and below the input range of the latch. Every trim failed.
 
@@ -13,7 +13,7 @@ The timing row, rhcam_timing, is 16 rhcam_tcell compare cells on the same search
 Compare devices
 ---------------
 
-The search-line device at the foot of each compare stack is 0.5/0.3 in place of 1/0.15. Its gate area is the same, so the search-line load and the threshold mismatch are unchanged, and it carries about a third of the current. A single-bit miss then falls about 2 mV/ps at ss, 1.6 V and -40 C instead of 5.7 mV/ps, so the 200 ps from the detector's trip to sae move it by about 0.4 V and not by 1.1 V. The data device at the match line stays 1/0.15, because a longer one charged the inner stack node too slowly during precharge and cost full matches in the first cut.
+The search-line device at the foot of each compare stack is 0.5/0.3 in place of 1/0.15. Its gate area is the same, so the search-line load and the threshold mismatch are unchanged, and it carries about half of the current. A single-bit miss then falls about 3 mV/ps at ss, 1.6 V and -40 C instead of 5.7 mV/ps, so the 200 ps from the detector's trip to sae move it by about 0.6 V and not by 1.1 V. The data device at the match line stays 1/0.15, because a longer one charged the inner stack node too slowly during precharge and cost full matches in the first cut.
 
 Detector and strobe
 -------------------
@@ -28,27 +28,31 @@ The ladder keeps its range: code c gives (c + 4)/19 of the supply, from 0.21 to 
 Levels at sense
 ---------------
 
-These levels come from exploratory runs of the delay deck (one tile row four across, schematic, mid-scale code) with the timing row, compare devices and strobe above. They are not yet figures of a committed bench.
+The levels below come from the delay bench (one extracted tile row four across, schematic periphery, mid-scale code) in development runs of ``signoff sim signoff/pemtagcam.toml delay``. The ss rows are from the design as it stands. The tt and ff rows are from a run before the last two reductions of the search-line drivers, which slowed the search lines and raised the share at ss by about 0.03.
 
 .. list-table::
    :header-rows: 1
 
    * - Condition
-     - Single-bit miss at sense
-     - Share of the supply
+     - Single-bit miss at sense, share of the supply
      - Full match at sense
+     - Delay
    * - ss, 1.6 V, -40 C
-     - 0.65 V
-     - 0.41
-     - 1.60 V
-   * - tt, 1.8 V, 27 C
-     - 0.88 V
-     - 0.49
+     - 0.43
+     - 1.63 V
+     - 1.43 ns
+   * - ss, 1.6 V, 105 C
+     - 0.56
+     - 1.61 V
+     - 1.39 ns
+   * - tt, 1.8 V, -40 C and 105 C
+     - 0.45 and 0.53
      - 1.79 V
-   * - ff, 1.95 V, 105 C
-     - 1.04 V
-     - 0.53
+     - 0.77 and 0.83 ns
+   * - ff, 1.95 V, -40 C and 105 C
+     - 0.46 and 0.54
      - 1.94 V
+     - 0.53 and 0.62 ns
 
 Sense latch
 -----------
@@ -87,4 +91,4 @@ A part is trimmed once at 1.8 V and 27 C and keeps its code. The taps track the 
 Delay
 -----
 
-At ss, 1.6 V and -40 C the exploratory delay was 1.93 ns against 3.0 ns, with vref not yet settled at sense. A settled vref at its tap raises the vref-side overdrive of the latch and shortens the decision.
+The delay at ss and 1.6 V is 1.43 ns at -40 C and 1.39 ns at 105 C against 3.0 ns, in the development runs above, with vref settled at its tap. The stretch figure of 1.8 ns is met as well.

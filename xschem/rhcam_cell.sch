@@ -23,10 +23,10 @@ T {1 um for miss matching} 40 180 0 0 0.2 0.2 {}
 T {1 um for miss matching} 340 180 0 0 0.2 0.2 {}
 T {1 um for miss matching} 640 180 0 0 0.2 0.2 {}
 T {1 um for miss matching} 940 180 0 0 0.2 0.2 {}
-T {area of 1/0.15, a third of its current} 40 380 0 0 0.2 0.2 {}
-T {area of 1/0.15, a third of its current} 340 380 0 0 0.2 0.2 {}
-T {area of 1/0.15, a third of its current} 640 380 0 0 0.2 0.2 {}
-T {area of 1/0.15, a third of its current} 940 380 0 0 0.2 0.2 {}
+T {area of 1/0.15, half its current} 40 380 0 0 0.2 0.2 {}
+T {area of 1/0.15, half its current} 340 380 0 0 0.2 0.2 {}
+T {area of 1/0.15, half its current} 640 380 0 0 0.2 0.2 {}
+T {area of 1/0.15, half its current} 940 380 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -300 0 0 {name=p1 lab=wl}
 C {devices/iopin.sym} -300 -200 0 0 {name=p2 lab=bl}
 C {devices/iopin.sym} -300 -100 0 0 {name=p3 lab=bln}
