@@ -1,9 +1,9 @@
 CPU time
 ========
 
-Every simulation runs on one thread. A whole-macro run holds about 5.8 GB, because every transistor of the combined SKY130 models carries its own model cards, so at most four simulations run at once on the 24 GB machine and CI runs the sign-off with four slots. The budget is therefore counted in slot-minutes, the minutes of one slot. CI must end within 75 minutes, which leaves about 280 slot-minutes to the sign-off of the macro once the build and the tests have run. The configuration of the drawn tile runs beside it on a fifth core and holds little memory.
+Every simulation runs on one thread. A whole-macro run holds about 5.8 GB, because every transistor of the combined SKY130 models carries its own model cards, so at most four simulations run at once on the 24 GB machine and CI runs the sign-off of the macro with four slots. The budget is therefore counted in slot-minutes, the minutes of one slot. CI must end within 75 minutes, which leaves about 280 slot-minutes to the sign-off of the macro once the build and the tests have run. The configuration of the drawn tile runs beside it on one more core and holds little memory.
 
-The measured figures below are wall-clock minutes of single runs on the 8-core machine with three or four simulations at a time, from the development runs named. The ceiling of each bench is its share of the budget.
+The measured figures below come from the CI run on a clean clone of this design, which took 60 minutes (3,619 s) in all, 58.5 of them in the spec check of the macro. They are wall-clock minutes of single runs with four simulations at a time on the 8-core machine. The ceiling of each bench is its share of the 280 slot-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -11,74 +11,62 @@ The measured figures below are wall-clock minutes of single runs on the 8-core m
    * - Bench
      - Runs in CI
      - Measured a run
-     - Measured in
-     - Slot-minutes
+     - Slot-minutes measured
      - Ceiling
    * - pattern, whole macro with the logic, 23 searches
      - 7
-     - 14.9 min
-     - development runs at tt and ff
-     - 104
-     - 110
+     - 9.9 to 12.5 min
+     - 78
+     - 95
    * - power, whole macro at typical
      - 1
-     - MEASURED_POWER
-     - development run at tt
-     - POWER_SLOT
-     - 16
+     - 11.1 min
+     - 11
+     - 15
    * - margin, one mismatch sample
      - 400
-     - 0.31 min
-     - development run of two samples at ss
-     - 124
-     - 125
+     - 0.18 to 0.43 min, 0.25 on average
+     - 100
+     - 115
    * - trim on transistors, one corner
      - 5
-     - 5.6 min
-     - development runs at tt and ss
-     - 28
-     - 30
+     - 2.9 to 3.2 min
+     - 15
+     - 20
    * - delay, one temperature
      - 2
-     - 2.5 min
-     - development runs at ss
-     - 5
+     - 2.8 min
      - 6
+     - 7
    * - strike, one corner
      - 5
-     - 1.7 min
-     - development run at tt
-     - 9
-     - 10
+     - 0.8 to 1.0 min
+     - 4
+     - 6
    * - planted fault, strike at each corner
      - 5
-     - 1.7 min
-     - development run at tt on a patched copy
-     - 9
-     - 10
+     - 1.7 min of wall time for the five
+     - 5
+     - 6
    * - qcrit, search to an upset
      - 1
-     - 2.5 min
-     - development run at ss, 105 C
-     - 3
-     - 3
+     - 1.2 min
+     - 1
+     - 2
    * - cellyield, one sample
      - 200
-     - 0.02 min
-     - development run at ss
-     - 4
-     - 4
+     - under 0.01 min
+     - 2
+     - 3
    * - ladder, latch, eqwd and timing, one corner each
      - 20
-     - 0.07 to 1.0 min
-     - development runs at the five corners
+     - 0.04 to 0.7 min
+     - 5
      - 7
-     - 8
    * - total
      -
      -
-     -
-     - TOTAL_SLOT
-     - 322
+     - 227
+     - 276
 
-The ceilings add to more than the 280 slot-minutes that fit in 75 minutes at four slots. The whole CI run on a clean clone, which .ci/run times and prints, is the figure that counts, and it is given in the README.
+The tile's configuration (DRC, LVS, extraction, its critical-charge row at three corners and its planted fault) took about 5 minutes beside the macro. The margin samples take the largest share. Each sample runs a production pass at 1.8 V and 27 C and a pass at 1.6 V in one ngspice process, with 14 transients at a 20 ps step, because a longer step moves sae by several picoseconds while a single-bit miss falls about 3 mV/ps.

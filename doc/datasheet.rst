@@ -60,7 +60,7 @@ The reference vref is one of 16 codes of a res_high_po ladder. A code c joins th
 Results
 -------
 
-Every figure below comes from transistor-level simulation of the schematics with estimated wire loads. No layout is drawn yet and the real-number model is not built, so no figure comes from an extracted layout or from the model. Each names the run that made it. The development runs are ``signoff sim signoff/pemtagcam.toml BENCH`` at the corner given, and the CI run is ``signoff run`` on a clean clone with the configuration of this revision.
+Every figure below comes from transistor-level simulation. The array's 16 tiles, and the tile rows of the delay, strike and qcrit benches, are the extraction of the drawn tile, capacitance only. The periphery, the replica and timing rows and the other benches are schematics with estimated wire loads. The real-number model is not built, so no figure comes from the model. The CI run is ``.ci/run`` on a clean clone of this design, and each figure names its source.
 
 .. list-table::
    :header-rows: 1
@@ -72,66 +72,89 @@ Every figure below comes from transistor-level simulation of the schematics with
      - Source and run
    * - function_tt
      - 0 errors
-     - 0 errors in 42 searches, 17 words each
+     - 0 errors in 414 results, 23 searches
      - tt, 1.8 V, 27 C
-     - schematic, CI run
+     - extracted tiles in the macro, CI run
    * - function
      - 0 errors
-     - 41 errors at ss, 35 at ff, 2 at sf, 734 at fs; not met
-     - ss, ff, sf, fs
-     - schematic, CI run
+     - 0 errors at every corner
+     - tt, ss, ff, sf, fs
+     - extracted tiles in the macro, CI run
+   * - function_1v5, stretch
+     - 0 errors
+     - 0 errors
+     - ss and ff, 1.5 V
+     - extracted tiles in the macro, CI run
    * - delay
      - at most 3.0 ns
-     - 1.98 ns at -40 C, 1.80 ns at 105 C
+     - 1.43 ns at -40 C, 1.39 ns at 105 C
      - ss, 1.6 V
-     - schematic, CI run
+     - extracted tile row four across, CI run
+   * - delay_stretch
+     - at most 1.8 ns
+     - 1.43 ns, met
+     - ss, 1.6 V
+     - extracted tile row four across, CI run
    * - margin
      - at least 60 mV
-     - 566 to 615 mV at the fallback code 8, the trim having failed
+     - 292 to 443 mV at ss, 222 to 377 mV at ff, at the held code
      - ss and ff, 1.6 V, 200 samples each
-     - schematic, CI run
+     - schematic stand-ins with the extracted match-line wiring, CI run
+   * - margin_untrimmed, stretch
+     - none
+     - 57 to 391 mV at code 8
+     - ss and ff, 1.6 V, 200 samples each
+     - as margin, CI run
    * - trim_centre
      - at most 1 step
-     - trim failed in every sample, printed as 99
+     - at most 0.62 steps at ss, 0.69 at ff
      - ss and ff, 1.6 V, 200 samples each
-     - trim search in Icarus on schematic levels, CI run
+     - trim search in Icarus on each sample's levels, CI run
    * - cell_yield
      - 0 failures
      - 0 failures in 200 samples
      - ss, 1.6 V, -40 C
-     - schematic, development run of cellyield
+     - schematic, CI run
    * - strike_storage
      - 0 upsets
      - 0 upsets from 28 fC on each storage node
      - all five corners
-     - schematic, development runs of strike
+     - extracted tiles and schematic replica cells, CI run
    * - strike_compare
      - 0 false matches
      - 0 false matches from 2.8 fC on each compare node
      - all five corners
-     - schematic, development runs of strike
+     - extracted tiles, CI run
    * - qcrit
      - at least 5.6 fC
-     - no upset up to 40 fC, the top of the search
+     - 895 fC
      - ss, 1.6 V, 105 C
-     - schematic, development run of qcrit
+     - extracted tile, CI run
    * - power
      - at most 1.0 mW
-     - 0.95 mW
+     - 1.056 mW, not met
      - tt, 1.8 V, 50 MHz
-     - schematic, development run of power
+     - extracted tiles in the macro, CI run
    * - model_delay
      - within 10%
      - not built
-     - 
-     - 
+     -
+     -
+   * - trim_transistors, own row
+     - at most 1 step
+     - 0.27 at ss, 0.98 at sf, 1.32 at ff, 1.91 at tt, 2.87 at fs; not met
+     - each corner
+     - trim logic through d_cosim on the replica row, CI run
 
-
-The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. The search delay also misses its stretch figure of 1.8 ns, and the pattern at 1.5 V fails, as the function row does at every corner but tt.
+The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. Power by block at tt is 0.345 mW for the array and match lines, 0.492 mW for the search-line drivers and lines, 0.131 mW for the strobe and latches and 0.089 mW for the ladder and bitline bias. The strike bench holds the mid-scale code 8, where a struck single-bit miss at fs sits only 15 mV below vref at sense. No false match results, and a part trimmed to its own code has more room.
 
 .. image:: pattern.png
 
-The plot above shows the first searches of the pattern at tt in the CI run, on the schematic: word 0 one bit off, word 0 as a hit, then word 1 the same way. doc/plots.py made it from that run's waveform file. The small ringing after each edge is most likely numerical, from the trapezoidal integration, and has not been checked with Gear integration.
+The plot above shows the first searches of the pattern at tt in the CI run: word 0 as a hit, which is a single-bit miss for word 1, then word 1 as a hit, then word 2. doc/plots.py made it from that run's waveform file. The small ringing after each edge is numerical, from the trapezoidal integration. The same edges in the delay bench with Gear integration show under 0.1 mV of it, and no figure moves by more than 2%.
+
+.. image:: margin.png
+
+The histogram shows the sense margin at the held code over the 200 samples at each corner of the CI run, made by doc/plots.py from its figures.
 
 Drawn tile
 ----------

@@ -1,6 +1,6 @@
 # pemtagcam
 
-pemtagcam is a radiation-hardened content-addressable memory macro of 16 words by 16 bits on SKY130, the tag store of a translation buffer in a radiation-tolerant processor. A search compares a 16-bit key with every word in one cycle and returns one match bit per word. Each bit is a DICE storage cell with a dual-XOR compare, so a word matches only when the key matches both homologous copies of every bit. A seventeenth word, the replica, trims the shared sense reference in production. The supply range is 1.6 to 1.95 V and the temperature range is -40 to 105 C.
+pemtagcam is a radiation-hardened content-addressable memory macro of 16 words by 16 bits on SKY130, the tag store of a translation buffer in a radiation-tolerant processor. A search compares a 16-bit key with every word in one cycle and returns one match bit per word. Each bit is a DICE storage cell with a dual-XOR compare, so a word matches only when the key matches both homologous copies of every bit. A seventeenth word, the replica, trims the shared sense reference in production. The core of 4 by 4 cells is drawn in Magic, and every bench that places it simulates its extraction. The supply range is 1.6 to 1.95 V and the temperature range is -40 to 105 C.
 
 ```
           key[15:0]  search                  wdata[15:0]  wen
@@ -14,30 +14,32 @@ wl[16:0]  |                |        |                 |
 ------>+--v----------------v--------+-----------------v--+     +--------------+
        | array, 17 rows x 16 columns of rhcam_cell        |-ml->| ml_precharge |
        | 16 rhcam_tile (4 x 4) + replica row              |     | sense_latch  |--> match[16:0]
-       | timing row, 16 rhcam_tcell, forced single miss   |     +------^-------+
+       | timing row, 16 rhcam_tcell, 4 forced columns     |     +------^-------+
        +--------------------------------------------------+            | vref
                                               trim[3:0] --> ref_ladder-+
 ```
 
 ## Results
 
-Every figure below comes from transistor-level simulation of the schematics with estimated wire loads. No layout is drawn yet and the real-number model is not built, so no figure comes from an extracted layout or from the model. Each names the run that made it. The development runs are `signoff sim signoff/pemtagcam.toml BENCH` at the corner given, and the CI run is `signoff run` on a clean clone with the configuration of this revision.
+Every figure below comes from transistor-level simulation. The array's 16 tiles, and the tile rows of the delay, strike and qcrit benches, are the extraction (capacitance only) of the drawn tile, and the periphery, the replica and timing rows and the other benches are schematics with estimated wire loads. The real-number model is not built, so no figure comes from the model. The CI run is `.ci/run` on a clean clone of this design, which took 60 minutes (3,619 s) on the 8-core machine, and the development runs are `signoff sim signoff/pemtagcam.toml BENCH` at the corner given.
 
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
-| function_tt | 0 errors | 0 errors in 42 searches, 17 words each | tt, 1.8 V, 27 C | schematic, CI run |
-| function | 0 errors | 41 errors at ss, 35 at ff, 2 at sf, 734 at fs; not met | ss, ff, sf, fs | schematic, CI run |
-| delay | at most 3.0 ns | 1.98 ns at -40 C, 1.80 ns at 105 C | ss, 1.6 V | schematic, CI run |
-| margin | at least 60 mV | 566 to 615 mV at the fallback code 8, the trim having failed | ss and ff, 1.6 V, 200 samples each | schematic, CI run |
-| trim_centre | at most 1 step | trim failed in every sample, printed as 99 | ss and ff, 1.6 V, 200 samples each | trim search in Icarus on schematic levels, CI run |
+| function_tt | 0 errors | 0 errors in 414 results (23 searches, 17 words and the controller's result each) | tt, 1.8 V, 27 C | extracted tiles in the macro, CI run |
+| function | 0 errors | 0 errors at every corner | tt, ss, ff, sf, fs | extracted tiles in the macro, CI run |
+| function_1v5 (stretch) | 0 errors | 0 errors | ss and ff at 1.5 V | extracted tiles in the macro, CI run |
+| delay | at most 3.0 ns | 1.43 ns at -40 C, 1.39 ns at 105 C (stretch 1.8 ns met) | ss, 1.6 V | extracted tile row four across, CI run |
+| margin | at least 60 mV | 292 to 443 mV at ss, 222 to 377 mV at ff, at the code held from trim at 1.8 V and 27 C | ss and ff, 1.6 V, 200 samples each | schematic stand-ins of the word and replica with the extracted tile's match-line wiring, CI run |
+| margin_untrimmed (stretch) | none | 57 to 391 mV at the mid-scale code 8 | ss and ff, 1.6 V, 200 samples each | as margin, CI run |
+| trim_centre | at most 1 step | at most 0.62 steps at ss and 0.69 at ff | ss and ff, 1.6 V, 200 samples each | trim search in Icarus on the levels of each sample, CI run |
 | cell_yield | 0 failures | 0 failures in 200 samples | ss, 1.6 V, -40 C | schematic, CI run |
-| strike_storage | 0 upsets | 0 upsets from 28 fC on each storage node | all five corners | schematic, CI run |
-| strike_compare | 0 false matches | 0 false matches from 2.8 fC on each compare node | all five corners | schematic, CI run |
-| qcrit | at least 5.6 fC | no upset up to 40 fC, the top of the search | ss, 1.6 V, 105 C | schematic, CI run |
-| power | at most 1.0 mW | 0.95 mW | tt, 1.8 V, 50 MHz | schematic, development run of power |
+| strike_storage | 0 upsets | 0 upsets from 28 fC on each storage node | all five corners | extracted tiles and four schematic replica cells, CI run |
+| strike_compare | 0 false matches | 0 false matches from 2.8 fC on each compare node | all five corners | extracted tiles, CI run |
+| qcrit | at least 5.6 fC | 895 fC, an upset found by the search | ss, 1.6 V, 105 C | extracted tile, CI run |
+| power | at most 1.0 mW | 1.056 mW, not met (0.345 array and match lines, 0.492 search-line drivers and lines, 0.131 strobe and latches, 0.089 ladder and bitline bias) | tt, 1.8 V, 50 MHz | extracted tiles in the macro, CI run |
 | model_delay | within 10% | not built | | |
 
-doc/pattern.png, made by doc/plots.py from the pattern run at tt of the CI run, shows the first searches on the schematic. The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. The search delay also misses its stretch figure of 1.8 ns, and the pattern at 1.5 V fails, as the function row does at every corner but tt.
+The project's own rows on the block benches (ladder settling and kickback, ladder current, latch offset, equaliser timing and peak current, sense instant and precharge timing) are met at the five corners in the CI run. The trim on transistors, a row of the project's own, lands 0.27 steps from the centre of the replica's levels at ss but 1.91 at tt, 1.32 at ff and 2.87 at fs, so it is not met. The drawn tile's configuration ends SIGNOFF PASS in the same CI run, with no DRC error, an LVS match, its planted fault caught and a critical charge of 1,005 to 1,260 fC at tt, ss and ff. The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. doc/pattern.png and doc/margin.png, made by doc/plots.py from the CI run, show the first searches at tt and the margin over the 400 samples.
 
 ## Use
 
@@ -46,20 +48,22 @@ The project needs ngspice, xschem, Icarus Verilog, Python 3 with pip, the SKY130
 | Command | What it does |
 |---|---|
 | `make pattern` | installs the Python packages, netlists the leaf cells, builds the logic for d_cosim, and runs the pattern bench of the whole macro at the typical corner |
-| `make test` | installs the Python packages, builds everything, and runs the measurement tests and the trim logic's self-checking bench |
+| `make test` | installs the Python packages, builds everything, and runs the measurement tests, the expanded-netlist supply test and the trim logic's self-checking bench |
 
-`make signoff` runs the whole sign-off, which `.ci/run` also does after the tests. A whole run takes over an hour, and each whole-macro simulation needs about 6 GB of memory, so CI runs four simulations at a time and adds a swap file for the overflow.
+`make signoff` runs the whole sign-off of the macro, and `.ci/run` runs it after the tests, with the configuration of the drawn tile beside it. A whole run takes over an hour, and each whole-macro simulation needs about 6 GB of memory, so CI runs four simulations at a time and adds a swap file for the overflow. `make layout` draws the tile into build/gds, and `make crossings` runs the block benches at the crossings of the ranges, outside CI.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells as xschem schematics |
-| spice | rhcam_tile, rhcam_array and the macro pemtagcam as SPICE subcircuits |
+| spice | rhcam_tile, rhcam_timing, rhcam_array and the macro pemtagcam as SPICE subcircuits |
+| layout | the Magic script of the drawn tile |
 | rtl | controller and trim logic in SystemVerilog |
 | tb | self-checking Icarus benches of the logic, and the trim harness of the margin bench |
 | benches | ngspice decks of the benches, and the hosts that d_cosim runs in them |
 | measure | Python measurement code run by the benches |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | datasheet, design review, design failures and CPU times |
-| tests | pytest tests of the measurement code, with their cases |
+| signoff | the sign-off configurations of the macro and of the drawn tile, the locked limits and the pending list |
+| crossings | the configuration of the crossing runs, outside CI |
+| doc | datasheet, sense timing, design review, design failures, crossings and CPU times, with the scripts of their pictures |
+| tests | pytest tests of the measurement code and of the expanded netlist, with their cases and the planted faults |
