@@ -3,7 +3,7 @@ CPU time
 
 Every simulation runs on one thread. A whole-macro run holds about 5.8 GB, because every transistor of the combined SKY130 models carries its own model cards, so at most four simulations run at once on the 24 GB machine and CI runs the sign-off of the macro with four slots. The budget is therefore counted in slot-minutes, the minutes of one slot. CI must end within 75 minutes, which leaves about 280 slot-minutes to the sign-off of the macro once the build and the tests have run. The configuration of the drawn tile runs beside it on one more core and holds little memory.
 
-The measured figures below come from the CI run on a clean clone of this design, which took 60 minutes (3,619 s) in all, 58.5 of them in the spec check of the macro. They are wall-clock minutes of single runs with four simulations at a time on the 8-core machine. The ceiling of each bench is its share of the 280 slot-minutes.
+The measured figures below come from the CI run on a clean clone of this design, which took 60 minutes (3,619 s) in all, 58.5 of them in the spec check of the macro. A second clean-clone run of the same design took 65 minutes (3,903 s) with the same figures. They are wall-clock minutes of single runs with four simulations at a time on the 8-core machine. The ceiling of each bench is its share of the 280 slot-minutes.
 
 .. list-table::
    :header-rows: 1

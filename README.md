@@ -21,7 +21,7 @@ wl[16:0]  |                |        |                 |
 
 ## Results
 
-Every figure below comes from transistor-level simulation. The array's 16 tiles, and the tile rows of the delay, strike and qcrit benches, are the extraction (capacitance only) of the drawn tile, and the periphery, the replica and timing rows and the other benches are schematics with estimated wire loads. The real-number model is not built, so no figure comes from the model. The CI run is `.ci/run` on a clean clone of this design, which took 60 minutes (3,619 s) on the 8-core machine, and the development runs are `signoff sim signoff/pemtagcam.toml BENCH` at the corner given.
+Every figure below comes from transistor-level simulation. The array's 16 tiles, and the tile rows of the delay, strike and qcrit benches, are the extraction (capacitance only) of the drawn tile, and the periphery, the replica and timing rows and the other benches are schematics with estimated wire loads. The real-number model is not built, so no figure comes from the model. The CI run is `.ci/run` on a clean clone of this design, which took 60 minutes (3,619 s) on the 8-core machine, and 65 minutes (3,903 s) in a second clean-clone run with the same figures, and the development runs are `signoff sim signoff/pemtagcam.toml BENCH` at the corner given.
 
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
