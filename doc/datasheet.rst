@@ -196,7 +196,7 @@ doc/tile.py made the picture above from the GDS that ``make layout`` builds.
 Block figures
 -------------
 
-These come from the block benches on the schematic, in development runs of ``signoff sim signoff/pemtagcam.toml BENCH``, before the last reduction of the search-line drivers and of the bitline bias current. Each block bench carries rows of the project's own in the configuration, met at the five corners.
+These come from the block benches on the schematic. The ranges and worst corners are from the clean-clone CI run, and the tt and ss values of the ladder from development runs of ``signoff sim signoff/pemtagcam.toml ladder`` before the last reduction of the search-line drivers. Each block bench carries rows of the project's own in the configuration, met at the five corners in the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +223,7 @@ These come from the block benches on the schematic, in development runs of ``sig
      - ladder_kickback, at most 10 mV
    * - bl_eqwd
      - peak supply current of one column at the wen edges
-     - 0.19 mA at ss, 0.39 mA at tt, 0.50 mA at ff
+     - 0.17 to 0.50 mA, the largest at ff
      - eqwd_peak_current, at most 1.0 mA
    * - bl_eqwd
      - gap between equaliser off and drivers on, and back
@@ -231,15 +231,15 @@ These come from the block benches on the schematic, in development runs of ``sig
      - eqwd_gap_on and eqwd_gap_off, at least 0 ps
    * - search_timing
      - search to sae
-     - 848 ps at ss, 512 ps at tt
+     - 413 to 886 ps, the latest at ss
      - sense_instant, at most 1000 ps
    * - search_timing
      - precharge end ahead of the search lines, and start after them
-     - 91 and 279 ps at ff, the least of the corners
+     - 86 and 265 ps at ff, the least of the corners
      - precharge_lead and precharge_gap, at least 50 ps
    * - sense_latch
      - offset without mismatch
-     - 17.6 mV at ss, 28.0 mV at tt, 33.9 mV at ff
+     - 16.1 to 33.9 mV, the largest at ff
      - latch_offset, within 40 mV
 
 The equaliser leaves bl 65 mV above vmid 8 ns after wen falls at ss, -40 C and 1.6 V. No row depends on it, because the word line is never high while wen is low.
