@@ -66,14 +66,14 @@ build/rtl/pemtagcam_trim_tb.vvp: tb/pemtagcam_trim_tb.sv $(TRIM_RTL)
 	@mkdir -p build/rtl
 	$(IVERILOG) -o $@ $^
 
-build/rtl/pattern_host.vvp: benches/pattern_host.sv $(CONTROL_RTL)
+build/rtl/pattern_host.vvp: benches/pattern_host.sv benches/bench_clock.sv $(CONTROL_RTL)
 	@mkdir -p build/rtl
 	$(IVERILOG) -o $@ $^
 
-build/rtl/power_host.vvp: benches/power_host.sv $(CONTROL_RTL)
+build/rtl/power_host.vvp: benches/power_host.sv benches/bench_clock.sv $(CONTROL_RTL)
 	@mkdir -p build/rtl
 	$(IVERILOG) -o $@ $^
 
-build/rtl/trim_host.vvp: benches/trim_host.sv $(TRIM_RTL)
+build/rtl/trim_host.vvp: benches/trim_host.sv benches/bench_clock.sv $(TRIM_RTL)
 	@mkdir -p build/rtl
 	$(IVERILOG) -o $@ $^

@@ -101,7 +101,7 @@ while $code lt 16
   set code = "$&value"
 end
 
-* code steps at 20 ns, read 8 cycles of 20 ns later against the new code's operating point
+* code steps at 20 ns, read 16 cycles of 20 ns later, the trim's hold, against the new code's operating point
 * 5 to 6 has the highest source resistance, 7 to 8 changes every tree switch, 1 to 2 is at the low taps
 save v(vref) v(sae)
 set step_error = 0
@@ -116,8 +116,8 @@ foreach from 5 7 1
   set final = "$&value"
   alterparam first = $from
   reset
-  tran 100p 190n
-  meas tran after_hold find v(vref) at=180n
+  tran 100p 350n
+  meas tran after_hold find v(vref) at=340n
   let error = abs(after_hold - $final)
   if error gt $step_error
     set step_error = "$&error"

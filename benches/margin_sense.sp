@@ -58,9 +58,9 @@ cwire line vss 49.5f
 {loads}
 
 * the other 15 latches on sae and vref, tail, reset and reference gates
-xsaetails vss sae vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xsaetails vss sae vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xsaeresets vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xvrefgates vss vref vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=0.5 ad=10.9 as=10.9 pd=75.58 ps=75.58
+xvrefgates vss vref vss vss sky130_fd_pr__nfet_01v8 w=45 l=0.3 ad=13.05 as=13.05 pd=90.58 ps=90.58
 * the other 15 match lines on pre_n
 xpreloads vdd pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 cwire_pre pre_n vss 22f

@@ -138,6 +138,8 @@ areceive [ logic_match16 logic_match15 logic_match14 logic_match13 logic_match12
 .model threshold adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 .control
+save xmacro.xcore.xarray.xt00.xw0b0_d xmacro.xcore.xarray.xt00.xw0b0_dn xmacro.xcore.xarray.xt00.xw0b0_d1 xmacro.xcore.xarray.xt00.xw0b0_dn1
+save xmacro.xcore.xarray.xt00.xw0b1_d xmacro.xcore.xarray.xt00.xw0b1_dn xmacro.xcore.vref xmacro.xcore.ml0
 save vdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10
 save wl11 wl12 wl13 wl14 wl15 wl16 wen wdata0 wdata1 wdata2 wdata3 wdata4
 save wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 key0
@@ -148,6 +150,19 @@ save match16 result_index3 result_index2 result_index1 result_index0 result_hit 
 * ngspice drops trtol to 1 for any XSPICE device; the digital bridges need no such step, so the analog default of 7 is restored
 set xtrtol=7
 tran 1n 1.28u uic
+
+* inner levels of word 0 (bits 0 and 1 hold 0 and 1), vref and a match line during the searches. The
+* names are those of the extracted tile, which names its inner nodes xw0b0_d and so on.
+meas tran word0_bit0_d find v(xmacro.xcore.xarray.xt00.xw0b0_d) at=1.2u
+meas tran word0_bit0_dn find v(xmacro.xcore.xarray.xt00.xw0b0_dn) at=1.2u
+meas tran word0_bit0_d1 find v(xmacro.xcore.xarray.xt00.xw0b0_d1) at=1.2u
+meas tran word0_bit0_dn1 find v(xmacro.xcore.xarray.xt00.xw0b0_dn1) at=1.2u
+meas tran word0_bit1_d find v(xmacro.xcore.xarray.xt00.xw0b1_d) at=1.2u
+meas tran word0_bit1_dn find v(xmacro.xcore.xarray.xt00.xw0b1_dn) at=1.2u
+meas tran vref_low min v(xmacro.xcore.vref) from=1.0u to=1.2u
+meas tran vref_high max v(xmacro.xcore.vref) from=1.0u to=1.2u
+meas tran ml0_low min v(xmacro.xcore.ml0) from=1.0u to=1.2u
+meas tran ml0_high max v(xmacro.xcore.ml0) from=1.0u to=1.2u
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.txt vdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wen wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 search trim0 trim1 trim2 trim3 match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 match16 result_index3 result_index2 result_index1 result_index0 result_hit result_valid

@@ -33,19 +33,9 @@ module pattern_host #(
   localparam int SEARCHES = 23;
   localparam int STEPS = WRITES + SEARCHES;
 
-  logic clk = 1'b0;
-  logic rst_n = 1'b1;
-  int   reset_count = 0;
+  logic clk, rst_n;
 
-  // the falling reset edge at time zero clears the controller before any output is read
-  initial #0 rst_n = 1'b0;
-
-  always #(HALF_PERIOD) clk = ~clk;
-
-  always @(posedge clk) begin
-    if (reset_count < RESET_CYCLES) reset_count <= reset_count + 1;
-    else                            rst_n <= 1'b1;
-  end
+  bench_clock #(.HALF_PERIOD(HALF_PERIOD), .RESET_CYCLES(RESET_CYCLES)) clock (.*);
 
   logic        request, request_write, ready;
   logic [4:0]  request_address;

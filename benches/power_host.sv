@@ -23,18 +23,9 @@ module power_host #(
   localparam int WRITES = 17;
   localparam int STEPS = WRITES + SEARCHES;
 
-  logic clk = 1'b0;
-  logic rst_n = 1'b1;
-  int   reset_count = 0;
+  logic clk, rst_n;
 
-  initial #0 rst_n = 1'b0;
-
-  always #(HALF_PERIOD) clk = ~clk;
-
-  always @(posedge clk) begin
-    if (reset_count < RESET_CYCLES) reset_count <= reset_count + 1;
-    else                            rst_n <= 1'b1;
-  end
+  bench_clock #(.HALF_PERIOD(HALF_PERIOD), .RESET_CYCLES(RESET_CYCLES)) clock (.*);
 
   logic        request, request_write, ready;
   logic [4:0]  request_address;

@@ -220,9 +220,9 @@ xload_bln15 bln15 vss vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.3 ad=3.9 as=3.
 cload_bln15 bln15 vss 12f
 * precharge gates of the other 16 match lines, and tail, reset and reference gates of the other 16 latches
 xload_pre vdd pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xload_tails vss sae vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xload_tails vss sae vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xload_resets vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.34 ps=54.34
-xload_vref vss vref vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xload_vref vss vref vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * trim and controller logic in Icarus, clocked at 50 MHz inside
 ahost [ host_match16 ] [
@@ -308,7 +308,7 @@ save trim0 trim1 trim2 trim3
 save status_done status_fail status_window_found status_window_low3 status_window_low2 status_window_low1 status_window_low0 status_window_high3 status_window_high2 status_window_high1 status_window_high0
 * The truncation error stays at the strict setting that XSPICE brings. A looser one moves sae by tens of
 * picoseconds, and a single-bit miss falls about 3 mV/ps at sense.
-tran 0.1n 4720n 0 1n uic
+tran 0.1n 7280n 0 1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata trim.txt vdd sae ml16 vref search key5 match16 trim0 trim1 trim2 trim3 status_done status_fail status_window_found status_window_low3 status_window_low2 status_window_low1 status_window_low0 status_window_high3 status_window_high2 status_window_high1 status_window_high0

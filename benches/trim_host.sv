@@ -20,20 +20,10 @@ module trim_host #(
     output logic [3:0]  window_high
 );
 
-  logic clk = 1'b0;
-  logic rst_n = 1'b1;
+  logic clk, rst_n;
   logic start = 1'b0;
-  int   reset_count = 0;
 
-  // the falling reset edge at time zero clears the logic before any output is read
-  initial #0 rst_n = 1'b0;
-
-  always #(HALF_PERIOD) clk = ~clk;
-
-  always @(posedge clk) begin
-    if (reset_count < RESET_CYCLES) reset_count <= reset_count + 1;
-    else                            rst_n <= 1'b1;
-  end
+  bench_clock #(.HALF_PERIOD(HALF_PERIOD), .RESET_CYCLES(RESET_CYCLES)) clock (.*);
 
   // one start pulse after reset
   logic started = 1'b0;

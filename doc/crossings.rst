@@ -64,18 +64,18 @@ Results
      - met
    * - ladder_settling
      - at most 10 mV
-     - 1.3 mV
-     - 8.0 mV
+     - 0.9 mV
+     - 6.8 mV
      - met
    * - ladder_kickback
      - at most 10 mV
-     - 4.9 mV
-     - 4.9 mV
+     - 4.8 mV
+     - 4.3 mV
      - met
    * - ladder_current
      - at most 60 uA
-     - 49.1 uA
-     - 34.5 uA
+     - 26.9 uA
+     - 18.8 uA
      - met
    * - latch_offset
      - within 40 mV
@@ -109,18 +109,18 @@ Results
      - met
    * - sense_instant
      - at most 1000 ps
-     - 859 ps
-     - 578 ps
+     - 932 ps
+     - 610 ps
      - met
    * - precharge_lead
      - at least 50 ps
-     - 151 ps
-     - 115 ps
+     - 138 ps
+     - 100 ps
      - met
    * - precharge_gap
      - at least 50 ps
-     - 589 ps
-     - 400 ps
+     - 544 ps
+     - 354 ps
      - met
 
 The ladder's taps near the top of the range sit up to 35 mV below (c + 4)/19 of the supply at ss_cold_passives_low, because the switch trees are a larger share of the string when the resistors are low. The trim takes this up, since it works on codes.
@@ -128,8 +128,8 @@ The ladder's taps near the top of the range sit up to 35 mV below (c + 4)/19 of 
 Findings
 --------
 
-The ladder settled too slowly at ff_hot_passives_high in a first run, with segments of 8.5 um. vref was 10.2 mV short of the new tap eight cycles after a one-code step, because res_high_po rises with temperature and the capacitors are high there, so this crossing and not the slow corner sets the time constant. The segments went back to 7.5 um, and the row is met with 8.0 mV. The row stays in this configuration.
+The ladder settled too slowly at ff_hot_passives_high in a first run, with segments of 8.5 um. vref was 10.2 mV short of the new tap eight cycles after a one-code step, because res_high_po rises with temperature and the capacitors are high there, so this crossing and not the slow corner sets the time constant. The segments went back to 7.5 um, and the row was met with 8.0 mV. The ladder now has 15 um segments with a trim hold of 16 cycles, which halves its current, and the row is met with 6.8 mV. The row stays in this configuration.
 
-The latch decides wrongly at both crossings in its low-code case, a single-bit miss 60 mV above the code 2 tap. Both inputs sit near the threshold of the input pair, so the latch does not resolve within the strobe. The same case fails at tt, ss, sf and fs of the sign-off corners and passes only at ff, 1.95 V. It is not mended here, and the row stays as a listed miss.
+The latch decides wrongly at both crossings in its low-code case, a single-bit miss 60 mV above the code 2 tap. Both inputs sit near the threshold of the input pair, so the latch does not resolve within the strobe. The same case fails at tt, ss, sf and fs of the sign-off corners and passes only at ff, 1.95 V. A 3/0.15 input pair with an 8/0.15 tail did not mend it. It is not mended here, and the row stays as a listed miss.
 
 Not run at the crossings: the whole-macro pattern and power benches, delay, strike, qcrit and margin, and the cell yield run over mismatch at the skewed corner.

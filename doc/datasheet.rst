@@ -55,7 +55,7 @@ One search takes a cycle of 20 ns at 50 MHz. The key is presented at the falling
 
 A write takes two cycles. wen and wdata rise at the first rising edge, the selected word line is high during the low phase of that cycle, and wen falls at the next falling edge. While wen is low the bitlines are equalised to VDD/2.
 
-The reference vref is one of 16 codes of a res_high_po ladder. A code c joins the supply rails to a window of the string, so vref is (c + 4)/19 of the supply and code 15 is vdd itself. The trim logic writes a pattern into the replica and searches it with the same key and with one bit inverted at every code. It applies the midpoint of the codes at which both read correctly, rounded up. Each code is held eight cycles before its two searches, and the full match is searched before the miss. It reports a failure and leaves code 8 when no code passes, when every code passes or when the window touches code 0. A window that reaches code 15 is accepted with code 15 as its upper edge.
+The reference vref is one of 16 codes of a res_high_po ladder. A code c joins the supply rails to a window of the string, so vref is (c + 4)/19 of the supply and code 15 is vdd itself. The trim logic writes a pattern into the replica and searches it with the same key and with one bit inverted at every code. It applies the midpoint of the codes at which both read correctly, rounded up. Each code is held sixteen cycles before its two searches, and the full match is searched before the miss. It reports a failure and leaves code 8 when no code passes, when every code passes or when the window touches code 0. A window that reaches code 15 is accepted with code 15 as its upper edge.
 
 Results
 -------
@@ -214,7 +214,7 @@ These come from the block benches on the schematic. The ranges and worst corners
      - 5.02 pF typical, 4.44 to 5.57 pF over the capacitor corners
      -
    * - ref_ladder
-     - error 8 cycles of 20 ns after a one-code step
+     - error 16 cycles of 20 ns after a one-code step
      - 6.7 mV at ss, 4.2 mV at tt
      - ladder_settling, at most 10 mV
    * - ref_ladder

@@ -45,7 +45,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
    * - R7
      - vref settled too slowly for back-to-back searches and for trim code steps.
      - serious
-     - Tap switches are at most 2 kohm, vref carries at least 5 pF, and the trim holds each code eight cycles before its searches count.
+     - Tap switches are at most 2 kohm, vref carries at least 5 pF, and the trim holds each code sixteen cycles before its searches count (eight in the first cut, doubled with the resistance of the ladder to halve its current).
      - ladder bench settling run at ss, -40 C, 1.6 V, trim self-checking bench
    * - R8
      - The compare-strike allowance was taken at typical capacitance on a short match line.
@@ -80,7 +80,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
    * - S1
      - At the lowest codes both latch inputs sit below the input pair's threshold at the slow corner and -40 C, so the latch resolves late or not at all and code 0 can pass falsely.
      - serious
-     - Partly fixed, and still listed. The sense timing now holds a single-bit miss at 0.43 of the supply at sense at ss and -40 C, so the window's lower edge lies at codes 4 to 7, and the trim searches the full match before the miss, so an undecided miss fails its code (T2). The latch still does not decide below about 0.75 V on vref at ss and -40 C, and the latch_decisions row of the crossings misses at code 2.
+     - Partly fixed, and still listed. The sense timing now holds a single-bit miss at 0.43 of the supply at sense at ss and -40 C, so the window's lower edge lies at codes 4 to 7, and the trim searches the full match before the miss, so an undecided miss fails its code (T2). The latch still does not decide below about 0.75 V on vref at ss and -40 C, and the latch_decisions row of the crossings misses at code 2. A 3/0.15 input pair with an 8/0.15 tail did not decide there either, so the floor stands as out of reach with an nfet input pair.
      - margin bench (window edges), trim bench, crossings document
    * - S2
      - A full match can read 1 at code 15 because ml ends about 10 mV above vdd after precharge, so the trim fails on good parts.
@@ -155,7 +155,7 @@ The first whole-circuit landing was read as a designer reads it: the leaf netlis
    * - V3
      - No trim ran on transistors at any corner, so only the levels harness judged the trim.
      - serious
-     - The trim bench runs the trim logic through d_cosim against the replica word, its latch and the real ladder, one run a corner, and prints the chosen code, the window and its distance from the centre of the run's own levels.
+     - The trim bench runs the trim logic through d_cosim against the replica word, its latch and the real ladder, one run a corner, and prints the chosen code, the window and its distance from the centre of the run's own levels. The row is not met at tt, sf and fs, because the latch decides a falling miss 70 to 150 ps after sae. Three attempts are recorded in the design failures, and the row stands as out of reach with this latch.
      - trim_transistors row
    * - V4
      - The margin bench trimmed at the corner itself, drove the search lines from sources and found offsets with ideal switches on the latch inputs.
@@ -185,5 +185,5 @@ The first whole-circuit landing was read as a designer reads it: the leaf netlis
    * - V9
      - With the array powered the power was 1.054 mW against 1.0 mW.
      - serious
-     - Power is printed by block. The search-line drivers were the largest part and are now no larger than the delay needs.
+     - Power is printed by block. The search-line drivers were the largest part and now have stages of 1/0.5, 1.5/0.75 and 4/2, and the ladder draws half its former current with a trim hold of 16 cycles.
      - power row

@@ -126,7 +126,7 @@ The first layout set Magic's FIXED_BBOX from `box values`, which gives units of 
 Ladder at twice the resistance
 ------------------------------
 
-The ladder's segments were doubled to halve its current, with 5.1 pF of MIM capacitance on vref. At ss, 1.6 V and -40 C vref was then still 22 mV short of the new tap 160 ns after a one-code step, against 10 mV. For a string, the time constant at the middle codes is the supply times the capacitance over four times the string current, however the segments are split. With at least 5 pF and eight cycles of hold, the current cannot fall below that of the 7.5 um segments. Segments of 8.5 um left 8.7 mV at ss, but 10.2 mV at ff, 1.6 V, 105 C with high resistors and capacitors, because res_high_po rises with temperature. The segments are back at 7.5 um, which leaves 8.0 mV at that crossing, and only the capacitors changed. A lower ladder current needs a longer hold in the trim.
+The ladder's segments were doubled to halve its current, with 5.1 pF of MIM capacitance on vref. At ss, 1.6 V and -40 C vref was then still 22 mV short of the new tap 160 ns after a one-code step, against 10 mV. For a string, the time constant at the middle codes is the supply times the capacitance over four times the string current, however the segments are split. With at least 5 pF and eight cycles of hold, the current cannot fall below that of the 7.5 um segments. Segments of 8.5 um left 8.7 mV at ss, but 10.2 mV at ff, 1.6 V, 105 C with high resistors and capacitors, because res_high_po rises with temperature. The segments are back at 7.5 um, which leaves 8.0 mV at that crossing, and only the capacitors changed. A lower ladder current needs a longer hold in the trim, and the ladder now has 15 um segments with a hold of 16 cycles (power entry below).
 
 Block bench figures not read
 ----------------------------
@@ -141,7 +141,9 @@ The latch bench's low-code case, a single-bit miss 60 mV above the code 2 tap af
 Power over the limit once the array was powered
 -----------------------------------------------
 
-With the array supply mended the power at tt was 1.054 mW. The first smaller search-line drivers were then offset by the extracted tile, whose search lines carry 2.75 fF of wiring a row against the 0.75 fF of the estimate, and the total rose to 1.116 mW (0.545 mW in the search-line drivers and lines). Drivers smaller again (final stage 6/3) and a bitline bias of half the current brought it to 1.056 mW. The ladder cannot draw less without a longer trim hold, so the row is still open.
+With the array supply mended the power at tt was 1.054 mW. The first smaller search-line drivers were then offset by the extracted tile, whose search lines carry 2.75 fF of wiring a row against the 0.75 fF of the estimate, and the total rose to 1.116 mW (0.545 mW in the search-line drivers and lines). Drivers smaller again (final stage 6/3) and a bitline bias of half the current brought it to 1.056 mW. The ladder cannot draw less without a longer trim hold, so the row was still open.
+
+The drivers' stages were then cut again to 1/0.5, 1.5/0.75 and 4/2, which took the search-line block from 0.491 to about 0.42 mW at tt, far more than a bench of one driver on a lumped load had predicted (20.4 to 19.1 uW a driver). Stages of 1.2/0.6 and 3/1.5 saved another 0.044 mW but put sae 985 ps after search at ss against the 1000 ps of the sense instant row. The ladder's segments were doubled to 15 um, with the trim's hold doubled to 16 cycles, which halved its current and took the reference block from 0.089 to 0.051 mW. The total in a development run was 0.950 mW at tt.
 
 Latch offset outside the bisection range
 ----------------------------------------
@@ -152,3 +154,21 @@ Transistor trim below the centre of the levels
 ----------------------------------------------
 
 The first trim on transistors chose code 8 at tt against a centre of 10.9 from the replica's levels. The latch decides a single-bit miss while the line is still falling about 3 mV/ps, so a miss reads 0 at a tap about 250 mV below its level at sense and the window's lower edge lies about three codes low. The midpoint also rounded down. It now rounds up, which gives code 9 (1.9 steps off), and the lower edge is still open.
+
+A block run of the latch alone, with its line falling 3 mV/ps through a fixed vref, placed the flip 147 ps after sae reaches a tenth of the supply at a vref of 0.75 V, 112 ps at 0.9 V and 68 ps at 1.3 V (tt, 1.8 V). Sizing cannot bring this near zero. A 3/0.15 input pair with an 8/0.15 tail and a strobe of twice the width cut it by about a fifth, and the trim bench then gave 1.78 steps at tt and 1.74 at fs against 1.84 and 1.79 for the design as it stands, so the change was not kept. The upper edge of the window is held at code 14 in every run, because a full match sits within 16 mV of tap 15 and the latch's kickback takes it below. For the trim to land within one step at fs, the lower edge would have to lie within one code of the miss level at sense, which needs a latch that decides within about 30 ps of sae or a match line held from sae onward. The row is out of reach with this latch after three attempts and stays in the pending list.
+
+Lumped latch loads of a smaller latch
+-------------------------------------
+
+The trim and margin benches load sae and vref with lumped gates in place of the latches they leave out. Those gates still had the sizes of an earlier latch, with half the tail width and a 2.5/0.5 reference device, so sae rose early and fast in both benches. With the loads of the present latch the trim at ff moved from 1.32 to 0.26 steps and at fs from 2.87 to 1.79 steps, because the window's edges move by whole codes with small shifts of sae.
+
+Latch at the low taps, further
+------------------------------
+
+The same 3/0.15 pair with an 8/0.15 tail still did not decide the latch bench's code 2 case at ss, 1.6 V and -40 C. An nfet input pair cannot decide with both inputs below its threshold, whatever its size. A latch with a second, pfet input pair would be needed, which is a new latch and was not tried. The trim's order, the full match first, keeps such a code failing rather than passing falsely.
+
+Full match read as a miss at sf and 1.5 V
+-----------------------------------------
+
+With the 4/2 search-line drivers, the pattern at sf and 1.5 V, a stretch condition outside CI, read word 1's full match as a miss once (2 errors in 414 results). The same deck with a shorter run and more saved nodes read it correctly, with the latch's outputs fully split and the match line at 1.42 V against a vref of 1.10 V, so the decision depends on the time steps of the run. The design with 6/3 drivers gave no error there. The cause is not found, and the case is listed as a miss of the stretch row in the datasheet.
+

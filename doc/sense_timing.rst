@@ -28,7 +28,7 @@ The ladder keeps its range: code c gives (c + 4)/19 of the supply, from 0.21 to 
 Levels at sense
 ---------------
 
-The levels below come from the delay bench (one extracted tile row four across, schematic periphery, mid-scale code) in development runs of ``signoff sim signoff/pemtagcam.toml delay``. The ss rows are from the design as it stands. The tt and ff rows are from a run before the last two reductions of the search-line drivers, which slowed the search lines and raised the share at ss by about 0.03.
+The levels below come from the delay bench (one extracted tile row four across, schematic periphery, mid-scale code) in development runs of ``signoff sim signoff/pemtagcam.toml delay``. The search-line drivers were cut again after these runs (final stage 4/2 in place of 6/3), which slows the search lines and moves the sense instant later. The datasheet gives the figures of the design as it stands. The ss rows are from the design as it stands. The tt and ff rows are from a run before the last two reductions of the search-line drivers, which slowed the search lines and raised the share at ss by about 0.03.
 
 .. list-table::
    :header-rows: 1
@@ -91,4 +91,4 @@ A part is trimmed once at 1.8 V and 27 C and keeps its code. The taps track the 
 Delay
 -----
 
-The delay at ss and 1.6 V is 1.43 ns at -40 C and 1.39 ns at 105 C against 3.0 ns, in the development runs above, with vref settled at its tap. The stretch figure of 1.8 ns is met as well.
+The delay at ss and 1.6 V was 1.43 ns at -40 C and 1.39 ns at 105 C against 3.0 ns, in the development runs above, with vref settled at its tap. With the smaller search-line drivers a development run gave 1.53 ns at -40 C and 1.46 ns at 105 C, so the stretch figure of 1.8 ns is still met.

@@ -3,7 +3,7 @@
 module pemtagcam_trim #(
     parameter logic [15:0] PATTERN     = 16'hb4c3,
     parameter int          MISS_BIT    = 5,
-    parameter int          HOLD_CYCLES = 8
+    parameter int          HOLD_CYCLES = 16
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -20,168 +20,168 @@ C {devices/opin.sym} -300 -100 0 0 {name=p5 lab=vref}
 C {devices/iopin.sym} -300 -50 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -300 0 0 0 {name=p7 lab=vss}
 
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RU0 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 10 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RU0 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 10 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=u0}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=u1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=RU1 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 210 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=RU1 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 210 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l4 lab=u1}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l5 lab=u2}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RU2 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 410 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RU2 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 410 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l7 lab=u2}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l8 lab=u3}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l9 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=RU3 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 610 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=RU3 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 610 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l10 lab=u3}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l11 lab=u4}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=RU4 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 810 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=RU4 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 810 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l13 lab=u4}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l14 lab=u5}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l15 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=RU5 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 1010 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=RU5 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 1010 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l16 lab=u5}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l17 lab=u6}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l18 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RU6 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 1210 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RU6 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 1210 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l19 lab=u6}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l20 lab=u7}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l21 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 0 0 0 {name=RU7 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 1410 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 0 0 0 {name=RU7 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 1410 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1400 -30 0 0 {name=l22 lab=u7}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=l23 lab=u8}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RU8 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 1610 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RU8 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 1610 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l25 lab=u8}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l26 lab=u9}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=RU9 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 1810 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=RU9 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 1810 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l28 lab=u9}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l29 lab=u10}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l30 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RU10 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 2010 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RU10 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 2010 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l31 lab=u10}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l32 lab=u11}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l33 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2200 0 0 0 {name=RU11 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 2210 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 0 0 0 {name=RU11 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 2210 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2200 -30 0 0 {name=l34 lab=u11}
 C {devices/lab_pin.sym} 2200 30 0 0 {name=l35 lab=u12}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2400 0 0 0 {name=RU12 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 2410 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 0 0 0 {name=RU12 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 2410 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2400 -30 0 0 {name=l37 lab=u12}
 C {devices/lab_pin.sym} 2400 30 0 0 {name=l38 lab=u13}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2600 0 0 0 {name=RU13 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 2610 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2600 0 0 0 {name=RU13 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 2610 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2600 -30 0 0 {name=l40 lab=u13}
 C {devices/lab_pin.sym} 2600 30 0 0 {name=l41 lab=u14}
 C {devices/lab_pin.sym} 2580 0 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2800 0 0 0 {name=RU14 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 2810 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 0 0 0 {name=RU14 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 2810 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2800 -30 0 0 {name=l43 lab=u14}
 C {devices/lab_pin.sym} 2800 30 0 0 {name=l44 lab=vref}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3000 0 0 0 {name=RD1 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 3010 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 0 0 0 {name=RD1 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 3010 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3000 -30 0 0 {name=l46 lab=vref}
 C {devices/lab_pin.sym} 3000 30 0 0 {name=l47 lab=b1}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3200 0 0 0 {name=RD2 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 3210 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3200 0 0 0 {name=RD2 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 3210 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3200 -30 0 0 {name=l49 lab=b1}
 C {devices/lab_pin.sym} 3200 30 0 0 {name=l50 lab=b2}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l51 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3400 0 0 0 {name=RD3 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 3410 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3400 0 0 0 {name=RD3 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 3410 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3400 -30 0 0 {name=l52 lab=b2}
 C {devices/lab_pin.sym} 3400 30 0 0 {name=l53 lab=b3}
 C {devices/lab_pin.sym} 3380 0 0 0 {name=l54 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3600 0 0 0 {name=RD4 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 3610 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3600 0 0 0 {name=RD4 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 3610 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3600 -30 0 0 {name=l55 lab=b3}
 C {devices/lab_pin.sym} 3600 30 0 0 {name=l56 lab=b4}
 C {devices/lab_pin.sym} 3580 0 0 0 {name=l57 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3800 0 0 0 {name=RD5 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 3810 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3800 0 0 0 {name=RD5 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 3810 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3800 -30 0 0 {name=l58 lab=b4}
 C {devices/lab_pin.sym} 3800 30 0 0 {name=l59 lab=b5}
 C {devices/lab_pin.sym} 3780 0 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 4000 0 0 0 {name=RD6 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 4010 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 4000 0 0 0 {name=RD6 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 4010 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4000 -30 0 0 {name=l61 lab=b5}
 C {devices/lab_pin.sym} 4000 30 0 0 {name=l62 lab=b6}
 C {devices/lab_pin.sym} 3980 0 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 4200 0 0 0 {name=RD7 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 4210 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 4200 0 0 0 {name=RD7 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 4210 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4200 -30 0 0 {name=l64 lab=b6}
 C {devices/lab_pin.sym} 4200 30 0 0 {name=l65 lab=b7}
 C {devices/lab_pin.sym} 4180 0 0 0 {name=l66 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 4400 0 0 0 {name=RD8 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 4410 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 4400 0 0 0 {name=RD8 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 4410 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4400 -30 0 0 {name=l67 lab=b7}
 C {devices/lab_pin.sym} 4400 30 0 0 {name=l68 lab=b8}
 C {devices/lab_pin.sym} 4380 0 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 4600 0 0 0 {name=RD9 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 4610 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 4600 0 0 0 {name=RD9 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 4610 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4600 -30 0 0 {name=l70 lab=b8}
 C {devices/lab_pin.sym} 4600 30 0 0 {name=l71 lab=b9}
 C {devices/lab_pin.sym} 4580 0 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 4800 0 0 0 {name=RD10 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 4810 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 4800 0 0 0 {name=RD10 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 4810 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4800 -30 0 0 {name=l73 lab=b9}
 C {devices/lab_pin.sym} 4800 30 0 0 {name=l74 lab=b10}
 C {devices/lab_pin.sym} 4780 0 0 0 {name=l75 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 5000 0 0 0 {name=RD11 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 5010 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 5000 0 0 0 {name=RD11 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 5010 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 5000 -30 0 0 {name=l76 lab=b10}
 C {devices/lab_pin.sym} 5000 30 0 0 {name=l77 lab=b11}
 C {devices/lab_pin.sym} 4980 0 0 0 {name=l78 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 5200 0 0 0 {name=RD12 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 5210 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 5200 0 0 0 {name=RD12 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 5210 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 5200 -30 0 0 {name=l79 lab=b11}
 C {devices/lab_pin.sym} 5200 30 0 0 {name=l80 lab=b12}
 C {devices/lab_pin.sym} 5180 0 0 0 {name=l81 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 5400 0 0 0 {name=RD13 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 5410 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 5400 0 0 0 {name=RD13 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 5410 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 5400 -30 0 0 {name=l82 lab=b12}
 C {devices/lab_pin.sym} 5400 30 0 0 {name=l83 lab=b13}
 C {devices/lab_pin.sym} 5380 0 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 5600 0 0 0 {name=RD14 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 5610 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 5600 0 0 0 {name=RD14 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 5610 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 5600 -30 0 0 {name=l85 lab=b13}
 C {devices/lab_pin.sym} 5600 30 0 0 {name=l86 lab=b14}
 C {devices/lab_pin.sym} 5580 0 0 0 {name=l87 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 5800 0 0 0 {name=RD15 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 5810 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 5800 0 0 0 {name=RD15 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 5810 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 5800 -30 0 0 {name=l88 lab=b14}
 C {devices/lab_pin.sym} 5800 30 0 0 {name=l89 lab=b15}
 C {devices/lab_pin.sym} 5780 0 0 0 {name=l90 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 6000 0 0 0 {name=RD16 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 6010 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 6000 0 0 0 {name=RD16 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 6010 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 6000 -30 0 0 {name=l91 lab=b15}
 C {devices/lab_pin.sym} 6000 30 0 0 {name=l92 lab=b16}
 C {devices/lab_pin.sym} 5980 0 0 0 {name=l93 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 6200 0 0 0 {name=RD17 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 6210 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 6200 0 0 0 {name=RD17 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 6210 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 6200 -30 0 0 {name=l94 lab=b16}
 C {devices/lab_pin.sym} 6200 30 0 0 {name=l95 lab=b17}
 C {devices/lab_pin.sym} 6180 0 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 6400 0 0 0 {name=RD18 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, longest that settles in 8 cycles} 6410 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 6400 0 0 0 {name=RD18 W=1.41 L=15 model=res_high_po spiceprefix=X mult=1}
+T {3.8 kohm, half the current, settles in the 16-cycle hold} 6410 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 6400 -30 0 0 {name=l97 lab=b17}
 C {devices/lab_pin.sym} 6400 30 0 0 {name=l98 lab=b18}
 C {devices/lab_pin.sym} 6380 0 0 0 {name=l99 lab=vss}
