@@ -3,7 +3,7 @@ CPU time
 
 Every simulation runs on one thread. A whole-macro run holds about 5.8 GB, because every transistor of the combined SKY130 models carries its own model cards, so at most four simulations run at once on the 24 GB machine and CI runs the sign-off of the macro with four slots. The budget is therefore counted in slot-minutes, the minutes of one slot. CI must end within 75 minutes, which leaves about 280 slot-minutes to the sign-off of the macro once the build and the tests have run. The configuration of the drawn tile runs beside it on one more core and holds little memory.
 
-The measured figures below come from the CI run on a clean clone of this design, which took 60 minutes (3,619 s) in all, 58.5 of them in the spec check of the macro. A second clean-clone run of the same design took 65 minutes (3,903 s) with the same figures. They are wall-clock minutes of single runs with four simulations at a time on the 8-core machine. The ceiling of each bench is its share of the 280 slot-minutes.
+The measured figures below come from earlier CI runs on clean clones, which took 60 and 65 minutes. The last clean-clone run, with the trim hold doubled to 16 cycles, took 68 minutes (4,085 s), and its trim runs are longer by about half, as the trim row gives. They are wall-clock minutes of single runs with four simulations at a time on the 8-core machine. The ceiling of each bench is its share of the 280 slot-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -27,12 +27,12 @@ The measured figures below come from the CI run on a clean clone of this design,
      - 400
      - 0.18 to 0.43 min, 0.25 on average
      - 100
-     - 115
+     - 110
    * - trim on transistors, one corner
      - 5
-     - 2.9 to 3.2 min
-     - 15
-     - 20
+     - about 4.5 min in development runs
+     - 23
+     - 25
    * - delay, one temperature
      - 2
      - 2.8 min
@@ -66,7 +66,7 @@ The measured figures below come from the CI run on a clean clone of this design,
    * - total
      -
      -
-     - 227
+     - 235
      - 276
 
 The tile's configuration (DRC, LVS, extraction, its critical-charge row at three corners and its planted fault) took about 5 minutes beside the macro. The margin samples take the largest share. Each sample runs a production pass at 1.8 V and 27 C and a pass at 1.6 V in one ngspice process, with 14 transients at a 20 ps step, because a longer step moves sae by several picoseconds while a single-bit miss falls about 3 mV/ps.

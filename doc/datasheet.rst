@@ -87,27 +87,27 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
      - extracted tiles in the macro, CI run
    * - delay
      - at most 3.0 ns
-     - 1.43 ns at -40 C, 1.39 ns at 105 C
+     - 1.53 ns at -40 C, 1.46 ns at 105 C
      - ss, 1.6 V
      - extracted tile row four across, CI run
    * - delay_stretch
      - at most 1.8 ns
-     - 1.43 ns, met
+     - 1.53 ns, met
      - ss, 1.6 V
      - extracted tile row four across, CI run
    * - margin
      - at least 60 mV
-     - 292 to 443 mV at ss, 222 to 377 mV at ff, at the held code
+     - 249 to 434 mV at ss, 223 to 368 mV at ff, at the held code
      - ss and ff, 1.6 V, 200 samples each
      - schematic stand-ins with the extracted match-line wiring, CI run
    * - margin_untrimmed, stretch
      - none
-     - 57 to 391 mV at code 8
+     - 56 to 389 mV at code 8
      - ss and ff, 1.6 V, 200 samples each
      - as margin, CI run
    * - trim_centre
      - at most 1 step
-     - at most 0.62 steps at ss, 0.69 at ff
+     - at most 0.85 steps at ss, 0.84 at ff
      - ss and ff, 1.6 V, 200 samples each
      - trim search in Icarus on each sample's levels, CI run
    * - cell_yield
@@ -132,7 +132,7 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
      - extracted tile, CI run
    * - power
      - at most 1.0 mW
-     - 1.056 mW, not met
+     - 0.950 mW
      - tt, 1.8 V, 50 MHz
      - extracted tiles in the macro, CI run
    * - model_delay
@@ -142,11 +142,11 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
      -
    * - trim_transistors, own row
      - at most 1 step
-     - 0.27 at ss, 0.98 at sf, 1.32 at ff, 1.91 at tt, 2.87 at fs; not met
+     - 0.22 at ss, 0.93 at sf, 1.29 at ff, 1.87 at tt, 2.79 at fs; not met, out of reach with this latch
      - each corner
      - trim logic through d_cosim on the replica row, CI run
 
-The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. Power by block at tt is 0.345 mW for the array and match lines, 0.492 mW for the search-line drivers and lines, 0.131 mW for the strobe and latches and 0.089 mW for the ladder and bitline bias. The strike bench holds the mid-scale code 8, where a struck single-bit miss at fs sits only 15 mV below vref at sense. No false match results, and a part trimmed to its own code has more room.
+The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. Power by block at tt is 0.343 mW for the array and match lines, 0.425 mW for the search-line drivers and lines, 0.131 mW for the strobe and latches and 0.051 mW for the ladder and bitline bias. The pattern bench prints inner levels during the searches. In the CI run at tt the four DICE nodes of word 0 sit within 0.2 mV of the rails with the written data, vref stays between 1.307 and 1.329 V against a tap of 1.326 V at code 10, and match line 0 swings from 1.82 V to -0.08 V, the undershoot coming from the falling search lines. The stretch row at 1.5 V runs at ss and ff in CI. A development run at sf and 1.5 V read one full match as a miss (2 errors in 414 results), and a rerun of the same deck with more saved nodes read it correctly, so that case is a listed miss whose cause is not found. The strike bench holds the mid-scale code 8, where a struck single-bit miss at fs sits only 15 mV below vref at sense. No false match results, and a part trimmed to its own code has more room.
 
 .. image:: pattern.png
 
@@ -207,7 +207,7 @@ These come from the block benches on the schematic. The ranges and worst corners
      - Row, limit
    * - ref_ladder
      - ladder current
-     - 37.2 uA at ss, 46.2 uA at tt, 55.9 uA at ff
+     - 20.3 uA at ss, 25.1 uA at tt, 30.5 uA at ff
      - ladder_current, at most 60 uA
    * - ref_ladder
      - vref capacitance, five MIM capacitors of 22.25 by 22.25 um
@@ -215,11 +215,11 @@ These come from the block benches on the schematic. The ranges and worst corners
      -
    * - ref_ladder
      - error 16 cycles of 20 ns after a one-code step
-     - 6.7 mV at ss, 4.2 mV at tt
+     - 5.5 mV at ss, 3.3 mV at tt
      - ladder_settling, at most 10 mV
    * - ref_ladder
      - vref at sense against its tap, back-to-back searches with 17 latches
-     - 3.8 mV at ss, 6.0 mV at tt
+     - 3.5 mV at ss, 5.6 mV at tt
      - ladder_kickback, at most 10 mV
    * - bl_eqwd
      - peak supply current of one column at the wen edges
@@ -231,11 +231,11 @@ These come from the block benches on the schematic. The ranges and worst corners
      - eqwd_gap_on and eqwd_gap_off, at least 0 ps
    * - search_timing
      - search to sae
-     - 413 to 886 ps, the latest at ss
+     - 430 to 932 ps, the latest at ss
      - sense_instant, at most 1000 ps
    * - search_timing
      - precharge end ahead of the search lines, and start after them
-     - 86 and 265 ps at ff, the least of the corners
+     - 80 and 240 ps at ff, the least of the corners
      - precharge_lead and precharge_gap, at least 50 ps
    * - sense_latch
      - offset without mismatch

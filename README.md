@@ -21,25 +21,25 @@ wl[16:0]  |                |        |                 |
 
 ## Results
 
-Every figure below comes from transistor-level simulation. The array's 16 tiles, and the tile rows of the delay, strike and qcrit benches, are the extraction (capacitance only) of the drawn tile, and the periphery, the replica and timing rows and the other benches are schematics with estimated wire loads. The real-number model is not built, so no figure comes from the model. The CI run is `.ci/run` on a clean clone of this design, which took 60 minutes (3,619 s) on the 8-core machine, and 65 minutes (3,903 s) in a second clean-clone run with the same figures, and the development runs are `signoff sim signoff/pemtagcam.toml BENCH` at the corner given.
+Every figure below comes from transistor-level simulation. The array's 16 tiles, and the tile rows of the delay, strike and qcrit benches, are the extraction (capacitance only) of the drawn tile, and the periphery, the replica and timing rows and the other benches are schematics with estimated wire loads. The real-number model is not built, so no figure comes from the model. The CI run is `.ci/run` on a clean clone of this design, which took 68 minutes (4,085 s) on the 8-core machine, and the development runs are `signoff sim signoff/pemtagcam.toml BENCH` at the corner given.
 
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
 | function_tt | 0 errors | 0 errors in 414 results (23 searches, 17 words and the controller's result each) | tt, 1.8 V, 27 C | extracted tiles in the macro, CI run |
 | function | 0 errors | 0 errors at every corner | tt, ss, ff, sf, fs | extracted tiles in the macro, CI run |
 | function_1v5 (stretch) | 0 errors | 0 errors | ss and ff at 1.5 V | extracted tiles in the macro, CI run |
-| delay | at most 3.0 ns | 1.43 ns at -40 C, 1.39 ns at 105 C (stretch 1.8 ns met) | ss, 1.6 V | extracted tile row four across, CI run |
-| margin | at least 60 mV | 292 to 443 mV at ss, 222 to 377 mV at ff, at the code held from trim at 1.8 V and 27 C | ss and ff, 1.6 V, 200 samples each | schematic stand-ins of the word and replica with the extracted tile's match-line wiring, CI run |
-| margin_untrimmed (stretch) | none | 57 to 391 mV at the mid-scale code 8 | ss and ff, 1.6 V, 200 samples each | as margin, CI run |
-| trim_centre | at most 1 step | at most 0.62 steps at ss and 0.69 at ff | ss and ff, 1.6 V, 200 samples each | trim search in Icarus on the levels of each sample, CI run |
+| delay | at most 3.0 ns | 1.53 ns at -40 C, 1.46 ns at 105 C (stretch 1.8 ns met) | ss, 1.6 V | extracted tile row four across, CI run |
+| margin | at least 60 mV | 249 to 434 mV at ss, 223 to 368 mV at ff, at the code held from trim at 1.8 V and 27 C | ss and ff, 1.6 V, 200 samples each | schematic stand-ins of the word and replica with the extracted tile's match-line wiring, CI run |
+| margin_untrimmed (stretch) | none | 56 to 389 mV at the mid-scale code 8 | ss and ff, 1.6 V, 200 samples each | as margin, CI run |
+| trim_centre | at most 1 step | at most 0.85 steps at ss and 0.84 at ff | ss and ff, 1.6 V, 200 samples each | trim search in Icarus on the levels of each sample, CI run |
 | cell_yield | 0 failures | 0 failures in 200 samples | ss, 1.6 V, -40 C | schematic, CI run |
 | strike_storage | 0 upsets | 0 upsets from 28 fC on each storage node | all five corners | extracted tiles and four schematic replica cells, CI run |
 | strike_compare | 0 false matches | 0 false matches from 2.8 fC on each compare node | all five corners | extracted tiles, CI run |
 | qcrit | at least 5.6 fC | 895 fC, an upset found by the search | ss, 1.6 V, 105 C | extracted tile, CI run |
-| power | at most 1.0 mW | 1.056 mW, not met (0.345 array and match lines, 0.492 search-line drivers and lines, 0.131 strobe and latches, 0.089 ladder and bitline bias) | tt, 1.8 V, 50 MHz | extracted tiles in the macro, CI run |
+| power | at most 1.0 mW | 0.950 mW (0.343 array and match lines, 0.425 search-line drivers and lines, 0.131 strobe and latches, 0.051 ladder and bitline bias) | tt, 1.8 V, 50 MHz | extracted tiles in the macro, CI run |
 | model_delay | within 10% | not built | | |
 
-The project's own rows on the block benches (ladder settling and kickback, ladder current, latch offset, equaliser timing and peak current, sense instant and precharge timing) are met at the five corners in the CI run. The trim on transistors, a row of the project's own, lands 0.27 steps from the centre of the replica's levels at ss but 1.91 at tt, 1.32 at ff and 2.87 at fs, so it is not met. The drawn tile's configuration ends SIGNOFF PASS in the same CI run, with no DRC error, an LVS match, its planted fault caught and a critical charge of 1,005 to 1,260 fC at tt, ss and ff. The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. doc/pattern.png and doc/margin.png, made by doc/plots.py from the CI run, show the first searches at tt and the margin over the 400 samples.
+The project's own rows on the block benches (ladder settling and kickback, ladder current, latch offset, equaliser timing and peak current, sense instant and precharge timing) are met at the five corners in the CI run. The trim on transistors, a row of the project's own, lands 0.22 steps from the centre of the replica's levels at ss and 0.93 at sf, but 1.87 at tt, 1.29 at ff and 2.79 at fs, so it is not met. It is listed as out of reach with this latch and sense timing after three recorded attempts. The drawn tile's configuration ends SIGNOFF PASS in the same CI run, with no DRC error, an LVS match, its planted fault caught and a critical charge of 1,005 to 1,260 fC at tt, ss and ff. The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. doc/pattern.png and doc/margin.png, made by doc/plots.py from the CI run, show the first searches at tt and the margin over the 400 samples.
 
 ## Use
 
