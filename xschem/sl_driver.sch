@@ -71,28 +71,28 @@ C {devices/lab_pin.sym} 320 -270 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l32 lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 600 -450 0 0 {name=MA7 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {taper, stage effort near 3} 640 -430 0 0 0.15 0.15 {}
+T {taper, between first and last stage} 640 -430 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 620 -480 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 580 -450 0 0 {name=l34 lab=truefirst}
 C {devices/lab_pin.sym} 620 -420 0 0 {name=l35 lab=truesecond}
 C {devices/lab_pin.sym} 620 -450 0 0 {name=l36 lab=vdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MA8 L=0.15 W=0.75 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {taper, stage effort near 3} 640 -280 0 0 0.15 0.15 {}
+T {taper, between first and last stage} 640 -280 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=l37 lab=truesecond}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l38 lab=truefirst}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l40 lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 900 -450 0 0 {name=MA9 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {drives sl, no larger than the delay needs} 940 -430 0 0 0.15 0.15 {}
+T {drives sl, sized for the sense instant row} 940 -430 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 920 -480 0 0 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 880 -450 0 0 {name=l42 lab=truesecond}
 C {devices/lab_pin.sym} 920 -420 0 0 {name=l43 lab=sl}
 C {devices/lab_pin.sym} 920 -450 0 0 {name=l44 lab=vdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MA10 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {drives sl, no larger than the delay needs} 940 -280 0 0 0.15 0.15 {}
+T {drives sl, sized for the sense instant row} 940 -280 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 920 -330 0 0 {name=l45 lab=sl}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l46 lab=truesecond}
 C {devices/lab_pin.sym} 920 -270 0 0 {name=l47 lab=vss}
@@ -141,28 +141,28 @@ C {devices/lab_pin.sym} 320 530 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 320 500 0 0 {name=l72 lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 600 350 0 0 {name=MB7 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {taper, stage effort near 3} 640 370 0 0 0.15 0.15 {}
+T {taper, between first and last stage} 640 370 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 620 320 0 0 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 580 350 0 0 {name=l74 lab=complementfirst}
 C {devices/lab_pin.sym} 620 380 0 0 {name=l75 lab=complementsecond}
 C {devices/lab_pin.sym} 620 350 0 0 {name=l76 lab=vdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MB8 L=0.15 W=0.75 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {taper, stage effort near 3} 640 520 0 0 0.15 0.15 {}
+T {taper, between first and last stage} 640 520 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 620 470 0 0 {name=l77 lab=complementsecond}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l78 lab=complementfirst}
 C {devices/lab_pin.sym} 620 530 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 620 500 0 0 {name=l80 lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 900 350 0 0 {name=MB9 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {drives sln, no larger than the delay needs} 940 370 0 0 0.15 0.15 {}
+T {drives sln, sized for the sense instant row} 940 370 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 920 320 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 880 350 0 0 {name=l82 lab=complementsecond}
 C {devices/lab_pin.sym} 920 380 0 0 {name=l83 lab=sln}
 C {devices/lab_pin.sym} 920 350 0 0 {name=l84 lab=vdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=MB10 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {drives sln, no larger than the delay needs} 940 520 0 0 0.15 0.15 {}
+T {drives sln, sized for the sense instant row} 940 520 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 920 470 0 0 {name=l85 lab=sln}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l86 lab=complementsecond}
 C {devices/lab_pin.sym} 920 530 0 0 {name=l87 lab=vss}
