@@ -53,12 +53,14 @@ clean:
 IVERILOG ?= iverilog -g2012
 CONTROL_RTL := rtl/pemtagcam_ctrl.sv
 TRIM_RTL := rtl/pemtagcam_trim.sv $(CONTROL_RTL)
+LOGIC_RTL := rtl/pemtagcam_logic.sv $(TRIM_RTL) rtl/pemtagcam_model.sv
 
 .PHONY: rtl
 
-rtl: build/rtl/trim_levels.vvp build/rtl/pemtagcam_trim_tb.vvp build/rtl/pattern_host.vvp build/rtl/power_host.vvp build/rtl/trim_host.vvp
+rtl: build/rtl/trim_levels.vvp build/rtl/pemtagcam_trim_tb.vvp build/rtl/pattern_host.vvp build/rtl/power_host.vvp build/rtl/trim_host.vvp \
+	build/rtl/pemtagcam_logic_tb.vvp build/rtl/pemtagcam_logic_reset_tb.vvp
 
-build/rtl/trim_levels.vvp: tb/trim_levels.sv $(TRIM_RTL)
+build/rtl/trim_levels.vvp: tb/trim_levels.sv rtl/pemtagcam_logic.sv rtl/pemtagcam_model.sv $(TRIM_RTL)
 	@mkdir -p build/rtl
 	$(IVERILOG) -o $@ $^
 
@@ -77,3 +79,24 @@ build/rtl/power_host.vvp: benches/power_host.sv benches/bench_clock.sv $(CONTROL
 build/rtl/trim_host.vvp: benches/trim_host.sv benches/bench_clock.sv $(TRIM_RTL)
 	@mkdir -p build/rtl
 	$(IVERILOG) -o $@ $^
+
+MODEL_RTL := rtl/pemtagcam_model.sv
+
+rtl: build/rtl/pemtagcam_model_tb.vvp
+
+build/rtl/pemtagcam_model_tb.vvp: tb/pemtagcam_model_tb.sv benches/bench_clock.sv $(MODEL_RTL) $(CONTROL_RTL)
+	@mkdir -p build/rtl
+	$(IVERILOG) -o $@ $^
+
+build/rtl/pemtagcam_logic_tb.vvp: tb/pemtagcam_logic_tb.sv benches/bench_clock.sv $(LOGIC_RTL)
+	@mkdir -p build/rtl
+	$(IVERILOG) -o $@ $^
+
+build/rtl/pemtagcam_logic_reset_tb.vvp: tb/pemtagcam_logic_reset_tb.sv $(LOGIC_RTL)
+	@mkdir -p build/rtl
+	$(IVERILOG) -o $@ $^
+
+# logic top through the stock OpenROAD flow
+.PHONY: flow
+flow:
+	bash flow/flow.sh

@@ -1,9 +1,9 @@
 CPU time
 ========
 
-Every simulation runs on one thread. A whole-macro run holds about 5.8 GB, because every transistor of the combined SKY130 models carries its own model cards, so at most four simulations run at once on the 24 GB machine and CI runs the sign-off of the macro with four slots. The budget is therefore counted in slot-minutes, the minutes of one slot. CI must end within 75 minutes, which leaves about 280 slot-minutes to the sign-off of the macro once the build and the tests have run. The configuration of the drawn tile runs beside it on one more core and holds little memory.
+Every simulation runs on one thread. A whole-macro run holds about 5.8 GB, because every transistor of the combined SKY130 models carries its own model cards, so at most four simulations run at once on the 24 GB machine and CI runs the sign-off of the macro with four slots. The budget is therefore counted in slot-minutes, the minutes of one slot. CI must end within 90 minutes, which leaves about 330 slot-minutes to the sign-off of the macro once the build and the tests have run. The configuration of the drawn tile runs beside it on one more core and holds little memory.
 
-The measured figures below come from earlier CI runs on clean clones, which took 60 and 65 minutes. The last clean-clone run, with the trim hold doubled to 16 cycles, took 68 minutes (4,085 s), and its trim runs are longer by about half, as the trim row gives. They are wall-clock minutes of single runs with four simulations at a time on the 8-core machine. The ceiling of each bench is its share of the 280 slot-minutes.
+The measured figures below come from earlier CI runs on clean clones, which took 60 and 65 minutes. The last clean-clone run, with the trim hold doubled to 16 cycles, took 68 minutes (4,085 s), and its trim runs are longer by about half, as the trim row gives. They are wall-clock minutes of single runs with four simulations at a time on the 8-core machine. The ceiling of each bench is its share of the slot-minutes. The model bench runs its block decks and the delay deck as two ngspice processes of one thread each, so it takes two cores for one slot, which the 8-core machine has to spare with four slots.
 
 .. list-table::
    :header-rows: 1
@@ -63,10 +63,35 @@ The measured figures below come from earlier CI runs on clean clones, which took
      - 0.04 to 0.7 min
      - 5
      - 7
+   * - model, block runs, the model in Icarus and the delay deck beside them, one corner
+     - 5
+     - 7.6 to 8.0 min in development runs with six simulations at once, 5.6 to 5.8 min with fewer
+     - 35 to 40
+     - 45
+   * - planted fault, delay at ss at both temperatures
+     - 2
+     - 3.2 min in a development run
+     - 7
+     - 8
+   * - latch_noise, one corner
+     - 5
+     - under 0.2 min
+     - 1
+     - 2
+   * - logic, bench in Icarus and Verilator and reset test
+     - 1, and 1 for its planted fault
+     - 0.5 to 0.6 min
+     - 1
+     - 2
+   * - flow, stock OpenROAD flow and timing at two corners
+     - 1
+     - 3.1 to 3.4 min on two threads in development runs
+     - 4
+     - 15
    * - total
      -
      -
-     - 235
-     - 276
+     - about 290
+     - 348
 
 The tile's configuration (DRC, LVS, extraction, its critical-charge row at three corners and its planted fault) took about 5 minutes beside the macro. The margin samples take the largest share. Each sample runs a production pass at 1.8 V and 27 C and a pass at 1.6 V in one ngspice process, with 14 transients at a 20 ps step, because a longer step moves sae by several picoseconds while a single-bit miss falls about 3 mV/ps.

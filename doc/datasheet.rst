@@ -48,19 +48,211 @@ Ports
 
 The SPICE subcircuit lists the ports in the order vdd, vss, wl0 to wl16, wen, wdata0 to wdata15, key0 to key15, search, trim0 to trim3 and match0 to match16.
 
+Logic ports
+-----------
+
+The logic top, pemtagcam_logic, is synthesisable SystemVerilog for sky130_fd_sc_hd. It holds the controller, the trim search and the trim register, and drives the macro's inputs. All its inputs are sampled at the rising edge of clk, except rst_n, which is asynchronous.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - input
+     - 1
+     - 50 MHz clock, both edges used
+   * - rst_n
+     - input
+     - 1
+     - asynchronous reset, low active, held for at least one clock cycle
+   * - request
+     - input
+     - 1
+     - a write or a search is asked for, taken when ready is high
+   * - request_write
+     - input
+     - 1
+     - 1 for a write, 0 for a search
+   * - request_address
+     - input
+     - 5
+     - word to write, 0 to 15, or 16 for the replica
+   * - request_data
+     - input
+     - 16
+     - data of a write
+   * - request_key
+     - input
+     - 16
+     - key of a search
+   * - ready
+     - output
+     - 1
+     - the request of this cycle is taken
+   * - result_valid
+     - output
+     - 1
+     - high for one cycle from the falling edge that ends a search
+   * - result_match
+     - output
+     - 16
+     - the match of each word in the last search
+   * - result_hit
+     - output
+     - 1
+     - some word matched
+   * - result_index
+     - output
+     - 4
+     - the lowest matching word
+   * - trim_start
+     - input
+     - 1
+     - start the trim search, taken when trim_busy is low
+   * - trim_load
+     - input
+     - 1
+     - load trim_value into the trim register
+   * - trim_value
+     - input
+     - 4
+     - code to load, from fuses or a test
+   * - trim_busy
+     - output
+     - 1
+     - the trim search owns the macro, and ready is low
+   * - trim_done
+     - output
+     - 1
+     - the last trim search has ended, held until the next start
+   * - trim_fail
+     - output
+     - 1
+     - the last trim search found no usable window and left code 8
+   * - trim_code
+     - output
+     - 4
+     - the trim register, at the trim pins except while a search runs
+   * - trim_window_found, trim_window_low, trim_window_high
+     - output
+     - 1, 4, 4
+     - the window of the last trim search
+   * - wl, wen, wdata, key, search, trim
+     - output
+     - 17, 1, 16, 16, 1, 4
+     - to the macro's inputs of the same names
+   * - match
+     - input
+     - 17
+     - from the macro
+
+rst_n must be released in step with clk, from a register of the processor, because the logic has no reset synchroniser and the flow times its release as a recovery and removal path. Each output of the logic reaches the macro through a sky130_fd_sc_hd__buf_2 in the benches. match is read only at the falling edge that ends a search, so the latches' unknown state at power-up never reaches result_match.
+
 Operation
 ---------
 
 One search takes a cycle of 20 ns at 50 MHz. The key is presented at the falling edge before the search while the search lines are held low. search rises at the rising edge and falls at the falling edge. While search is high the search lines carry the key and its complement, and every word whose match line falls is a miss. The strobe sae rises when the timing row falls through a detector that trips near half the supply. The timing row has four columns forced to miss, so it falls four times as fast as a single-bit miss, which is then between 0.4 and 0.6 of the supply at sense. The 17 sense latches then compare their match lines with vref and hold the result until the next strobe. Precharge starts only after the search lines have fallen. The sense timing document gives the scheme and its margin budget.
 
-A write takes two cycles. wen and wdata rise at the first rising edge, the selected word line is high during the low phase of that cycle, and wen falls at the next falling edge. While wen is low the bitlines are equalised to VDD/2.
+A write takes two cycles. wen and wdata rise at the first rising edge, the selected word line is high during the low phase of that cycle, and wen falls at the next falling edge. While wen is low the bitlines are equalised to VDD/2. Reset takes the word lines low at once and wen low at the next falling edge, so a write cut short by reset still ends with its bitlines driven.
 
-The reference vref is one of 16 codes of a res_high_po ladder. A code c joins the supply rails to a window of the string, so vref is (c + 4)/19 of the supply and code 15 is vdd itself. The trim logic writes a pattern into the replica and searches it with the same key and with one bit inverted at every code. It applies the midpoint of the codes at which both read correctly, rounded up. Each code is held sixteen cycles before its two searches, and the full match is searched before the miss. It reports a failure and leaves code 8 when no code passes, when every code passes or when the window touches code 0. A window that reaches code 15 is accepted with code 15 as its upper edge.
+The table gives one write and two back-to-back searches as the logic drives them, half a cycle a column. A row is high where it reads 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - cycle 1, high
+     - cycle 1, low
+     - cycle 2, high
+     - cycle 2, low
+     - cycle 3, high
+     - cycle 3, low
+     - cycle 4, high
+     - cycle 4, low
+   * - request taken
+     - write
+     -
+     -
+     -
+     - search A
+     -
+     - search B
+     -
+   * - wen
+     - 1
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - wl of the word
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - key
+     - old
+     - old
+     - old
+     - old
+     - old
+     - A
+     - A
+     - B
+   * - search
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
+   * - match and result
+     - held
+     - held
+     - held
+     - held
+     - held
+     - held
+     - A sensed
+     - A captured
+
+Search A is taken at the rising edge of cycle 3, its key reaches the pins at the falling edge of cycle 3, and search is high in the first half of cycle 4. Its match appears about 1.5 ns after search rises at the slow corner and is captured at the falling edge of cycle 4, when result_valid rises. Search B follows one cycle later in the same way, so one search completes every cycle.
+
+.. image:: search.png
+
+The plot shows one search at tt in the model bench's run of the delay deck, the extracted tile row four across, from the CI run: word 0 is a full match and word 1 a single-bit miss. The timing row falls first, sae rises when it crosses half the supply, and match1 falls while match0 stays high. doc/plots.py made it.
+
+Trim procedure
+--------------
+
+The reference vref is one of 16 codes of a res_high_po ladder. A code c joins the supply rails to a window of the string, so vref is (c + 4)/19 of the supply and code 15 is vdd itself. A part is trimmed once in production, at 1.8 V and 27 C, and keeps its code through trim_load from fuses at every later power-up.
+
+1. Raise trim_start for one cycle while trim_busy is low. trim_busy rises and ready stays low until the search ends.
+2. The trim search writes its pattern b4c3 into the replica. At every code from 0 to 15 it holds the code at the pins for 16 cycles, so that vref settles, then searches the replica with the same key and with bit 5 inverted, the full match first.
+3. It keeps the codes at which the full match reads 1 and the single-bit miss reads 0, and takes the midpoint of the lowest and highest, rounded up.
+4. The code enters the trim register at the falling edge after trim_done rises. trim_fail is set and code 8 is kept when no code passes, when every code passes or when the window touches code 0. A window that reaches code 15 is accepted with code 15 as its upper edge.
+
+A trim search takes about 360 cycles, 7.2 us at 50 MHz. A code loaded by trim_load reaches the pins at the next falling edge. The ladder settles within 10 mV in 16 cycles of a one-code step, so searches in the first 16 cycles after a code change see a reference still moving.
+
+.. image:: levels.png
+
+The plot gives the 16 taps as a share of the supply, and the single-bit miss (dashed) and the full match (dotted) at sense, at each corner in the model bench's block runs of the CI run. The trim window opens at the first tap above the miss, net of the latch's offset and its late decision, and closes below the full match.
 
 Results
 -------
 
-Every figure below comes from transistor-level simulation. The array's 16 tiles, and the tile rows of the delay, strike and qcrit benches, are the extraction of the drawn tile, capacitance only. The periphery, the replica and timing rows and the other benches are schematics with estimated wire loads. The real-number model is not built, so no figure comes from the model. The CI run is ``.ci/run`` on a clean clone of this design, and each figure names its source.
+Every figure below comes from transistor-level simulation. The array's 16 tiles, and the tile rows of the delay, strike and qcrit benches, are the extraction of the drawn tile, capacitance only. The periphery, the replica and timing rows and the other benches are schematics with estimated wire loads. The model's figures come from the real-number model, run on parameters from block runs at the same corner. The CI run is ``.ci/run`` on a clean clone of this design, and each figure names its source.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +301,7 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
      - at most 1 step
      - at most 0.85 steps at ss, 0.84 at ff
      - ss and ff, 1.6 V, 200 samples each
-     - trim search in Icarus on each sample's levels, CI run
+     - the logic's trim search against the model with each sample's levels and offset, CI run
    * - cell_yield
      - 0 failures
      - 0 failures in 200 samples
@@ -137,9 +329,29 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
      - extracted tiles in the macro, CI run
    * - model_delay
      - within 10%
-     - not built
-     -
-     -
+     - 2.0% at tt, 2.5% at ss, 4.5% at ff, 2.1% at sf, 3.7% at fs
+     - each corner at its own supply and temperature
+     - model on block-run parameters against the extracted tile row four across, development runs
+   * - logic_bench
+     - 0 failures
+     - 0 failures in Icarus and in Verilator
+     - RTL
+     - logic bench around the model, development run
+   * - logic_reset
+     - 0 unknown outputs
+     - 0 of 94 output bits unknown after reset
+     - RTL
+     - reset test in Icarus, development run
+   * - flow_violations
+     - 0
+     - 0 routing, layout DRC, antenna, slew, capacitance and fanout violations
+     - routed logic, sky130hd
+     - stock OpenROAD flow, development run
+   * - flow_slack
+     - at least 0 ns
+     - 0.191 ns, hold at the fast corner; setup 0.694 ns at the slow corner
+     - ss, 100 C, 1.60 V and ff, -40 C, 1.95 V, with a 5% derate
+     - routed logic with extracted RC, development run
    * - trim_transistors, own row
      - at most 1 step
      - 0.22 at ss, 0.93 at sf, 1.29 at ff, 1.87 at tt, 2.79 at fs; not met, out of reach with this latch
@@ -148,6 +360,10 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
 
 The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. Power by block at tt is 0.343 mW for the array and match lines, 0.425 mW for the search-line drivers and lines, 0.131 mW for the strobe and latches and 0.051 mW for the ladder and bitline bias. The pattern bench prints inner levels during the searches. In the CI run at tt the four DICE nodes of word 0 sit within 0.2 mV of the rails with the written data, vref stays between 1.307 and 1.329 V against a tap of 1.326 V at code 10, and match line 0 swings from 1.82 V to -0.08 V, the undershoot coming from the falling search lines. The stretch row at 1.5 V runs at ss and ff in CI. A development run at sf and 1.5 V read one full match as a miss (2 errors in 414 results), and a rerun of the same deck with more saved nodes read it correctly, so that case is a listed miss whose cause is not found. The strike bench holds the mid-scale code 8, where a struck single-bit miss at fs sits only 15 mV below vref at sense. No false match results, and a part trimmed to its own code has more room.
 
+.. image:: delay.png
+
+The plot gives the search-to-match delay of a single-bit miss on transistors and in the model at each corner at its own supply and temperature, from the model bench, and on transistors at ss at both ends of the temperature range, from the delay row, all in the CI run.
+
 .. image:: pattern.png
 
 The plot above shows the first searches of the pattern at tt in the CI run: word 0 as a hit, which is a single-bit miss for word 1, then word 1 as a hit, then word 2. doc/plots.py made it from that run's waveform file. The small ringing after each edge is numerical, from the trapezoidal integration. The same edges in the delay bench with Gear integration show under 0.1 mV of it, and no figure moves by more than 2%.
@@ -155,6 +371,71 @@ The plot above shows the first searches of the pattern at tt in the CI run: word
 .. image:: margin.png
 
 The histogram shows the sense margin at the held code over the 200 samples at each corner of the CI run, made by doc/plots.py from its figures.
+
+Model
+-----
+
+rtl/pemtagcam_model.sv is a real-number model of the macro with the macro's ports. It stores a write at the falling word line into both homologous copies of every bit, and a word matches only when the key matches both copies. Each delay and level is an expression of named parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Expression
+   * - sense instant after search rises
+     - driver_delay + stack_onset + timing_capacitance x supply x (1 - trip_share) / (8 x stack_current) + strobe_delay
+   * - match-line level at sense
+     - supply - full_droop - stacks x stack_current x (sense - driver_delay - stack_onset) / match_capacitance - compare charge / match_capacitance
+   * - vref
+     - tap share at the code on the trim pins x supply
+   * - decision
+     - match when the level lies above vref by more than the latch's offset
+   * - match after sae
+     - latch_base + latch_slope x ln(100 mV / the latch's input difference)
+   * - energy of a search
+     - 16 x driver_energy + missing words x match_energy + further missing bits x stack_energy + strobe_energy + 17 x latch_energy + static power x 20 ns
+   * - storage strike
+     - flips one copy only above qcrit_hold or, with the word line high, qcrit_wordline
+   * - compare strike before sense
+     - takes its charge off the match line
+
+A word with one bit off opens two stacks, one in each copy. The model bench, ``model``, runs the blocks at each corner on the corner's netlists. One deck holds the 16 search-line drivers, a single-bit-miss row, a row that misses in eight bits, a full-match row, the timing row, search_timing, the ladder and the 17 latches, with two latches on held lines 100 and 300 mV below a held reference. A second deck reads the 16 taps and the ladder's current. The bench writes the parameter file, runs the model in Icarus on the delay bench's pattern and code, runs the delay bench's deck at the same corner beside the block runs, and prints both delays and model.delay_error_pct. No parameter comes from the delay deck. The trim search of the margin bench runs the logic against the model, with the replica's levels at sense and its latch offset taken from each mismatch sample.
+
+The planted circuit fault that moves a figure of the model draws the last stage of the sense strobe at the minimum width of 0.42 um. In one development run at ss, 1.6 V and -40 C the delay rose from 1.53 to 4.55 ns on transistors, past the 3.0 ns of the delay row, and the model's delay rose from 1.49 to 4.33 ns with it, because its strobe delay (0.31 to 2.96 ns) and latch resolution (0.40 to 0.77 ns) come from the same patched blocks. model_delay stayed met at 4.5%, and the delay row catches the fault.
+
+Power and energy
+----------------
+
+The power row is met at 0.950 mW at tt, 1.8 V and 50 MHz with seeded random keys, which is 19.0 pJ a cycle, in the CI run on the macro with extracted tiles. The model gives 15.5 pJ a search for random keys at tt in a development run, and 12.0 pJ at ss. The model is lower than the power bench by about a fifth, mostly in the search-line drivers (0.37 pJ a bit in the block run against 0.53 pJ a bit in the power bench) and in the array. The block run drives its lines with a fixed key, while the power bench changes the key before every search and its array carries the extracted tiles' wiring and the DICE cells' leakage. A write takes 3.5 pJ at tt in the model's block run, with an estimated 30 fF on each bitline.
+
+Sense latch noise
+-----------------
+
+ngspice has no periodic noise analysis, so the latch's input-referred noise is an estimate from .noise. The bench latch_noise holds the latch's input pair and tail at their sizes while they integrate, with sae high, both inputs at the delay bench's tap and the drains held near vdd by noiseless loads, and integrates the input-referred density from 1 kHz to 5 GHz, the inverse of twice an integration time of 100 ps. A development run at tt gives 0.64 mV rms with 184 uA in the pair. This is well below the latch's offset without mismatch (16 to 34 mV) and the sense margin (at least 223 mV), so noise takes no share of the margin budget.
+
+Stability and start-up
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Amplifier in feedback or self-biased point
+     - Row
+   * - rhcam_cell, rhcam_tcell
+     - none. The DICE is bistable by design and takes its state from the first write.
+     - none needed
+   * - sl_driver, search_timing, ml_precharge, bl_eqwd
+     - none. Open-loop logic stages and switches.
+     - none needed
+   * - sense_latch
+     - none. The latch regenerates by design and is reset while sae is low. Its SR stage is unknown at power-up, and the logic reads match only after the first sense.
+     - none needed
+   * - ref_ladder, bl_bias
+     - none. Resistor strings with transmission gates and capacitors, whose levels follow the supply without feedback.
+     - none needed
+
+No block has an amplifier in feedback or a self-biased point, so no stability or start-up row applies. The benches start from a supply ramp with initial conditions and no operating point. vref reaches its tap within 10 mV 16 cycles after a one-code step, and the benches search 360 ns after the supply ramp.
 
 Drawn tile
 ----------
@@ -243,3 +524,14 @@ These come from the block benches on the schematic. The ranges and worst corners
      - latch_offset, within 40 mV
 
 The equaliser leaves bl 65 mV above vmid 8 ns after wen falls at ss, -40 C and 1.6 V. No row depends on it, because the word line is never high while wen is low.
+
+Not yet verified
+----------------
+
+- trim_transistors, the trim on transistors, is out of reach with this latch and sense timing after three recorded attempts, and the latch floor of the design review (S1) likewise. Both stand in signoff/pending with their best figures.
+- The stretch row at sf and 1.5 V, outside CI, read one full match as a miss in one development run. The cause is not found.
+- The model's energy is about a fifth below the power bench, and no row bounds it.
+- The write energy uses an estimated bitline load, not the extracted tile's.
+- Noise is an estimate from .noise on the latch's input pair, not a transient noise run of the whole latch.
+- Only the 4 by 4 tile is drawn. The periphery, the replica row and the timing row are schematics with estimated wire loads.
+

@@ -187,3 +187,18 @@ The first whole-circuit landing was read as a designer reads it: the leaf netlis
      - serious
      - Power is printed by block. The search-line drivers were the largest part and now have stages of 1/0.5, 1.5/0.75 and 4/2, and the ladder draws half its former current with a trim hold of 16 cycles.
      - power row
+   * - L1
+     - After a trim_load, a trim start moved the trim pins to the previous trim's code at the rising edge that raised a user search, so that search was sensed at the wrong code.
+     - serious
+     - The pins follow the trim search's code from a copy of its busy flag taken at the falling edge, so they move only at falling edges.
+     - logic_bench (trim pins checked at every edge, each search's code at sense)
+   * - L2
+     - Reset during a write took the word line and wen low at the same instant, so the bitlines could equalise while the word line was still high.
+     - serious
+     - wen is cleared by a copy of reset taken at the falling edge, after the word line, and ready stays low until then.
+     - logic_bench (reset in the middle of a write, model's sequencing count)
+   * - L3
+     - The model started every discharge at the search line's midpoint, so its sense instant came 68 ps early at tt.
+     - minor
+     - A stack onset, found from the block run of the single-bit miss, delays the discharge of every line.
+     - model_delay at the five corners, tests of the model

@@ -172,3 +172,28 @@ Full match read as a miss at sf and 1.5 V
 
 With the 4/2 search-line drivers, the pattern at sf and 1.5 V, a stretch condition outside CI, read word 1's full match as a miss once (2 errors in 414 results). The same deck with a shorter run and more saved nodes read it correctly, with the latch's outputs fully split and the match line at 1.42 V against a vref of 1.10 V, so the decision depends on the time steps of the run. The design with 6/3 drivers gave no error there. The cause is not found, and the case is listed as a miss of the stretch row in the datasheet.
 
+
+Model parameters ignored
+------------------------
+
+The first model read its parameter file through a case statement on the parameter's name. Icarus compares strings wrongly in a case statement, so no parameter was set and the model ran on its built-in values without any error. The names are now matched by an if chain, and the model's tests check that a changed strobe delay moves the model's delay by the amount its equation gives.
+
+Model sense instant early
+-------------------------
+
+The first model started the discharge of every match line at the midpoint of the search line's rise. The timing row then reached the detector's trip in 71 ps at tt against 139 ps in the block run, and the model's sense came 68 ps early. The stacks conduct only once the search line is well above threshold, so the model has a stack onset, found from the block run by drawing the single-bit miss's straight fall back to the supply. The timing row's fall and the miss level at sense then agree with the block run within a few picoseconds and 10 mV.
+
+Trim pins moved at a rising edge
+--------------------------------
+
+The logic top chose the trim search's code for the trim pins from the search's busy flag, which rises at a rising edge. When a code had been loaded after an earlier trim, a trim start moved the pins to the earlier trim's code at the rising edge that raised a user search, which was then sensed at the wrong code. The logic bench found it. The pins now follow a copy of busy taken at the falling edge, so they move only at falling edges.
+
+Reset during a write
+--------------------
+
+Reset cleared the word line and wen at the same instant, so a write cut short by reset could end with the bitlines already equalising, and the model counted a sequencing breach. The logic bench found it. wen is now cleared by a copy of reset taken at the falling edge, after the word line has fallen, and the controller is not ready until then. The clock must run for at least one cycle of reset.
+
+Latch noise at the balance point
+--------------------------------
+
+The first noise estimate held the latch with sae high and both inputs equal, at its balance point. There the cross-coupled pair sets the gain from the input to the outputs at only 0.16, and the estimate read 27 mV rms, which says nothing of a latch that integrates its input for about 100 ps. The estimate now takes the input pair and tail while they integrate, with their drains held near vdd by noiseless loads.

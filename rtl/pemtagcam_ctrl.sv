@@ -40,7 +40,12 @@ module pemtagcam_ctrl (
   logic        accept, accept_write, accept_search;
 
   // a write may not start while a search is about to rise or a write runs
-  assign ready         = rst_n && (!request_write || !(write_first || search_next));
+  // Reset clears wen at the falling edge after the word line has fallen, so a
+  // write cut short by reset still ends with its bitlines driven.
+  logic wen_reset_n;
+  always_ff @(negedge clk) wen_reset_n <= rst_n;
+
+  assign ready         = rst_n && wen_reset_n && (!request_write || !(write_first || search_next));
   assign accept        = request && ready;
   assign accept_write  = accept && request_write;
   assign accept_search = accept && !request_write;
@@ -54,7 +59,6 @@ module pemtagcam_ctrl (
       key_next      <= '0;
       wdata         <= '0;
       search_rise   <= 1'b0;
-      wen_rise      <= 1'b0;
       wl_rise       <= '0;
     end else begin
       write_first <= accept_write;
@@ -63,7 +67,6 @@ module pemtagcam_ctrl (
       if (accept_write) begin
         write_address <= request_address;
         wdata         <= request_data;
-        wen_rise      <= ~wen_rise;
       end
       if (accept_search)
         key_next <= request_key;
@@ -80,7 +83,6 @@ module pemtagcam_ctrl (
     if (!rst_n) begin
       key         <= '0;
       search_fall <= 1'b0;
-      wen_fall    <= 1'b0;
       wl_fall     <= '0;
     end else begin
       if (search_next)
@@ -88,14 +90,20 @@ module pemtagcam_ctrl (
 
       search_fall <= search_rise;
 
-      // wen stays up over the falling edge of the first write cycle
-      if (!write_first)
-        wen_fall <= wen_rise;
-
       if (write_first && write_address <= 5'd16)
         wl_fall <= wl_fall ^ (17'd1 << write_address);
     end
   end
+
+  // wen, with the delayed reset
+  always_ff @(posedge clk or negedge wen_reset_n)
+    if (!wen_reset_n)      wen_rise <= 1'b0;
+    else if (accept_write) wen_rise <= ~wen_rise;
+
+  always_ff @(negedge clk or negedge wen_reset_n)
+    if (!wen_reset_n)      wen_fall <= 1'b0;
+    // wen stays up over the falling edge of the first write cycle
+    else if (!write_first) wen_fall <= wen_rise;
 
   assign search = search_rise ^ search_fall;
   assign wen    = wen_rise ^ wen_fall;

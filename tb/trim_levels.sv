@@ -1,34 +1,5 @@
 `timescale 1ns / 1ps
 
-// Replica word and latch from measured levels: the latch reads 1 when the
-// match line lies above vref by more than the latch offset.
-module trim_level_replica (
-    input  logic [16:0] wl,
-    input  logic        wen,
-    input  logic [15:0] wdata,
-    input  logic [15:0] key,
-    input  logic        search,
-    input  logic [3:0]  trim,
-    output logic [16:0] match
-);
-
-  real         tap [16];
-  real         full_level, miss_level, offset;
-  logic [15:0] stored = '0;
-  real         level;
-
-  initial match = '0;
-
-  always @(negedge wl[16]) if (wen) stored = wdata;
-
-  always @(posedge search) begin
-    level = key == stored ? full_level : miss_level;
-    #1 match = {level > tap[trim] + offset, 16'd0};
-  end
-
-endmodule
-
-
 module trim_levels;
 
   localparam int LEVELS = 19;
@@ -39,22 +10,26 @@ module trim_levels;
 
   always #10 clk = ~clk;
 
-  logic        request, request_write, ready, result_valid, result_hit;
-  logic [4:0]  request_address;
-  logic [15:0] request_data, request_key;
-  logic [16:0] result_match;
+  logic        ready, result_valid, result_hit;
+  logic [15:0] result_match;
   logic [3:0]  result_index;
   logic [16:0] wl, match;
   logic        wen, search;
   logic [15:0] wdata, key;
+  logic [3:0]  trim;
   logic        busy, done, fail, window_found;
   logic [3:0]  code, window_low, window_high;
 
-  pemtagcam_ctrl controller (.*);
+  // the replica's levels and offset come from the sample, the rest of the model keeps its own
+  pemtagcam_logic logic_top (
+      .clk, .rst_n, .request(1'b0), .request_write(1'b0), .request_address(5'd0), .request_data(16'd0),
+      .request_key(16'd0), .ready, .result_valid, .result_match, .result_hit, .result_index,
+      .trim_start(start), .trim_load(1'b0), .trim_value(4'd0), .trim_busy(busy), .trim_done(done),
+      .trim_fail(fail), .trim_code(code), .trim_window_found(window_found), .trim_window_low(window_low),
+      .trim_window_high(window_high), .wl, .wen, .wdata, .key, .search, .trim, .match
+  );
 
-  pemtagcam_trim trim_search (.*);
-
-  trim_level_replica replica (.wl, .wen, .wdata, .key, .search, .trim(code), .match);
+  pemtagcam_model model (.wl, .wen, .wdata, .key, .search, .trim, .match);
 
   function automatic string level_name(input int slot);
     if (slot < 16) return $sformatf("tap%0d", slot);
@@ -91,10 +66,12 @@ module trim_levels;
 
     for (int index = 0; index < LEVELS; index++)
       if (!seen[index]) $fatal(1, "%s missing from %s", level_name(index), path);
-    for (int tap = 0; tap < 16; tap++) replica.tap[tap] = values[tap];
-    replica.full_level = values[16];
-    replica.miss_level = values[17];
-    replica.offset     = values[18];
+    // tap 15 is the supply itself
+    model.supply_v = values[15];
+    for (int tap = 0; tap < 16; tap++) model.tap_share[tap] = values[tap] / values[15];
+    model.full_level_v[16] = values[16];
+    model.miss_level_v[16] = values[17];
+    model.offset_mv[16]    = 1000.0 * values[18];
   endtask
 
   initial begin

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
-TRIM = [ROOT / "rtl" / "pemtagcam_trim.sv", ROOT / "rtl" / "pemtagcam_ctrl.sv"]
+TRIM = [ROOT / "rtl" / name for name in ("pemtagcam_trim.sv", "pemtagcam_ctrl.sv", "pemtagcam_logic.sv", "pemtagcam_model.sv")]
 
 
 def tool(name):

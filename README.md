@@ -21,7 +21,7 @@ wl[16:0]  |                |        |                 |
 
 ## Results
 
-Every figure below comes from transistor-level simulation. The array's 16 tiles, and the tile rows of the delay, strike and qcrit benches, are the extraction (capacitance only) of the drawn tile, and the periphery, the replica and timing rows and the other benches are schematics with estimated wire loads. The real-number model is not built, so no figure comes from the model. The CI run is `.ci/run` on a clean clone of this design, which took 68 minutes (4,085 s) on the 8-core machine, and the development runs are `signoff sim signoff/pemtagcam.toml BENCH` at the corner given.
+Every figure below comes from transistor-level simulation. The array's 16 tiles, and the tile rows of the delay, strike and qcrit benches, are the extraction (capacitance only) of the drawn tile, and the periphery, the replica and timing rows and the other benches are schematics with estimated wire loads. The model's figures come from the real-number model rtl/pemtagcam_model.sv on parameters from block runs at the same corner. The CI run is `.ci/run` on a clean clone of this design, which took 68 minutes (4,085 s) on the 8-core machine, and the development runs are `signoff sim signoff/pemtagcam.toml BENCH` at the corner given.
 
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
@@ -31,19 +31,23 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
 | delay | at most 3.0 ns | 1.53 ns at -40 C, 1.46 ns at 105 C (stretch 1.8 ns met) | ss, 1.6 V | extracted tile row four across, CI run |
 | margin | at least 60 mV | 249 to 434 mV at ss, 223 to 368 mV at ff, at the code held from trim at 1.8 V and 27 C | ss and ff, 1.6 V, 200 samples each | schematic stand-ins of the word and replica with the extracted tile's match-line wiring, CI run |
 | margin_untrimmed (stretch) | none | 56 to 389 mV at the mid-scale code 8 | ss and ff, 1.6 V, 200 samples each | as margin, CI run |
-| trim_centre | at most 1 step | at most 0.85 steps at ss and 0.84 at ff | ss and ff, 1.6 V, 200 samples each | trim search in Icarus on the levels of each sample, CI run |
+| trim_centre | at most 1 step | at most 0.85 steps at ss and 0.84 at ff | ss and ff, 1.6 V, 200 samples each | the logic's trim search against the model with the levels and offset of each sample, CI run |
 | cell_yield | 0 failures | 0 failures in 200 samples | ss, 1.6 V, -40 C | schematic, CI run |
 | strike_storage | 0 upsets | 0 upsets from 28 fC on each storage node | all five corners | extracted tiles and four schematic replica cells, CI run |
 | strike_compare | 0 false matches | 0 false matches from 2.8 fC on each compare node | all five corners | extracted tiles, CI run |
 | qcrit | at least 5.6 fC | 895 fC, an upset found by the search | ss, 1.6 V, 105 C | extracted tile, CI run |
 | power | at most 1.0 mW | 0.950 mW (0.343 array and match lines, 0.425 search-line drivers and lines, 0.131 strobe and latches, 0.051 ladder and bitline bias) | tt, 1.8 V, 50 MHz | extracted tiles in the macro, CI run |
-| model_delay | within 10% | not built | | |
+| model_delay | within 10% | 2.0% at tt, 2.5% at ss, 4.5% at ff, 2.1% at sf, 3.7% at fs | each corner at its own supply and temperature | model on block-run parameters against the extracted tile row four across, development runs |
+| logic_bench | 0 failures | 0 failures in Icarus and in Verilator | RTL | logic bench around the model, development run |
+| logic_reset | 0 unknown outputs | 0 of 94 output bits | RTL | reset test in Icarus, development run |
+| flow_violations | 0 | 0 | routed logic, sky130hd | stock OpenROAD flow, development run |
+| flow_slack | at least 0 ns | 0.191 ns (hold, fast corner), setup 0.694 ns at the slow corner | slow and fast with a 5% derate | routed logic with extracted RC, development run |
 
 The project's own rows on the block benches (ladder settling and kickback, ladder current, latch offset, equaliser timing and peak current, sense instant and precharge timing) are met at the five corners in the CI run. The trim on transistors, a row of the project's own, lands 0.22 steps from the centre of the replica's levels at ss and 0.93 at sf, but 1.87 at tt, 1.29 at ff and 2.79 at fs, so it is not met. It is listed as out of reach with this latch and sense timing after three recorded attempts. The drawn tile's configuration ends SIGNOFF PASS in the same CI run, with no DRC error, an LVS match, its planted fault caught and a critical charge of 1,005 to 1,260 fC at tt, ss and ff. The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. doc/pattern.png and doc/margin.png, made by doc/plots.py from the CI run, show the first searches at tt and the margin over the 400 samples.
 
 ## Use
 
-The project needs ngspice, xschem, Icarus Verilog, Python 3 with pip, the SKY130 kit under PDK_ROOT (sky130A) and `signoff`, the sign-off tool of this design flow. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in signoff/pending, which CI prints.
+The project needs ngspice, xschem, Magic, Icarus Verilog, Verilator, the OpenROAD flow with Yosys under FLOW_HOME, Python 3 with pip, the SKY130 kit under PDK_ROOT (sky130A) and `signoff`, the sign-off tool of this design flow. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in signoff/pending, which CI prints.
 
 | Command | What it does |
 |---|---|
@@ -59,11 +63,12 @@ The project needs ngspice, xschem, Icarus Verilog, Python 3 with pip, the SKY130
 | xschem | leaf cells as xschem schematics |
 | spice | rhcam_tile, rhcam_timing, rhcam_array and the macro pemtagcam as SPICE subcircuits |
 | layout | the Magic script of the drawn tile |
-| rtl | controller and trim logic in SystemVerilog |
-| tb | self-checking Icarus benches of the logic, and the trim harness of the margin bench |
+| rtl | controller, trim search, logic top and the real-number model in SystemVerilog |
+| tb | self-checking benches of the logic, its reset test, the model's delay bench and the trim harness of the margin bench |
 | benches | ngspice decks of the benches, and the hosts that d_cosim runs in them |
 | measure | Python measurement code run by the benches |
 | signoff | the sign-off configurations of the macro and of the drawn tile, the locked limits and the pending list |
 | crossings | the configuration of the crossing runs, outside CI |
+| flow | the OpenROAD flow script of the logic top, with its constraints |
 | doc | datasheet, sense timing, design review, design failures, crossings and CPU times, with the scripts of their pictures |
 | tests | pytest tests of the measurement code and of the expanded netlist, with their cases and the planted faults |
