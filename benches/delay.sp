@@ -158,6 +158,10 @@ cwire_search search 0 10f
 
 * supply ramp, no operating point
 vsupply vdd 0 pwl(0 0 2n {vdd})
+* vref starts at the tap of code 8, so the searches need not wait about 300 ns for its 5 pF to charge from the
+* ladder. At ss and 105 C it still sits about 45 mV below the tap at the searches, which moved the delay by 0.1%
+* against a start 360 ns after the ramp. Settling after a code step is the ladder bench's row.
+.ic v(vref)={12/19*vdd}
 
 * words 0 to 3 hold A, A with bit 15 flipped, A with bit 0 flipped, and not A (A = a5c3)
 vwen wen_in 0 pwl(0 0 5n 0 5.1n {vdd} 13n {vdd} 13.1n 0 15n 0 15.1n {vdd} 23n {vdd} 23.1n 0 25n 0 25.1n {vdd} 33n {vdd} 33.1n 0 35n 0 35.1n {vdd} 43n {vdd} 43.1n 0)
@@ -181,25 +185,25 @@ vwdata12 wdata12_in 0 pwl(0n 0 35n 0 35.1n {vdd} 45n {vdd} 45.1n 0)
 vwdata13 wdata13_in 0 pwl(0n 0 5n 0 5.1n {vdd} 35n {vdd} 35.1n 0)
 vwdata14 wdata14_in 0 pwl(0n 0 35n 0 35.1n {vdd} 45n {vdd} 45.1n 0)
 vwdata15 wdata15_in 0 pwl(0n 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
-vkey0 key0_in 0 pwl(0n 0 350n 0 350.1n {vdd} 390n {vdd} 390.1n 0 410n 0 410.1n {vdd})
-vkey1 key1_in 0 pwl(0n 0 350n 0 350.1n {vdd})
+vkey0 key0_in 0 pwl(0n 0 60n 0 60.1n {vdd} 100n {vdd} 100.1n 0 120n 0 120.1n {vdd})
+vkey1 key1_in 0 pwl(0n 0 60n 0 60.1n {vdd})
 vkey2 key2_in 0 pwl(0n 0)
 vkey3 key3_in 0 pwl(0n 0)
 vkey4 key4_in 0 pwl(0n 0)
 vkey5 key5_in 0 pwl(0n 0)
-vkey6 key6_in 0 pwl(0n 0 350n 0 350.1n {vdd})
-vkey7 key7_in 0 pwl(0n 0 350n 0 350.1n {vdd})
-vkey8 key8_in 0 pwl(0n 0 350n 0 350.1n {vdd})
+vkey6 key6_in 0 pwl(0n 0 60n 0 60.1n {vdd})
+vkey7 key7_in 0 pwl(0n 0 60n 0 60.1n {vdd})
+vkey8 key8_in 0 pwl(0n 0 60n 0 60.1n {vdd})
 vkey9 key9_in 0 pwl(0n 0)
-vkey10 key10_in 0 pwl(0n 0 350n 0 350.1n {vdd})
+vkey10 key10_in 0 pwl(0n 0 60n 0 60.1n {vdd})
 vkey11 key11_in 0 pwl(0n 0)
 vkey12 key12_in 0 pwl(0n 0)
-vkey13 key13_in 0 pwl(0n 0 350n 0 350.1n {vdd})
+vkey13 key13_in 0 pwl(0n 0 60n 0 60.1n {vdd})
 vkey14 key14_in 0 pwl(0n 0)
-vkey15 key15_in 0 pwl(0n 0 370n 0 370.1n {vdd})
+vkey15 key15_in 0 pwl(0n 0 80n 0 80.1n {vdd})
 
-* searches at 360, 380, 400 and 420 ns, key one half cycle ahead, once vref has settled
-vsearch search_in 0 pwl(0 0 360n 0 360.1n {vdd} 370n {vdd} 370.1n 0 380n 0 380.1n {vdd} 390n {vdd} 390.1n 0 400n 0 400.1n {vdd} 410n {vdd} 410.1n 0 420n 0 420.1n {vdd} 430n {vdd} 430.1n 0)
+* searches at 70, 90, 110 and 130 ns, key one half cycle ahead
+vsearch search_in 0 pwl(0 0 70n 0 70.1n {vdd} 80n {vdd} 80.1n 0 90n 0 90.1n {vdd} 100n {vdd} 100.1n 0 110n 0 110.1n {vdd} 120n {vdd} 120.1n 0 130n 0 130.1n {vdd} 140n {vdd} 140.1n 0)
 
 * mid-scale trim code
 vtrim trim_high 0 {vdd}
@@ -256,21 +260,21 @@ xcapture3 match3 0 0 vdd vdd captured3 sky130_fd_sc_hd__buf_2
 
 .options klu
 .save v(search) v(match0) v(match1) v(match2) v(ml1) v(ml0) v(mlt) v(sae) v(vref) v(pre_n)
-.tran 100p 435n uic
+.tran 100p 145n uic
 
 * match 1 misses in bit 15 at the second search, match 2 in bit 0 at the fourth
-.meas tran delay_bit15 trig v(search) val='vdd/2' rise=1 td=375n targ v(match1) val='vdd/2' fall=1 td=375n
-.meas tran delay_bit0 trig v(search) val='vdd/2' rise=1 td=415n targ v(match2) val='vdd/2' fall=1 td=415n
-.meas tran delay_hit trig v(search) val='vdd/2' rise=1 td=375n targ v(match0) val='vdd/2' rise=1 td=375n
+.meas tran delay_bit15 trig v(search) val='vdd/2' rise=1 td=85n targ v(match1) val='vdd/2' fall=1 td=85n
+.meas tran delay_bit0 trig v(search) val='vdd/2' rise=1 td=125n targ v(match2) val='vdd/2' fall=1 td=125n
+.meas tran delay_hit trig v(search) val='vdd/2' rise=1 td=85n targ v(match0) val='vdd/2' rise=1 td=85n
 .meas tran t_search_ns param='max(delay_bit15, delay_bit0)*1e9'
 .meas tran t_hit_ns param='delay_hit*1e9'
 
 * single-bit miss and vref when sae rises
-.meas tran miss_at_sense_v find v(ml1) when v(sae)='vdd/2' rise=1 td=375n
-.meas tran vref_at_sense_v find v(vref) when v(sae)='vdd/2' rise=1 td=375n
-.meas tran full_at_sense_v find v(ml0) when v(sae)='vdd/2' rise=1 td=375n
+.meas tran miss_at_sense_v find v(ml1) when v(sae)='vdd/2' rise=1 td=85n
+.meas tran vref_at_sense_v find v(vref) when v(sae)='vdd/2' rise=1 td=85n
+.meas tran full_at_sense_v find v(ml0) when v(sae)='vdd/2' rise=1 td=85n
 .meas tran miss_at_sense_share param='miss_at_sense_v/vdd'
-.meas tran vref_idle_v find v(vref) at=355n
+.meas tran vref_idle_v find v(vref) at=65n
 .meas tran vref_kick_mv param='1000*(vref_idle_v-vref_at_sense_v)'
 .meas tran vref_share param='vref_idle_v/vdd'
 .end

@@ -399,7 +399,7 @@ rtl/pemtagcam_model.sv is a real-number model of the macro with the macro's port
    * - compare strike before sense
      - takes its charge off the match line
 
-A word with one bit off opens two stacks, one in each copy. The model bench, ``model``, runs the blocks at each corner on the corner's netlists. One deck holds the 16 search-line drivers, a single-bit-miss row, a row that misses in eight bits, a full-match row, the timing row, search_timing, the ladder and the 17 latches, with two latches on held lines 100 and 300 mV below a held reference. A second deck reads the 16 taps and the ladder's current. The bench writes the parameter file, runs the model in Icarus on the delay bench's pattern and code, runs the delay bench's deck at the same corner beside the block runs, and prints both delays and model.delay_error_pct. No parameter comes from the delay deck. The trim search of the margin bench runs the logic against the model, with the replica's levels at sense and its latch offset taken from each mismatch sample.
+A word with one bit off opens two stacks, one in each copy. The critical charges are the strike and qcrit rows' figures, not block runs: 895 fC with the word line high, and 28 fC in standby, the largest charge the strike row shows leaving a node unchanged and so a lower bound. In the model a storage strike above the critical charge flips one copy and leaves it flipped until the word is written again. In the DICE itself two homologous copies that differ are not a stable state. A word whose copies differ in one bit opens one stack there and lies near the trimmed threshold at sense, so the model's answer for it follows its levels and not the rule that both copies must match. The model bench checks at each corner that a storage strike below the critical charge leaves the word, that one above flips one copy, and that a compare strike of 2.8 fC leaves a full match a match. The model bench, ``model``, runs the blocks at each corner on the corner's netlists. One deck holds the 16 search-line drivers, a single-bit-miss row, a row that misses in eight bits, a full-match row, the timing row, search_timing, the ladder and the 17 latches, with two latches on held lines 100 and 300 mV below a held reference. A second deck reads the 16 taps and the ladder's current. The bench writes the parameter file, runs the model in Icarus on the delay bench's pattern and code, runs the delay bench's deck at the same corner beside the block runs, and prints both delays and model.delay_error_pct. No parameter comes from the delay deck. The trim search of the margin bench runs the logic against the model, with the replica's levels at sense and its latch offset taken from each mismatch sample.
 
 The planted circuit fault that moves a figure of the model draws the last stage of the sense strobe at the minimum width of 0.42 um. In one development run at ss, 1.6 V and -40 C the delay rose from 1.53 to 4.55 ns on transistors, past the 3.0 ns of the delay row, and the model's delay rose from 1.49 to 4.33 ns with it, because its strobe delay (0.31 to 2.96 ns) and latch resolution (0.40 to 0.77 ns) come from the same patched blocks. model_delay stayed met at 4.5%, and the delay row catches the fault.
 
@@ -435,7 +435,7 @@ Stability and start-up
      - none. Resistor strings with transmission gates and capacitors, whose levels follow the supply without feedback.
      - none needed
 
-No block has an amplifier in feedback or a self-biased point, so no stability or start-up row applies. The benches start from a supply ramp with initial conditions and no operating point. vref reaches its tap within 10 mV 16 cycles after a one-code step, and the benches search 360 ns after the supply ramp.
+No block has an amplifier in feedback or a self-biased point, so no stability or start-up row applies. The benches start from a supply ramp with initial conditions and no operating point. vref reaches its tap within 10 mV 16 cycles after a one-code step. From power-up its 5 pF take about 300 ns to charge, so the delay deck starts vref at its tap and the pattern bench loads its code during reset.
 
 Drawn tile
 ----------

@@ -62,7 +62,7 @@ def printed(path, names):
 
 def search_waveform(record, target):
     time = record["time"] * 1e9
-    window = (time > 379.5) & (time < 382.5)
+    window = (time > 89.5) & (time < 92.5)
     figure, axes = plot.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True)
     for name, label in (("v(search)", "search"), ("v(mlt)", "timing row"), ("v(ml0)", "word 0, full match"),
                         ("v(ml1)", "word 1, single-bit miss"), ("v(vref)", "vref")):

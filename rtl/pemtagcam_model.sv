@@ -29,7 +29,10 @@ module pemtagcam_model (
   real latch_slope_ns        = 0.003;
   real latch_reference_mv    = 100.0;
   real full_droop_mv         = 10.0;
-  real qcrit_hold_fc         = 1000.0;
+  // Critical charges from the strike and qcrit rows, not from block runs. In
+  // standby only 28 fC is shown to leave a node unchanged, so that is taken
+  // as the critical charge there, a lower bound.
+  real qcrit_hold_fc         = 28.0;
   real qcrit_wordline_fc     = 895.0;
   real driver_energy_pj      = 0.37;
   real match_energy_pj       = 0.25;

@@ -71,6 +71,40 @@ module pemtagcam_model_tb;
     delay = fell < 0.0 ? -1.0 : fell - search_rose;
   endtask
 
+  // A storage strike below the critical charge leaves the word, and one above
+  // it flips one copy, which stays until the word is written again. A compare
+  // strike of 2.8 fC on a full match during evaluation leaves it a match, and
+  // one of 100 fC turns it into a miss.
+  task automatic strike_checks();
+    real ignored;
+    model.strike_storage(5, 3, 1'b0, 0.5 * model.qcrit_hold_fc);
+    search_key(stored[5], 5, ignored);
+    model.strike_storage(5, 3, 1'b0, 2.0 * model.qcrit_hold_fc);
+    if (model.copy_a[5][3] === stored[5][3] || model.copy_b[5][3] !== stored[5][3]) begin
+      errors++;
+      $display("a storage strike above the critical charge did not flip one copy");
+    end
+    write_word(5, 16'($random(seed)));
+    compare_strike(0, 2.8, 1'b1);
+    compare_strike(0, 100.0, 1'b0);
+  endtask
+
+  task automatic compare_strike(input int word, input real charge_fc, input logic expected);
+    fork
+      begin
+        @(posedge search);
+        #0.1 model.strike_compare(word, charge_fc);
+      end
+    join_none
+    issue(1'b0, 5'd0, stored[word]);
+    @(posedge result_valid);
+    @(posedge clk);
+    if (result_match[word] !== expected) begin
+      errors++;
+      $display("compare strike of %.1f fC read %b on word %0d", charge_fc, result_match[word], word);
+    end
+  endtask
+
   initial begin
     real         first, second, ignored, energy_before;
     @(posedge rst_n);
@@ -90,6 +124,8 @@ module pemtagcam_model_tb;
       errors++;
       $display("a single-bit miss did not fall");
     end
+
+    strike_checks();
 
     energy_before = model.energy_pj;
     for (int number = 0; number < RANDOM_SEARCHES; number++)
