@@ -33,10 +33,10 @@ The measured figures below come from earlier CI runs on clean clones, which took
      - about 4.5 min in development runs
      - 23
      - 25
-   * - delay, one temperature
+   * - delay, one temperature, vref started at its tap
      - 2
-     - 2.8 min
-     - 6
+     - 2.2 to 2.6 min in the last CI run
+     - 5
      - 7
    * - strike, one corner
      - 5
@@ -65,8 +65,8 @@ The measured figures below come from earlier CI runs on clean clones, which took
      - 7
    * - model, block runs, the model in Icarus and the delay deck beside them, one corner
      - 5
-     - 7.6 to 8.0 min in development runs with six simulations at once, 5.6 to 5.8 min with fewer
-     - 35 to 40
+     - 5.8 to 6.4 min in the last CI run
+     - 31
      - 45
    * - planted fault, delay at ss at both temperatures
      - 2
@@ -74,18 +74,18 @@ The measured figures below come from earlier CI runs on clean clones, which took
      - 7
      - 8
    * - latch_noise, one corner
-     - 5
-     - under 0.2 min
-     - 1
+     - 0, as no row uses it
+     - under 0.2 min in a development run
+     - 0
      - 2
    * - logic, bench in Icarus and Verilator and reset test
      - 1, and 1 for its planted fault
-     - 0.5 to 0.6 min
+     - 0.5 min in the last CI run
      - 1
      - 2
    * - flow, stock OpenROAD flow and timing at two corners
      - 1
-     - 3.1 to 3.4 min on two threads in development runs
+     - 3.6 min on two threads in the last CI run
      - 4
      - 15
    * - total

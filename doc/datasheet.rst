@@ -329,29 +329,29 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
      - extracted tiles in the macro, CI run
    * - model_delay
      - within 10%
-     - 2.0% at tt, 2.5% at ss, 4.5% at ff, 2.1% at sf, 3.7% at fs
+     - 3.3% at tt, 2.3% at ss, 7.0% at ff, 1.6% at sf, 3.9% at fs
      - each corner at its own supply and temperature
-     - model on block-run parameters against the extracted tile row four across, development runs
+     - model on block-run parameters against the extracted tile row four across, CI run
    * - logic_bench
      - 0 failures
      - 0 failures in Icarus and in Verilator
      - RTL
-     - logic bench around the model, development run
+     - logic bench around the model, CI run
    * - logic_reset
      - 0 unknown outputs
      - 0 of 94 output bits unknown after reset
      - RTL
-     - reset test in Icarus, development run
+     - reset test in Icarus, CI run
    * - flow_violations
      - 0
      - 0 routing, layout DRC, antenna, slew, capacitance and fanout violations
      - routed logic, sky130hd
-     - stock OpenROAD flow, development run
+     - stock OpenROAD flow, CI run
    * - flow_slack
      - at least 0 ns
      - 0.191 ns, hold at the fast corner; setup 0.694 ns at the slow corner
      - ss, 100 C, 1.60 V and ff, -40 C, 1.95 V, with a 5% derate
-     - routed logic with extracted RC, development run
+     - routed logic with extracted RC, CI run
    * - trim_transistors, own row
      - at most 1 step
      - 0.22 at ss, 0.93 at sf, 1.29 at ff, 1.87 at tt, 2.79 at fs; not met, out of reach with this latch
@@ -401,17 +401,17 @@ rtl/pemtagcam_model.sv is a real-number model of the macro with the macro's port
 
 A word with one bit off opens two stacks, one in each copy. The critical charges are the strike and qcrit rows' figures, not block runs: 895 fC with the word line high, and 28 fC in standby, the largest charge the strike row shows leaving a node unchanged and so a lower bound. In the model a storage strike above the critical charge flips one copy and leaves it flipped until the word is written again. In the DICE itself two homologous copies that differ are not a stable state. A word whose copies differ in one bit opens one stack there and lies near the trimmed threshold at sense, so the model's answer for it follows its levels and not the rule that both copies must match. The model bench checks at each corner that a storage strike below the critical charge leaves the word, that one above flips one copy, and that a compare strike of 2.8 fC leaves a full match a match. The model bench, ``model``, runs the blocks at each corner on the corner's netlists. One deck holds the 16 search-line drivers, a single-bit-miss row, a row that misses in eight bits, a full-match row, the timing row, search_timing, the ladder and the 17 latches, with two latches on held lines 100 and 300 mV below a held reference. A second deck reads the 16 taps and the ladder's current. The bench writes the parameter file, runs the model in Icarus on the delay bench's pattern and code, runs the delay bench's deck at the same corner beside the block runs, and prints both delays and model.delay_error_pct. No parameter comes from the delay deck. The trim search of the margin bench runs the logic against the model, with the replica's levels at sense and its latch offset taken from each mismatch sample.
 
-The planted circuit fault that moves a figure of the model draws the last stage of the sense strobe at the minimum width of 0.42 um. In one development run at ss, 1.6 V and -40 C the delay rose from 1.53 to 4.55 ns on transistors, past the 3.0 ns of the delay row, and the model's delay rose from 1.49 to 4.33 ns with it, because its strobe delay (0.31 to 2.96 ns) and latch resolution (0.40 to 0.77 ns) come from the same patched blocks. model_delay stayed met at 4.5%, and the delay row catches the fault.
+The planted circuit fault that moves a figure of the model draws the last stage of the sense strobe at the minimum width of 0.42 um. In one development run at ss, 1.6 V and -40 C, with the delay deck's earlier start 360 ns after the ramp, the delay rose from 1.53 to 4.55 ns on transistors, past the 3.0 ns of the delay row, and the model's delay rose from 1.49 to 4.33 ns with it, because its strobe delay (0.31 to 2.96 ns) and latch resolution (0.40 to 0.77 ns) come from the same patched blocks. model_delay stayed met at 4.5%, and the delay row catches the fault.
 
 Power and energy
 ----------------
 
-The power row is met at 0.950 mW at tt, 1.8 V and 50 MHz with seeded random keys, which is 19.0 pJ a cycle, in the CI run on the macro with extracted tiles. The model gives 15.5 pJ a search for random keys at tt in a development run, and 12.0 pJ at ss. The model is lower than the power bench by about a fifth, mostly in the search-line drivers (0.37 pJ a bit in the block run against 0.53 pJ a bit in the power bench) and in the array. The block run drives its lines with a fixed key, while the power bench changes the key before every search and its array carries the extracted tiles' wiring and the DICE cells' leakage. A write takes 3.5 pJ at tt in the model's block run, with an estimated 30 fF on each bitline.
+The power row is met at 0.950 mW at tt, 1.8 V and 50 MHz with seeded random keys, which is 19.0 pJ a cycle, in the CI run on the macro with extracted tiles. The model gives 15.5 pJ a search for random keys at tt in the CI run, 12.0 pJ at ss and 20.0 pJ at ff. The model is lower than the power bench by about a fifth, mostly in the search-line drivers (0.37 pJ a bit in the block run against 0.53 pJ a bit in the power bench) and in the array. The block run drives its lines with a fixed key, while the power bench changes the key before every search and its array carries the extracted tiles' wiring and the DICE cells' leakage. A write takes 3.5 pJ at tt in the model's block run of the CI run, with an estimated 30 fF on each bitline.
 
 Sense latch noise
 -----------------
 
-ngspice has no periodic noise analysis, so the latch's input-referred noise is an estimate from .noise. The bench latch_noise holds the latch's input pair and tail at their sizes while they integrate, with sae high, both inputs at the delay bench's tap and the drains held near vdd by noiseless loads, and integrates the input-referred density from 1 kHz to 5 GHz, the inverse of twice an integration time of 100 ps. A development run at tt gives 0.64 mV rms with 184 uA in the pair. This is well below the latch's offset without mismatch (16 to 34 mV) and the sense margin (at least 223 mV), so noise takes no share of the margin budget.
+ngspice has no periodic noise analysis, so the latch's input-referred noise is an estimate from .noise. The bench latch_noise holds the latch's input pair and tail at their sizes while they integrate, with sae high, both inputs at the delay bench's tap and the drains held near vdd by noiseless loads, and integrates the input-referred density from 1 kHz to 5 GHz, the inverse of twice an integration time of 100 ps. A development run at tt (``signoff sim signoff/pemtagcam.toml latch_noise --corner tt``) gives 0.64 mV rms with 184 uA in the pair. No row uses the bench, so CI does not run it. This is well below the latch's offset without mismatch (16 to 34 mV) and the sense margin (at least 223 mV), so noise takes no share of the margin budget.
 
 Stability and start-up
 ----------------------
@@ -435,7 +435,7 @@ Stability and start-up
      - none. Resistor strings with transmission gates and capacitors, whose levels follow the supply without feedback.
      - none needed
 
-No block has an amplifier in feedback or a self-biased point, so no stability or start-up row applies. The benches start from a supply ramp with initial conditions and no operating point. vref reaches its tap within 10 mV 16 cycles after a one-code step. From power-up its 5 pF take about 300 ns to charge, so the delay deck starts vref at its tap and the pattern bench loads its code during reset.
+No block has an amplifier in feedback or a self-biased point, so no stability or start-up row applies. The benches start from a supply ramp with initial conditions and no operating point. vref reaches its tap within 10 mV 16 cycles after a one-code step. From power-up its 5 pF take about 300 ns to charge, so the delay deck starts vref at its tap, and the pattern bench's first search comes after its 17 writes, about 780 ns after the ramp.
 
 Drawn tile
 ----------

@@ -37,11 +37,11 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
 | strike_compare | 0 false matches | 0 false matches from 2.8 fC on each compare node | all five corners | extracted tiles, CI run |
 | qcrit | at least 5.6 fC | 895 fC, an upset found by the search | ss, 1.6 V, 105 C | extracted tile, CI run |
 | power | at most 1.0 mW | 0.950 mW (0.343 array and match lines, 0.425 search-line drivers and lines, 0.131 strobe and latches, 0.051 ladder and bitline bias) | tt, 1.8 V, 50 MHz | extracted tiles in the macro, CI run |
-| model_delay | within 10% | 2.0% at tt, 2.5% at ss, 4.5% at ff, 2.1% at sf, 3.7% at fs | each corner at its own supply and temperature | model on block-run parameters against the extracted tile row four across, development runs |
-| logic_bench | 0 failures | 0 failures in Icarus and in Verilator | RTL | logic bench around the model, development run |
-| logic_reset | 0 unknown outputs | 0 of 94 output bits | RTL | reset test in Icarus, development run |
-| flow_violations | 0 | 0 | routed logic, sky130hd | stock OpenROAD flow, development run |
-| flow_slack | at least 0 ns | 0.191 ns (hold, fast corner), setup 0.694 ns at the slow corner | slow and fast with a 5% derate | routed logic with extracted RC, development run |
+| model_delay | within 10% | 3.3% at tt, 2.3% at ss, 7.0% at ff, 1.6% at sf, 3.9% at fs | each corner at its own supply and temperature | model on block-run parameters against the extracted tile row four across, CI run |
+| logic_bench | 0 failures | 0 failures in Icarus and in Verilator | RTL | logic bench around the model, CI run |
+| logic_reset | 0 unknown outputs | 0 of 94 output bits | RTL | reset test in Icarus, CI run |
+| flow_violations | 0 | 0 | routed logic, sky130hd | stock OpenROAD flow, CI run |
+| flow_slack | at least 0 ns | 0.191 ns (hold, fast corner), setup 0.694 ns at the slow corner | slow and fast with a 5% derate | routed logic with extracted RC, CI run |
 
 The project's own rows on the block benches (ladder settling and kickback, ladder current, latch offset, equaliser timing and peak current, sense instant and precharge timing) are met at the five corners in the CI run. The trim on transistors, a row of the project's own, lands 0.22 steps from the centre of the replica's levels at ss and 0.93 at sf, but 1.87 at tt, 1.29 at ff and 2.79 at fs, so it is not met. It is listed as out of reach with this latch and sense timing after three recorded attempts. The drawn tile's configuration ends SIGNOFF PASS in the same CI run, with no DRC error, an LVS match, its planted fault caught and a critical charge of 1,005 to 1,260 fC at tt, ss and ff. The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. doc/pattern.png and doc/margin.png, made by doc/plots.py from the CI run, show the first searches at tt and the margin over the 400 samples.
 
