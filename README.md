@@ -21,7 +21,7 @@ wl[16:0]  |                |        |                 |
 
 ## Results
 
-Every figure below comes from transistor-level simulation. The array's 16 tiles, and the tile rows of the delay, strike and qcrit benches, are the extraction (capacitance only) of the drawn tile, and the periphery, the replica and timing rows and the other benches are schematics with estimated wire loads. The model's figures come from the real-number model rtl/pemtagcam_model.sv on parameters from block runs at the same corner. The CI run is `.ci/run` on a clean clone of this design, which took 68 minutes (4,085 s) on the 8-core machine, and the development runs are `signoff sim signoff/pemtagcam.toml BENCH` at the corner given.
+Every figure below comes from transistor-level simulation. The array's 16 tiles, and the tile rows of the delay, strike and qcrit benches, are the extraction (capacitance only) of the drawn tile, and the periphery, the replica and timing rows and the other benches are schematics with estimated wire loads. The model's figures come from the real-number model rtl/pemtagcam_model.sv on parameters from block runs at the same corner. The CI run is `.ci/run` on a clean clone of this design, which took 101 minutes (6,049 s) on the 8-core machine, over the 90-minute bar, and the development runs are `signoff sim signoff/pemtagcam.toml BENCH` at the corner given.
 
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
