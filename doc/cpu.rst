@@ -3,7 +3,7 @@ CPU time
 
 Every simulation runs on one thread. A whole-macro run holds about 5.8 GB, because every transistor of the combined SKY130 models carries its own model cards, so at most four simulations run at once on the 24 GB machine and CI runs the sign-off of the macro with four slots. The budget is therefore counted in slot-minutes, the minutes of one slot. CI must end within 90 minutes, which leaves about 330 slot-minutes to the sign-off of the macro once the build and the tests have run. The configuration of the drawn tile runs beside it on one more core and holds little memory.
 
-The measured figures below come from earlier CI runs on clean clones, which took 60 and 65 minutes. The last clean-clone run, with the trim hold doubled to 16 cycles, took 68 minutes (4,085 s), and its trim runs are longer by about half, as the trim row gives. They are wall-clock minutes of single runs with four simulations at a time on the 8-core machine. The ceiling of each bench is its share of the slot-minutes. The model bench runs its block decks and the delay deck as two ngspice processes of one thread each, so it takes two cores for one slot, which the 8-core machine has to spare with four slots.
+The measured figures below come from CI runs on clean clones. The last one, with the model, logic and flow benches, took 101 minutes (6,049 s), over the 90-minute bar, and the one before it 90.4 minutes. They are wall-clock minutes of single runs with four simulations at a time on the 8-core machine. The ceiling of each bench is its share of the slot-minutes. The model bench runs its block decks and the delay deck as two ngspice processes of one thread each, so it takes two cores for one slot, which the 8-core machine has to spare with four slots.
 
 .. list-table::
    :header-rows: 1
