@@ -3,6 +3,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CONFIG := signoff/pemtagcam.toml
+BLOCKS_CONFIG := signoff/pemtagcam_blocks.toml
 
 CELLS := rhcam_cell rhcam_tcell bl_eqwd bl_bias sl_driver search_timing ml_precharge sense_latch ref_ladder
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -34,14 +35,15 @@ build/gds/rhcam_tile.gds: layout/rhcam_tile.tcl
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-test: deps netlists rtl
+test: deps netlists rtl layout
 	$(PYTHON) -m pytest -q tests
 
-pattern: deps netlists rtl
+pattern: deps netlists rtl layout
 	signoff sim $(CONFIG) pattern --corner tt
 
-signoff: deps netlists rtl
+signoff: deps netlists rtl layout
 	signoff run $(CONFIG)
+	signoff run $(BLOCKS_CONFIG)
 
 # outside CI, each block's shortest bench at the crossings of the ranges, on two cores
 crossings: deps netlists rtl

@@ -71,7 +71,9 @@ ngspice sets trtol to 1 whenever an XSPICE device is present, which made the pat
 Memory of whole-macro runs
 --------------------------
 
-Every transistor of the combined SKY130 models carries its own model cards, about 0.75 MB a device, so a whole-macro run holds about 5.8 GB. Two such runs and the block benches running beside them exhausted the 24 GB of the machine once, and the kernel ended a pattern run. Eight such runs at once on 40 GB of swap thrashed, with each run at under 20% of a core. CI now runs four simulations at a time with swap to take the overflow, or three where no swap can be added.
+Every transistor of the combined SKY130 models carries its own model cards, about 0.75 MB a device, so a whole-macro run holds about 5.8 GB. Two such runs and the block benches running beside them exhausted the 24 GB of the machine once, and the kernel ended a pattern run. Eight such runs at once on 40 GB of swap thrashed, with each run at under 20% of a core. CI then ran four simulations at a time with swap to take the overflow, or three where no swap could be added, and the short benches could use only those four of the eight cores.
+
+A whole-macro run touches only about 0.25 GB in 15 s of its transient (the referenced pages of a running tt pattern run), so swap takes its cold pages well once its set-up is over. Six runs started together on 32 GB of swap still thrashed, at 33 to 50% of a core each and still reading their model cards after six minutes, because the set-up touches all 5.7 GB of every run. The pattern and power benches now run their decks through measure.macro_run, which holds each run until one of the slots that memory allows is free (four on 24 GB with swap). The sign-off of the macro then runs seven simulations at a time, and the short runs take the cores that the whole-macro runs leave.
 
 Wide d_cosim ports
 ------------------

@@ -54,7 +54,7 @@ The project needs ngspice, xschem, Magic, Icarus Verilog, Verilator, the OpenROA
 | `make pattern` | installs the Python packages, netlists the leaf cells, builds the logic for d_cosim, and runs the pattern bench of the whole macro at the typical corner |
 | `make test` | installs the Python packages, builds everything, and runs the measurement tests, the expanded-netlist supply test and the trim logic's self-checking bench |
 
-`make signoff` runs the whole sign-off of the macro, and `.ci/run` runs it after the tests, with the configuration of the drawn tile beside it. A whole run takes over an hour, and each whole-macro simulation needs about 6 GB of memory, so CI runs four simulations at a time and adds a swap file for the overflow. `make layout` draws the tile into build/gds, and `make crossings` runs the block benches at the crossings of the ranges, outside CI.
+`make signoff` runs the whole sign-off of the macro: signoff/pemtagcam.toml holds the specification's rows, and signoff/pemtagcam_blocks.toml the block benches and the trim on transistors with their rows of the project's own. `.ci/run` runs both after the tests, with the configuration of the drawn tile. A whole-macro simulation needs about 6 GB of memory, so the pattern and power benches run their decks through measure.macro_run, which holds each run until one of the slots that memory allows is free (four on 24 GB with swap). The macro's sign-off runs on all cores but one, and the other configurations run on that one. CI adds a swap file for the cold pages of the whole-macro runs. `make layout` draws the tile into build/gds, and `make crossings` runs the block benches at the crossings of the ranges, outside CI.
 
 ## Layout of the repository
 
@@ -66,8 +66,8 @@ The project needs ngspice, xschem, Magic, Icarus Verilog, Verilator, the OpenROA
 | rtl | controller, trim search, logic top and the real-number model in SystemVerilog |
 | tb | self-checking benches of the logic, its reset test, the model's delay bench and the trim harness of the margin bench |
 | benches | ngspice decks of the benches, and the hosts that d_cosim runs in them |
-| measure | Python measurement code run by the benches |
-| signoff | the sign-off configurations of the macro and of the drawn tile, the locked limits and the pending list |
+| measure | Python measurement code run by the benches, and the runner that holds whole-macro runs to the memory |
+| signoff | the sign-off configurations of the macro, of its blocks and of the drawn tile, the locked limits and the pending list |
 | crossings | the configuration of the crossing runs, outside CI |
 | flow | the OpenROAD flow script of the logic top, with its constraints |
 | doc | datasheet, sense timing, design review, design failures, crossings and CPU times, with the scripts of their pictures |
