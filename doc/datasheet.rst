@@ -477,7 +477,7 @@ doc/tile.py made the picture above from the GDS that ``make layout`` builds.
 Block figures
 -------------
 
-These come from the block benches on the schematic. The ranges and worst corners are from the clean-clone CI run, and the tt and ss values of the ladder from development runs of ``signoff sim signoff/pemtagcam.toml ladder`` before the last reduction of the search-line drivers. Each block bench carries rows of the project's own in the configuration, met at the five corners in the CI run.
+These come from the block benches on the schematic. The ranges and worst corners are from the clean-clone CI run, and the tt and ss values of the ladder from development runs of ``signoff sim signoff/pemtagcam.toml ladder`` before the last reduction of the search-line drivers. Each block bench carries rows of the project's own in the configuration of the blocks, signoff/pemtagcam_blocks.toml, met at the five corners in the CI run.
 
 .. list-table::
    :header-rows: 1

@@ -9,12 +9,20 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SLOT_FOLDER = ROOT / "build" / "macro_slots"
+SETUP_FOLDER = SLOT_FOLDER / "setup"
 
 # peak memory of one whole-macro run, measured at tt
 RUN_GIB = 5.7
 # Without swap this much is kept free for the short simulations that run beside the whole-macro ones.
 SPARE_GIB = 4
 WAIT_SECONDS = 5
+# ngspice prints one of these once the deck is read, every device set up and the first point found, after which a
+# run touches little memory
+SETUP_DONE = ("transient initial conditions", "Initial Transient Solution")
+# A run whose log never shows that line gives up its set-up slot here, so that a changed message slows the
+# sign-off without stopping it.
+SETUP_LIMIT_SECONDS = 600
+POLL_SECONDS = 2
 
 FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*\S+")
 TILE_INCLUDE = re.compile(r"^\.include\s+\S*/spice/rhcam_tile\.sp\s*$", re.MULTILINE)
@@ -49,6 +57,11 @@ def slot_count(memory, swap):
     """
     spare = SPARE_GIB if swap < 2 * SPARE_GIB else 0
     return max(1, int((memory - spare) // RUN_GIB))
+
+
+def setup_count(memory):
+    """Whole-macro runs that may read their decks at once, with room beside them for the short runs."""
+    return max(1, int((memory - 2 * SPARE_GIB) // RUN_GIB))
 
 
 def acquire(count, folder=SLOT_FOLDER, wait=WAIT_SECONDS, attempts=None):
@@ -96,13 +109,35 @@ def figures(log):
     return found
 
 
-def run_ngspice(text, folder, name):
+def wait_for_setup(process, log_path, limit=SETUP_LIMIT_SECONDS, poll=POLL_SECONDS):
+    """Return once the run has set itself up, has ended or has taken limit seconds."""
+    start = time.monotonic()
+    while process.poll() is None and time.monotonic() - start < limit:
+        try:
+            text = Path(log_path).read_text()
+            if any(line in text for line in SETUP_DONE):
+                return
+        except OSError:
+            pass
+        time.sleep(poll)
+
+
+def run_ngspice(text, folder, name, setups=None):
+    """One ngspice run. It holds one of setups set-up slots until it has read its deck, where setups is given."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
     log_path = Path(folder) / f"{name}.log"
+    setup = None
+    if setups:
+        setup, waited = acquire(setups, folder=SETUP_FOLDER)
+        print(f"macro_run: waited {waited:.0f} s for one of {setups} set-up slots", file=sys.stderr)
     with open(log_path, "w") as log:
-        code = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              env=dict(os.environ, OMP_NUM_THREADS="1")).returncode
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   env=dict(os.environ, OMP_NUM_THREADS="1"))
+        if setup:
+            wait_for_setup(process, log_path)
+            setup.close()
+        code = process.wait()
     text = log_path.read_text()
     if code != 0:
         raise RunError(f"ngspice exited with {code} on {name}")
@@ -125,11 +160,12 @@ def main(arguments=None):
     name = template.stem
     try:
         text = deck(template, header, netlist, os.environ.get("PDK_ROOT", "/opt/pdk"))
-        count = slot_count(*memory_gib())
+        memory, swap = memory_gib()
+        count = slot_count(memory, swap)
         handle, waited = acquire(count)
         with handle:
             print(f"macro_run: waited {waited:.0f} s for one of {count} whole-macro slots", file=sys.stderr)
-            found = figures(run_ngspice(text, folder, name))
+            found = figures(run_ngspice(text, folder, name, setup_count(memory)))
         for line in found:
             print(line)
     except RunError as error:

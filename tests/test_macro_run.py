@@ -91,3 +91,54 @@ def test_figures_fail_on_error_or_none():
         macro_run.figures("p_mw = 0.95\nError: no such vector p_search\n")
     with pytest.raises(macro_run.RunError):
         macro_run.figures("Note: nothing measured\n")
+
+
+def test_setup_slots_from_memory():
+    # 23.5 GiB leaves two set-ups of 5.7 GiB beside 8 GiB of short runs
+    assert macro_run.setup_count(23.5) == 2
+    assert macro_run.setup_count(64) == 9
+    assert macro_run.setup_count(8) == 1
+
+
+class Running:
+    """A stand-in for a process that ends after a given number of polls."""
+
+    def __init__(self, polls):
+        self.polls = polls
+
+    def poll(self):
+        self.polls -= 1
+        return 0 if self.polls < 0 else None
+
+
+def test_setup_ends_at_the_first_transient_point(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: pattern\nOperating point simulation skipped by 'uic',\n"
+                   "  now using transient initial conditions.\n")
+    running = Running(1000)
+    macro_run.wait_for_setup(running, log, limit=60, poll=0)
+    assert running.polls == 999
+
+
+def test_setup_waits_while_the_deck_is_read(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: pattern\noption SCALE: Scale is set to 1e-06\nDoing analysis at TEMP = 27\n")
+    running = Running(5)
+    macro_run.wait_for_setup(running, log, limit=60, poll=0)
+    assert running.polls < 0
+
+
+def test_setup_wait_ends_at_its_limit_without_a_log(tmp_path):
+    running = Running(10 ** 9)
+    macro_run.wait_for_setup(running, tmp_path / "absent.log", limit=0.05, poll=0.01)
+    assert running.polls > 0
+
+
+def test_small_run_holds_and_frees_a_setup_slot(tmp_path, monkeypatch):
+    monkeypatch.setattr(macro_run, "SETUP_FOLDER", tmp_path / "setup")
+    deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\ntran 1n 10n\nlet half = v(b)[0]\necho \"half = $&half\"\n.endc\n.end\n"
+    log = macro_run.run_ngspice(deck, tmp_path, "divider", setups=1)
+    assert "Initial Transient Solution" in log
+    assert macro_run.figures(log) == ["half = 0.75"]
+    handle, _ = macro_run.acquire(1, folder=tmp_path / "setup", wait=0, attempts=1)
+    handle.close()
