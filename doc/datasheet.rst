@@ -279,12 +279,12 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
      - extracted tiles in the macro, CI run
    * - delay
      - at most 3.0 ns
-     - 1.53 ns at -40 C, 1.46 ns at 105 C
+     - 1.52 ns at -40 C, 1.47 ns at 105 C
      - ss, 1.6 V
      - extracted tile row four across, CI run
    * - delay_stretch
      - at most 1.8 ns
-     - 1.53 ns, met
+     - 1.52 ns, met
      - ss, 1.6 V
      - extracted tile row four across, CI run
    * - margin

@@ -73,7 +73,7 @@ Memory of whole-macro runs
 
 Every transistor of the combined SKY130 models carries its own model cards, about 0.75 MB a device, so a whole-macro run holds about 5.8 GB. Two such runs and the block benches running beside them exhausted the 24 GB of the machine once, and the kernel ended a pattern run. Eight such runs at once on 40 GB of swap thrashed, with each run at under 20% of a core. CI then ran four simulations at a time with swap to take the overflow, or three where no swap could be added, and the short benches could use only those four of the eight cores.
 
-A whole-macro run touches only about 0.25 GB in 15 s of its transient (the referenced pages of a running tt pattern run), so swap takes its cold pages well once its set-up is over. Six runs started together on 32 GB of swap still thrashed, at 33 to 50% of a core each and still reading their model cards after six minutes, because the set-up touches all 5.7 GB of every run. The pattern and power benches now run their decks through measure.macro_run, which holds each run until one of the slots that memory allows is free (four on 24 GB with swap). The sign-off of the macro then runs seven simulations at a time, and the short runs take the cores that the whole-macro runs leave.
+A whole-macro run touches only about 0.25 GB in 15 s of its transient (the referenced pages of a running tt pattern run), so swap takes its cold pages well once its set-up is over. Six runs started together on 32 GB of swap still thrashed, at 33 to 50% of a core each and still reading their model cards after six minutes, because the set-up touches all 5.7 GB of every run. The pattern and power benches now run their decks through measure.macro_run, which holds each run until one of the slots that memory allows is free (four on 24 GB with swap) and lets only two runs read their decks at once. The sign-off of the macro then takes one slot more than the machine has cores, and the short runs take the cores that the whole-macro runs leave.
 
 Wide d_cosim ports
 ------------------
@@ -199,3 +199,8 @@ Latch noise at the balance point
 --------------------------------
 
 The first noise estimate held the latch with sae high and both inputs equal, at its balance point. There the cross-coupled pair sets the gain from the input to the outputs at only 0.16, and the estimate read 27 mV rms, which says nothing of a latch that integrates its input for about 100 ps. The estimate now takes the input pair and tail while they integrate, with their drains held near vdd by noiseless loads.
+
+CI over its bar on a slower machine
+-----------------------------------
+
+The clean-clone CI runs of the model and logic took 90 and 101 minutes with four simulation slots. On the 8-core machine of the next runs the same benches took about twice as long (a pattern run 24 to 34 minutes against 9.9 to 12.5), and a margin sample ran at about half its own speed once every core was busy. Four slots left half the cores idle once the whole-macro runs had ended, which such a machine cannot afford within the 120 minutes that a landing allows. The whole-macro runs now wait in measure.macro_run for one of the slots that memory allows, the macro's sign-off takes one slot more than the machine has cores, and the trim on transistors and the block benches run in a configuration of their own beside it. The run then took 107 minutes, still 17 over the 90-minute bar. signoff starts the power run only after the 400 margin samples, and that one simulation with the planted faults after it took the last 31 minutes. Fewer transients a margin sample and a shorter power run are what is left.

@@ -130,8 +130,10 @@ def start_ngspice(deck, folder, name):
     path.write_text(deck)
     (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
     log = open(Path(folder) / f"{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                               env=dict(os.environ, OMP_NUM_THREADS="1"))
+    # The sign-off starts the model runs together with the power run, whose single whole-macro simulation sets the
+    # end of the run, so these yield their cores to it.
+    process = subprocess.Popen(["nice", "-n", "10", "ngspice", "-b", path.name], cwd=folder, stdout=log,
+                               stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
     return process, log
 
 

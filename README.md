@@ -21,14 +21,14 @@ wl[16:0]  |                |        |                 |
 
 ## Results
 
-Every figure below comes from transistor-level simulation. The array's 16 tiles, and the tile rows of the delay, strike and qcrit benches, are the extraction (capacitance only) of the drawn tile, and the periphery, the replica and timing rows and the other benches are schematics with estimated wire loads. The model's figures come from the real-number model rtl/pemtagcam_model.sv on parameters from block runs at the same corner. The CI run is `.ci/run` on a clean clone of this design, which took 101 minutes (6,049 s) on the 8-core machine, over the 90-minute bar, and the development runs are `signoff sim signoff/pemtagcam.toml BENCH` at the corner given.
+Every figure below comes from transistor-level simulation. The array's 16 tiles, and the tile rows of the delay, strike and qcrit benches, are the extraction (capacitance only) of the drawn tile, and the periphery, the replica and timing rows and the other benches are schematics with estimated wire loads. The model's figures come from the real-number model rtl/pemtagcam_model.sv on parameters from block runs at the same corner. The CI run is `.ci/run` on a clean clone of this design, which took 107 minutes (6,420 s) on the 8-core machine, over the 90-minute bar (doc/cpu.rst gives the times by bench), and the development runs are `signoff sim signoff/pemtagcam.toml BENCH` at the corner given.
 
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
 | function_tt | 0 errors | 0 errors in 414 results (23 searches, 17 words and the controller's result each) | tt, 1.8 V, 27 C | extracted tiles in the macro, CI run |
 | function | 0 errors | 0 errors at every corner | tt, ss, ff, sf, fs | extracted tiles in the macro, CI run |
 | function_1v5 (stretch) | 0 errors | 0 errors | ss and ff at 1.5 V | extracted tiles in the macro, CI run |
-| delay | at most 3.0 ns | 1.53 ns at -40 C, 1.46 ns at 105 C (stretch 1.8 ns met) | ss, 1.6 V | extracted tile row four across, CI run |
+| delay | at most 3.0 ns | 1.52 ns at -40 C, 1.47 ns at 105 C (stretch 1.8 ns met) | ss, 1.6 V | extracted tile row four across, CI run |
 | margin | at least 60 mV | 249 to 434 mV at ss, 223 to 368 mV at ff, at the code held from trim at 1.8 V and 27 C | ss and ff, 1.6 V, 200 samples each | schematic stand-ins of the word and replica with the extracted tile's match-line wiring, CI run |
 | margin_untrimmed (stretch) | none | 56 to 389 mV at the mid-scale code 8 | ss and ff, 1.6 V, 200 samples each | as margin, CI run |
 | trim_centre | at most 1 step | at most 0.85 steps at ss and 0.84 at ff | ss and ff, 1.6 V, 200 samples each | the logic's trim search against the model with the levels and offset of each sample, CI run |
@@ -43,7 +43,7 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
 | flow_violations | 0 | 0 | routed logic, sky130hd | stock OpenROAD flow, CI run |
 | flow_slack | at least 0 ns | 0.191 ns (hold, fast corner), setup 0.694 ns at the slow corner | slow and fast with a 5% derate | routed logic with extracted RC, CI run |
 
-The project's own rows on the block benches (ladder settling and kickback, ladder current, latch offset, equaliser timing and peak current, sense instant and precharge timing) are met at the five corners in the CI run. The trim on transistors, a row of the project's own, lands 0.22 steps from the centre of the replica's levels at ss and 0.93 at sf, but 1.87 at tt, 1.29 at ff and 2.79 at fs, so it is not met. It is listed as out of reach with this latch and sense timing after three recorded attempts. The drawn tile's configuration ends SIGNOFF PASS in the same CI run, with no DRC error, an LVS match, its planted fault caught and a critical charge of 1,005 to 1,260 fC at tt, ss and ff. The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. doc/pattern.png and doc/margin.png, made by doc/plots.py from the CI run, show the first searches at tt and the margin over the 400 samples.
+The project's own rows on the block benches (ladder settling and kickback, ladder current, latch offset, equaliser timing and peak current, sense instant and precharge timing) are met at the five corners in the CI run, in the blocks' configuration, which ends SIGNOFF OPEN on its one pending row. The trim on transistors, a row of the project's own in that configuration, lands 0.22 steps from the centre of the replica's levels at ss and 0.93 at sf, but 1.87 at tt, 1.29 at ff and 2.79 at fs, so it is not met. It is listed as out of reach with this latch and sense timing after three recorded attempts. The macro's configuration ends SIGNOFF PASS with all 15 of its rows met, and the drawn tile's configuration ends SIGNOFF PASS in the same CI run, with no DRC error, an LVS match, its planted fault caught and a critical charge of 1,005 to 1,260 fC at tt, ss and ff. The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. doc/pattern.png and doc/margin.png, made by doc/plots.py from the CI run, show the first searches at tt and the margin over the 400 samples.
 
 ## Use
 
@@ -54,7 +54,7 @@ The project needs ngspice, xschem, Magic, Icarus Verilog, Verilator, the OpenROA
 | `make pattern` | installs the Python packages, netlists the leaf cells, builds the logic for d_cosim, and runs the pattern bench of the whole macro at the typical corner |
 | `make test` | installs the Python packages, builds everything, and runs the measurement tests, the expanded-netlist supply test and the trim logic's self-checking bench |
 
-`make signoff` runs the whole sign-off of the macro: signoff/pemtagcam.toml holds the specification's rows, and signoff/pemtagcam_blocks.toml the block benches and the trim on transistors with their rows of the project's own. `.ci/run` runs both after the tests, with the configuration of the drawn tile. A whole-macro simulation needs about 6 GB of memory, so the pattern and power benches run their decks through measure.macro_run, which holds each run until one of the slots that memory allows is free (four on 24 GB with swap). The macro's sign-off runs on all cores but one, and the other configurations run on that one. CI adds a swap file for the cold pages of the whole-macro runs. `make layout` draws the tile into build/gds, and `make crossings` runs the block benches at the crossings of the ranges, outside CI.
+`make signoff` runs the whole sign-off of the macro: signoff/pemtagcam.toml holds the specification's rows, and signoff/pemtagcam_blocks.toml the block benches and the trim on transistors with their rows of the project's own. `.ci/run` runs both after the tests, with the configuration of the drawn tile. A whole-macro simulation needs about 6 GB of memory, so the pattern and power benches run their decks through measure.macro_run, which holds each run until one of the slots that memory allows is free (four on 24 GB with swap) and lets two at a time read their decks. CI gives the macro's sign-off one slot more than the machine has cores, runs the other configurations beside it, and adds a swap file for the cold pages of the whole-macro runs. A CI run takes 107 minutes on an 8-core machine, as doc/cpu.rst records. `make layout` draws the tile into build/gds, and `make crossings` runs the block benches at the crossings of the ranges, outside CI.
 
 ## Layout of the repository
 
