@@ -203,4 +203,4 @@ The first noise estimate held the latch with sae high and both inputs equal, at 
 CI over its bar on a slower machine
 -----------------------------------
 
-The clean-clone CI runs of the model and logic took 90 and 101 minutes with four simulation slots. On the 8-core machine of the next runs the same benches took about twice as long (a pattern run 24 to 34 minutes against 9.9 to 12.5), and a margin sample ran at about half its own speed once every core was busy. Four slots left half the cores idle once the whole-macro runs had ended, which such a machine cannot afford within the 120 minutes that a landing allows. The whole-macro runs now wait in measure.macro_run for one of the slots that memory allows, the macro's sign-off takes one slot more than the machine has cores, and the trim on transistors and the block benches run in a configuration of their own beside it. The run then took 107 minutes, still 17 over the 90-minute bar. signoff starts the power run only after the 400 margin samples, and that one simulation with the planted faults after it took the last 31 minutes. Fewer transients a margin sample and a shorter power run are what is left.
+The clean-clone CI runs of the model and logic took 90 and 101 minutes with four simulation slots. On the 8-core machine of the next runs the same benches took about twice as long (a pattern run 24 to 34 minutes against 9.9 to 12.5), and a margin sample ran at about half its own speed once every core was busy. Four slots left half the cores idle once the whole-macro runs had ended, which such a machine cannot afford within the 120 minutes that a landing allows. The whole-macro runs now wait in measure.macro_run for one of the slots that memory allows, the macro's sign-off takes one slot more than the machine has cores, and the trim on transistors and the block benches run in a configuration of their own beside it. The run then took 107 minutes, still 17 over the 90-minute bar. signoff starts the power run only after the 400 margin samples, and that one simulation with the planted faults after it took the last 31 minutes. The side configurations then started together from the beginning, and the model bench's decks ran at a lower priority than the power run. The next clean-clone run, on a machine of the same kind, took 51 minutes, with every bench about twice as fast as in the run of 107 minutes, so most of the difference was the host's speed. Fewer transients a margin sample and a shorter power run remain the ways to keep CI within its bar on a host as slow as that one.

@@ -21,7 +21,7 @@ wl[16:0]  |                |        |                 |
 
 ## Results
 
-Every figure below comes from transistor-level simulation. The array's 16 tiles, and the tile rows of the delay, strike and qcrit benches, are the extraction (capacitance only) of the drawn tile, and the periphery, the replica and timing rows and the other benches are schematics with estimated wire loads. The model's figures come from the real-number model rtl/pemtagcam_model.sv on parameters from block runs at the same corner. The CI run is `.ci/run` on a clean clone of this design, which took 107 minutes (6,420 s) on the 8-core machine, over the 90-minute bar (doc/cpu.rst gives the times by bench), and the development runs are `signoff sim signoff/pemtagcam.toml BENCH` at the corner given.
+Every figure below comes from transistor-level simulation. The array's 16 tiles, and the tile rows of the delay, strike and qcrit benches, are the extraction (capacitance only) of the drawn tile, and the periphery, the replica and timing rows and the other benches are schematics with estimated wire loads. The model's figures come from the real-number model rtl/pemtagcam_model.sv on parameters from block runs at the same corner. The CI run is `.ci/run` on a clean clone of this design, which took 51 minutes (3,091 s) and 364 CPU-minutes on the 8-core machine (doc/cpu.rst gives the times by bench), and the development runs are `signoff sim signoff/pemtagcam.toml BENCH` at the corner given.
 
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ The project needs ngspice, xschem, Magic, Icarus Verilog, Verilator, the OpenROA
 | `make pattern` | installs the Python packages, netlists the leaf cells, builds the logic for d_cosim, and runs the pattern bench of the whole macro at the typical corner |
 | `make test` | installs the Python packages, builds everything, and runs the measurement tests, the expanded-netlist supply test and the trim logic's self-checking bench |
 
-`make signoff` runs the whole sign-off of the macro: signoff/pemtagcam.toml holds the specification's rows, and signoff/pemtagcam_blocks.toml the block benches and the trim on transistors with their rows of the project's own. `.ci/run` runs both after the tests, with the configuration of the drawn tile. A whole-macro simulation needs about 6 GB of memory, so the pattern and power benches run their decks through measure.macro_run, which holds each run until one of the slots that memory allows is free (four on 24 GB with swap) and lets two at a time read their decks. CI gives the macro's sign-off one slot more than the machine has cores, runs the other configurations beside it, and adds a swap file for the cold pages of the whole-macro runs. A CI run takes 107 minutes on an 8-core machine, as doc/cpu.rst records. `make layout` draws the tile into build/gds, and `make crossings` runs the block benches at the crossings of the ranges, outside CI.
+`make signoff` runs the whole sign-off of the macro: signoff/pemtagcam.toml holds the specification's rows, and signoff/pemtagcam_blocks.toml the block benches and the trim on transistors with their rows of the project's own. `.ci/run` runs both after the tests, with the configuration of the drawn tile. A whole-macro simulation needs about 6 GB of memory, so the pattern and power benches run their decks through measure.macro_run, which holds each run until one of the slots that memory allows is free (four on 24 GB with swap) and lets two at a time read their decks. CI gives the macro's sign-off one slot more than the machine has cores, runs the other configurations beside it, and adds a swap file for the cold pages of the whole-macro runs. A CI run took 51 minutes on an 8-core machine, and 107 on a slower host of the same kind, as doc/cpu.rst records. `make layout` draws the tile into build/gds, and `make crossings` runs the block benches at the crossings of the ranges, outside CI.
 
 ## Layout of the repository
 
