@@ -51,7 +51,7 @@ The project needs ngspice, xschem, Magic, Icarus Verilog, Verilator, the OpenROA
 
 | Command | What it does |
 |---|---|
-| `make pattern` | installs the Python packages, netlists the leaf cells, builds the logic for d_cosim, and runs the pattern bench of the whole macro at the typical corner |
+| `make pattern` | installs the Python packages, netlists the leaf cells, builds the logic for d_cosim, draws the tile, and runs the pattern bench of the whole macro at the typical corner, at 1.8 V and 1.5 V (11 minutes on a fresh clone with an empty HOME, 0 errors) |
 | `make test` | installs the Python packages, builds everything, and runs the measurement tests, the expanded-netlist supply test and the trim logic's self-checking bench |
 
 `make signoff` runs the whole sign-off of the macro: signoff/pemtagcam.toml holds the specification's rows, and signoff/pemtagcam_blocks.toml the block benches and the trim on transistors with their rows of the project's own. `.ci/run` runs both after the tests, with the configuration of the drawn tile. A whole-macro simulation needs about 6 GB of memory, so the pattern and power benches run their decks through measure.macro_run, which holds each run until one of the slots that memory allows is free (four on 24 GB with swap) and lets two at a time read their decks. CI gives the macro's sign-off one slot more than the machine has cores, runs the other configurations beside it, and adds a swap file for the cold pages of the whole-macro runs. A CI run took 51 minutes on an 8-core machine, and 107 on a slower host of the same kind, as doc/cpu.rst records. `make layout` draws the tile into build/gds, and `make crossings` runs the block benches at the crossings of the ranges, outside CI.
