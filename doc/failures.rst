@@ -204,3 +204,8 @@ CI over its bar on a slower machine
 -----------------------------------
 
 The clean-clone CI runs of the model and logic took 90 and 101 minutes with four simulation slots. On the 8-core machine of the next runs the same benches took about twice as long (a pattern run 24 to 34 minutes against 9.9 to 12.5), and a margin sample ran at about half its own speed once every core was busy. Four slots left half the cores idle once the whole-macro runs had ended, which such a machine cannot afford within the 120 minutes that a landing allows. The whole-macro runs now wait in measure.macro_run for one of the slots that memory allows, the macro's sign-off takes one slot more than the machine has cores, and the trim on transistors and the block benches run in a configuration of their own beside it. The run then took 107 minutes, still 17 over the 90-minute bar. signoff starts the power run only after the 400 margin samples, and that one simulation with the planted faults after it took the last 31 minutes. The side configurations then started together from the beginning, and the model bench's decks ran at a lower priority than the power run. The next clean-clone run, on a machine of the same kind, took 51 minutes, with every bench about twice as fast as in the run of 107 minutes, so most of the difference was the host's speed. Fewer transients a margin sample and a shorter power run remain the ways to keep CI within its bar on a host as slow as that one.
+
+Model bench read without the sign-off's start-up file
+-----------------------------------------------------
+
+The model bench wrote a .spiceinit of its own into each run folder to set one thread. ngspice reads a .spiceinit in the working folder in place of the one that SPICE_USERINIT_DIR names, so the block runs and the transistor delay deck of the model bench were read without the sign-off's settings, ngbehavior=hsa among them, while the delay bench was read with them. The same circuit at ss and -40 C gave 1.52261 ns in the model bench and 1.52414 ns in the delay bench of the CI run, and subcircuit expansion took about seven times as long. The bench now writes no start-up file, and a development run of it at ss gave 1.52414 ns, equal to the delay bench. The decks still set one thread in their control blocks.

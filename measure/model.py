@@ -128,7 +128,9 @@ def start_ngspice(deck, folder, name):
     """One ngspice run on one thread, started in the background."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
-    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+    # A .spiceinit in the run folder would shadow the sign-off's start-up file, and with it ngbehavior=hsa, which
+    # the delay deck of the sign-off is read with.
+    (Path(folder) / ".spiceinit").unlink(missing_ok=True)
     log = open(Path(folder) / f"{name}.log", "w")
     # The sign-off starts the model runs together with the power run, whose single whole-macro simulation sets the
     # end of the run, so these yield their cores to it.
