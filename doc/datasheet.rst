@@ -329,7 +329,7 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
      - extracted tiles in the macro, CI run
    * - model_delay
      - within 10%
-     - 3.3% at tt, 2.3% at ss, 7.0% at ff, 1.6% at sf, 3.9% at fs
+     - 2.7% at tt, 2.1% at ss, 6.4% at ff, 1.6% at sf, 3.8% at fs
      - each corner at its own supply and temperature
      - model on block-run parameters against the extracted tile row four across, CI run
    * - logic_bench

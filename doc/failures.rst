@@ -208,4 +208,4 @@ The clean-clone CI runs of the model and logic took 90 and 101 minutes with four
 Model bench read without the sign-off's start-up file
 -----------------------------------------------------
 
-The model bench wrote a .spiceinit of its own into each run folder to set one thread. ngspice reads a .spiceinit in the working folder in place of the one that SPICE_USERINIT_DIR names, so the block runs and the transistor delay deck of the model bench were read without the sign-off's settings, ngbehavior=hsa among them, while the delay bench was read with them. The same circuit at ss and -40 C gave 1.52261 ns in the model bench and 1.52414 ns in the delay bench of the CI run, and subcircuit expansion took about seven times as long. The bench now writes no start-up file, and a development run of it at ss gave 1.52414 ns, equal to the delay bench. The decks still set one thread in their control blocks.
+The model bench wrote a .spiceinit of its own into each run folder to set one thread. ngspice reads a .spiceinit in the working folder in place of the one that SPICE_USERINIT_DIR names, so the block runs and the transistor delay deck of the model bench were read without the sign-off's settings, ngbehavior=hsa among them, while the delay bench was read with them. The same circuit at ss and -40 C gave 1.52261 ns in the model bench and 1.52414 ns in the delay bench of the CI run, and subcircuit expansion took about seven times as long. The bench now writes no start-up file, and in the next CI run it gave 1.52414 ns at ss, equal to the delay bench, in 5.7 to 6.9 minutes a corner against 8.7 to 9.8. The decks still set one thread in their control blocks.

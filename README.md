@@ -21,7 +21,7 @@ wl[16:0]  |                |        |                 |
 
 ## Results
 
-Every figure below comes from transistor-level simulation. The array's 16 tiles, and the tile rows of the delay, strike and qcrit benches, are the extraction (capacitance only) of the drawn tile, and the periphery, the replica and timing rows and the other benches are schematics with estimated wire loads. The model's figures come from the real-number model rtl/pemtagcam_model.sv on parameters from block runs at the same corner. The CI run is `.ci/run` on a clean clone of this design, which took 51 minutes (3,091 s) and 364 CPU-minutes on the 8-core machine (doc/cpu.rst gives the times by bench), and the development runs are `signoff sim signoff/pemtagcam.toml BENCH` at the corner given.
+Every figure below comes from transistor-level simulation. The array's 16 tiles, and the tile rows of the delay, strike and qcrit benches, are the extraction (capacitance only) of the drawn tile, and the periphery, the replica and timing rows and the other benches are schematics with estimated wire loads. The model's figures come from the real-number model rtl/pemtagcam_model.sv on parameters from block runs at the same corner. The CI run is `.ci/run` on a clean clone of this design, which took 51 minutes (3,067 s) and 343 CPU-minutes on the 8-core machine (doc/cpu.rst gives the times by bench), and the development runs are `signoff sim signoff/pemtagcam.toml BENCH` at the corner given.
 
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
 | strike_compare | 0 false matches | 0 false matches from 2.8 fC on each compare node | all five corners | extracted tiles, CI run |
 | qcrit | at least 5.6 fC | 895 fC, an upset found by the search | ss, 1.6 V, 105 C | extracted tile, CI run |
 | power | at most 1.0 mW | 0.950 mW (0.343 array and match lines, 0.425 search-line drivers and lines, 0.131 strobe and latches, 0.051 ladder and bitline bias) | tt, 1.8 V, 50 MHz | extracted tiles in the macro, CI run |
-| model_delay | within 10% | 3.3% at tt, 2.3% at ss, 7.0% at ff, 1.6% at sf, 3.9% at fs | each corner at its own supply and temperature | model on block-run parameters against the extracted tile row four across, CI run |
+| model_delay | within 10% | 2.7% at tt, 2.1% at ss, 6.4% at ff, 1.6% at sf, 3.8% at fs | each corner at its own supply and temperature | model on block-run parameters against the extracted tile row four across, CI run |
 | logic_bench | 0 failures | 0 failures in Icarus and in Verilator | RTL | logic bench around the model, CI run |
 | logic_reset | 0 unknown outputs | 0 of 94 output bits | RTL | reset test in Icarus, CI run |
 | flow_violations | 0 | 0 | routed logic, sky130hd | stock OpenROAD flow, CI run |
