@@ -5,11 +5,11 @@ Every simulation runs on one thread. A whole-macro run of the pattern or power b
 
 signoff starts the runs in the order of the specification's rows. The seven pattern runs go first, four at once and three in a second wave, with margin samples on the other cores. The power run starts only after the last margin, cell-yield, strike and qcrit runs, and its single simulation, with the planted faults after it, sets the end of the run. The model bench runs its decks at a lower priority, so that they do not slow the power run.
 
-The budget is counted in slot-minutes, the wall-clock minutes of one simulation, because a later machine may have fewer cores. CI must end within 90 minutes. The measured figures below come from the clean-clone CI run of this design on the 8-core machine, which took 51 minutes (3,067 s) and 343 CPU-minutes of user and system time. The run before it, of the same design but for the model bench's start-up file, took 51 minutes (3,091 s) and 364 CPU-minutes. The build and the tests took under a minute of it. The sign-off of the macro ended SIGNOFF PASS, the tile's SIGNOFF PASS and the blocks' SIGNOFF OPEN, with only the pending trim on transistors unmet.
+The budget is counted in slot-minutes, the wall-clock minutes of one simulation, because a later machine may have fewer cores. CI must end within 60 minutes and 240 CPU-minutes on this machine, and .ci/run prints both figures against those bars. The measured figures below come from the clean-clone CI run of this design on the 8-core machine, which took 51 minutes (3,067 s) and 343 CPU-minutes of user and system time. The run before it, of the same design but for the model bench's start-up file, took 51 minutes (3,091 s) and 364 CPU-minutes. The build and the tests took under a minute of it. The sign-off of the macro ended SIGNOFF PASS, the tile's SIGNOFF PASS and the blocks' SIGNOFF OPEN, with only the pending trim on transistors unmet.
 
 The run before it, of the same benches on a machine of the same kind, took 107 minutes (6,420 s). Each bench ran about twice as slowly there (a pattern run took 24 to 34 minutes against 12.1 to 14.8 in the first wave here, a margin sample 0.98 minutes on average against 0.44), and a margin sample run alone there took 0.55 minutes. The two changes made between the runs, the side configurations started together and the model decks at a lower priority, account for a few minutes at most, so the rest is the speed of the host. A CI run on a host that slow would again be near the bar.
 
-The ceiling of each bench is its share of the 90-minute bar: its measured slot-minutes scaled by 89/51, the part of the bar left to the sign-off against the sign-off's time in the measured run. The margin samples take 45% of the macro's slot-minutes and the pattern runs 37%, so those are where any time must come from on a slower host.
+The ceiling of each bench is its share of the 240 CPU-minutes: its measured slot-minutes scaled by 240/343, the bar against the CPU time of the measured run. The measured run ended within 60 minutes but used 103 CPU-minutes more than the bar, so every bench is above its ceiling until the cuts land. The margin samples take 45% of the macro's slot-minutes and the pattern runs 37%, so those are where the time must come from first.
 
 .. list-table::
    :header-rows: 1
@@ -25,96 +25,96 @@ The ceiling of each bench is its share of the 90-minute bar: its measured slot-m
      - 7
      - 12.1 to 17.9 min, set-up included
      - 105, and 38 held by runs waiting for a whole-macro slot
-     - 250
+     - 73
    * - power, whole macro at typical
      - macro
      - 1
      - 12.7 min
      - 12.7
-     - 22
+     - 8.9
    * - margin, one mismatch sample
      - macro
      - 400
      - 0.24 to 0.65 min, 0.44 on average
      - 174
-     - 304
+     - 122
    * - model, block runs, the model in Icarus and the delay deck beside them, one corner
      - macro
      - 5
      - 5.7 to 6.9 min on two processes
      - 31
-     - 54
+     - 22
    * - delay, one temperature
      - macro
      - 2
      - 1.9 to 2.0 min
      - 4
-     - 7
+     - 2.8
    * - strike, one corner
      - macro
      - 5
      - 0.8 to 1.1 min
      - 5
-     - 9
+     - 3.5
    * - qcrit, search to an upset
      - macro
      - 1
      - 1.4 min
      - 1.4
-     - 2.5
+     - 1.0
    * - cellyield, one sample
      - macro
      - 200
      - 0.01 to 0.02 min
      - 2.3
-     - 4
+     - 1.6
    * - logic, bench in Icarus and Verilator and reset test
      - macro
      - 1
      - 0.8 min
      - 0.8
-     - 1.4
+     - 0.6
    * - flow, stock OpenROAD flow and timing at two corners
      - macro
      - 1
      - 3.7 min
      - 3.7
-     - 6
+     - 2.6
    * - planted faults, strike at each corner, delay at ss at both temperatures, logic bench
      - macro
      - 8
      - 1.0 to 1.1 min (strike), 1.7 to 1.8 min (delay), 0.5 min (logic)
      - 9
-     - 16
+     - 6.3
    * - trim on transistors, one corner
      - blocks
      - 5
      - 7.2 to 10.8 min
      - 46
-     - 81
+     - 32
    * - ladder, latch, eqwd and timing, one corner each
      - blocks
      - 20
      - 0.1 to 7.2 min
      - 22
-     - 38
+     - 15
    * - latch_noise, one corner
      - blocks
      - 0, as no row uses it
      - under 0.2 min in a development run
      - 0
-     - 2
+     - 0, as it does not run in CI
    * - qcrit of the drawn tile, one corner, beside its DRC, LVS and planted fault
      - tile
      - 3
      - 1.5 to 3.1 min
      - 7.3
-     - 13
+     - 5.1
    * - total of the macro
      -
      -
      -
      - 349, and 38 held
-     - 609
+     - 244
 
 The times of each run are read from its folder in build/signoff, from the time that signoff dispatched it to the last file that it wrote, so a run that waited for a whole-macro slot counts its wait as held. The blocks' configuration ended at 34 minutes and the tile's at 4, both well before the macro's, which ended at 51. The three pattern runs of the second wave waited 12 to 14 minutes each for a slot while margin samples took the cores. The model bench took a third less time than in the run before, once its decks were read with the sign-off's start-up file (see "Model bench read without the sign-off's start-up file" in Design failures).

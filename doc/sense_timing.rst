@@ -92,3 +92,109 @@ Delay
 -----
 
 The delay at ss and 1.6 V was 1.43 ns at -40 C and 1.39 ns at 105 C against 3.0 ns, in the development runs above, with vref settled at its tap. With the smaller search-line drivers a development run gave 1.53 ns at -40 C and 1.46 ns at 105 C, so the stretch figure of 1.8 ns is still met.
+
+Held-line sensing (plan)
+------------------------
+
+This section is the plan for the next change of the sense timing. It is not built yet, and the sections above describe the design as it stands.
+
+In the design as it stands the latch decides while a single-bit miss is still falling. Its output crosses half the supply 104 to 171 ps after sae rises, and the miss falls a further 136 to 226 mV meanwhile, so the trim on transistors chooses codes up to 2.8 steps from the centre of the levels at sense. In the planned scheme the evaluation ends before the latch decides. The timing row's trip brings every search line down, so that no compare stack conducts, and sae rises only once the lines are low. Each match line then holds the level that it had when its stacks turned off, and the latch compares a held line with vref.
+
+Isolation rejected
+~~~~~~~~~~~~~~~~~~
+
+An isolation device per word between the match line and its latch was considered first and rejected. A transmission gate of a 1/0.15 nfet and a 2/0.15 pfet, its gates at the rails, was swept in ngspice at ss, 1.6 V and -40 C. It conducts 1.8 to 6.4 kohm at 0.4 to 0.6 V and 3.4 to 7.9 kohm at 1.2 to 1.4 V, but 34 kohm at 0.7 V, 392 kohm at 0.8 V, 892 kohm at 0.9 V and 114 kohm at 1.0 V, because at that supply neither device has gate drive near mid-rail. A single-bit miss crosses that range at sense, so a latch input of about 11 fF would lag the line by hundreds of picoseconds and the held level would depend on the gate's threshold. The same gate at fs, 1.6 V and 105 C stays below 10.5 kohm at every level.
+
+Scheme
+~~~~~~
+
+sl_driver gains an input, evaluate, which is high from the start of a search until the hold. In each of the two chains a pfet pulls the node ahead of the final inverter high while evaluate is low, and an nfet in series with that stage's pull-down cuts it, so the final inverter's nfet discharges the line with no contention. evaluate adds about 3.5 um of gate per line, and sl and the line's rise are unchanged while evaluate is high.
+
+search_timing drives evaluate from the detector through one inverter, so that evaluate falls one stage after the trip and rises again when the timing row is precharged. sae follows evaluate through three inverters, timed to come after the far end of the slowest line has fallen below the compare devices' threshold. The timing row keeps its place and gains forced columns, so that it trips earlier and the hold comes while a single-bit miss is still in the middle of its range.
+
+The sense latch is unchanged. Its inputs see a line that no longer moves, and the kickback of its decision lands on the match line as today.
+
+Timing targets
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Target
+     - Reason
+   * - search to sae, ss, 1.6 V, -40 C
+     - at most 950 ps
+     - sense_instant keeps its 1,000 ps
+   * - trip to evaluate falling
+     - at most 150 ps at ss
+     - one stage after the detector
+   * - line below 0.3 of the supply, after evaluate falls
+     - at most 150 ps at ss, at the far end
+     - stacks off before sae
+   * - evaluate to sae
+     - the line's fall plus 30 ps at every corner
+     - the latch decides on a held line
+   * - held single-bit miss, share of the supply
+     - 0.5 to 0.7 at every corner and both temperature ends
+     - within the latch's range and at least 1.5 steps below the full match's window edge
+   * - drift of a held miss after sae, over 1 ns
+     - at most 5 mV
+     - the decision sees one level
+
+Prototype figures
+~~~~~~~~~~~~~~~~~
+
+A prototype of the scheme ran in the margin bench's deck (the word and replica as compare stacks, 16 drivers, the timing row, the strobe and two latches on schematic transistors, code 10) with eight forced columns, a 3/0.15 pull-up and a 1.5/0.15 series device per chain, and evaluate driven from the detector by an inverter of 20/0.15 over 10/0.15. It held the lines, but its stop path was too slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip to evaluate
+     - Search to sae
+     - Miss at sae
+     - Miss 300 ps and 1 ns after sae
+     - Full match 1 ns after sae
+   * - tt, 1.8 V, 27 C
+     - 187 ps
+     - 750 ps
+     - 0.608 V
+     - 0.585 and 0.584 V
+     - 1.683 V
+   * - ss, 1.6 V, -40 C
+     - 273 ps
+     - 1,129 ps
+     - 0.477 V
+     - 0.464 and 0.464 V
+     - 1.514 V
+   * - ss, 1.6 V, 105 C
+     - 271 ps
+     - 1,093 ps
+     - 0.710 V
+     - 0.685 and 0.679 V
+     - 1.511 V
+   * - fs, 1.6 V, 105 C
+     - 229 ps
+     - 949 ps
+     - 0.783 V
+     - 0.755 and 0.751 V
+     - 1.517 V
+   * - ff, 1.95 V, 105 C
+     - 151 ps
+     - 602 ps
+     - 0.677 V
+     - 0.638 and 0.631 V
+     - 1.810 V
+
+The miss moves by less than 7 mV from 300 ps to 1 ns after sae, so the line is held. Search to sae at ss misses its 1,000 ps by 129 ps and the held miss at ss and -40 C lies at 0.29 of the supply, because evaluate carries 144 um of gate and 30 fF of wire from one inverter. At sf the prototype's operating point failed, as the margin bench's does there, and no figure was taken. The full match drops about 95 mV after sae by the latch's kickback, as it does today. The design must therefore take about 150 ps out of the stop path, by a tapered driver for evaluate placed at the middle of the drivers and a detector that trips above half the supply, before the held levels are set with the number of forced columns.
+
+Budget lines
+~~~~~~~~~~~~
+
+The margin budget gains three lines for the hold, each word against replica: the residual discharge between sae and the decision while the far end of a line falls (target at most 10 mV), the coupling of the falling search lines into a held line through the compare devices' overlap (common to the word and the replica, so only its mismatch counts), and the kickback on a held line, which is today's. The half separation shrinks with a higher held miss, while the drift of the window's centre with temperature shrinks with the shorter fall.
+
+Rows that cover it
+~~~~~~~~~~~~~~~~~~
+
+The latch bench gains a row of the project's own at the five corners. It counts the codes at which a held line 60 mV above the tap fails to read 1, or one 60 mV below fails to read 0, before the next precharge, from one code below the lowest held single-bit miss at any corner up to code 14, and it must be 0. The trim on transistors must then be met at every corner. The margin bench takes each sample's margin at the code that the trim logic would choose from that sample's own transistor window, with searches on transistors at each edge and one code beyond, and a row of the project's own counts the samples where that code and the harness's differ by more than one. delay, sense_instant, model_delay and power keep their limits, and power must absorb evaluate's load, about 40 uW at typical by estimate against a margin of 50 uW in the last CI run (0.950 mW against 1.0 mW), so the stop devices are kept to the least that meets the fall time.
