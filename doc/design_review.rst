@@ -202,3 +202,68 @@ The first whole-circuit landing was read as a designer reads it: the leaf netlis
      - minor
      - A stack onset, found from the block run of the single-bit miss, delays the discharge of every line.
      - model_delay at the five corners, tests of the model
+
+Review of the held-line sensing plan
+------------------------------------
+
+The plan to end the evaluation before the latch decides, in the sense timing document, was reviewed with the specification, the margin budget and the prototype's deck and figures, by a reviewer who had no part in it. The review ran no simulations and worked its cases by hand from the netlists and the prototype's figures. The plan was then changed as the table says. No block has been drawn to it yet, so every row is covered by a run still to be made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A held miss at 0.7 of the supply leaves half the separation at 240 mV at 1.6 V, against 254 mV of the budget's other lines, so the margin would be negative.
+     - serious
+     - The held miss is set at 0.33 to 0.50 of the supply, where half the separation is 400 to 536 mV, and the budget is rebuilt with the hold's three lines.
+     - margin budget at the corner of the highest held miss, margin bench
+   * - P2
+     - With the latch's floor of about 0.75 V, the latch row's lowest code at ss and -40 C lies below the floor for any held miss under 0.53 of the supply, and the prototype's held misses spread from 0.30 to 0.49 across corners, so no placement satisfies both the floor and the margin.
+     - serious
+     - The latch gains a pfet input pair beside its nfet pair, so that it decides on held levels down to the lowest tap in use, and the held miss stays at 0.33 to 0.50.
+     - latch row of the project's own at ss and sf at -40 C, margin bench
+   * - P3
+     - Search to sae in the prototype was 1,129 ps at ss, and a tapered driver, a central placement and a higher trip save only about 35 ps, because the path effort from the detector to evaluate's 144 um is about 30.
+     - serious
+     - evaluate's load is cut about threefold (P4), and the prototype must show at least 180 ps saved at ss before any block is drawn.
+     - sense_instant at ss at both temperature ends, prototype run
+   * - P4
+     - The stop devices of the prototype carry 144 um of gate, not the 112 um written, and with the wire, the detector's extra load and the strobe's extra stage add 52 to 58 uW, taking power to 1.002 to 1.008 mW.
+     - serious
+     - One series device shared by both chains of a driver and a 1/0.15 pull-up cut the load to 56 um and about 25 uW. The prototype's power is measured before design.
+     - power row at tt, 1.8 V, 50 MHz
+   * - P5
+     - The prototype's miss fell 13 to 39 mV in the first 300 ps after sae, while the latch decides, against 10 mV in the budget, because sae came before the far end of the lines was off. At ff and 105 C, 0.3 of the supply is above the compare devices' threshold.
+     - moderate
+     - sae is timed from a replica line that must fall to 0.1 of the supply. The bench reports the line's level at the decision and the search lines' levels at sae, and a run with sae held low separates the kickback.
+     - hold-drift target, evaluate to sae target, residual-discharge budget line
+   * - P6
+     - The plan said the drift of the window's centre shrinks, but the prototype moved the held miss at ss by 0.146 of the supply from -40 C to 105 C, against 0.12 today.
+     - moderate
+     - The drift line is taken as about 79 mV and recomputed from prototype runs at 1.8 V and 27 C and at each use condition.
+     - margin budget, margin bench
+   * - P7
+     - sf did not simulate, fs at -40 C, sf at 105 C and ff at 1.6 V and -40 C were not reported, and sf at -40 C is likely the lowest held miss.
+     - moderate
+     - The prototype reaches its operating point from a supply ramp and is run at every process corner at both temperature ends and both supply ends before design.
+     - prototype corner sweep, margin bench at sf
+   * - P8
+     - A latch row that accepts any decision before the next precharge would pass one made 19 ns late, and a line driven from a source hides the kickback of about 95 mV on a floating line near code 14.
+     - moderate
+     - A decision counts only when the match output has settled within 1.5 ns of sae, the line floats on a match line's capacitance, and vref comes from the ladder with 17 latches.
+     - latch row of the project's own, delay row
+   * - P9
+     - A code chosen from the sample's window at the 1.6 V use condition would leave out the drift from trim to use and overstate the margin.
+     - moderate
+     - Each sample's window is found at 1.8 V and 27 C and its code is applied at the use conditions, as the product is trimmed.
+     - margin bench and its code-difference row
+   * - P10
+     - A target of the line's fall plus 30 ps cannot be met by an inverter chain, and a trip measured from the timing row at half the supply turns negative once the detector trips above half.
+     - minor
+     - evaluate to sae has a lower and an upper bound, and the stop path is timed from the detector's output.
+     - timing bench

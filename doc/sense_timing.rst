@@ -108,11 +108,11 @@ An isolation device per word between the match line and its latch was considered
 Scheme
 ~~~~~~
 
-sl_driver gains an input, evaluate, which is high from the start of a search until the hold. In each of the two chains a pfet pulls the node ahead of the final inverter high while evaluate is low, and an nfet in series with that stage's pull-down cuts it, so the final inverter's nfet discharges the line with no contention. evaluate adds about 3.5 um of gate per line, and sl and the line's rise are unchanged while evaluate is high.
+sl_driver gains an input, evaluate, which is high from the start of a search until the hold. In each of the two chains a 1/0.15 pfet pulls the node ahead of the final inverter high while evaluate is low, and one 1.5/0.15 nfet, shared by the pull-downs of that stage in both chains, cuts them, so the final inverter's nfet discharges the line with no contention. Only one line of a pair is high in a search, so the shared device carries one stage's current. evaluate adds 3.5 um of gate per driver, 56 um in all, and sl and the line's rise are unchanged while evaluate is high.
 
-search_timing drives evaluate from the detector through one inverter, so that evaluate falls one stage after the trip and rises again when the timing row is precharged. sae follows evaluate through three inverters, timed to come after the far end of the slowest line has fallen below the compare devices' threshold. The timing row keeps its place and gains forced columns, so that it trips earlier and the hold comes while a single-bit miss is still in the middle of its range.
+search_timing drives evaluate from the detector, so that evaluate falls soon after the trip and rises again when the timing row is precharged. sae is timed from a replica line at the far end of the drivers, a quarter-scale copy of a driver's last stage with a quarter of a search line's load, gated by evaluate as the drivers are. sae rises when the replica line falls below 0.1 of the supply, so that the stacks are off at every corner before the latch starts. The timing row keeps its place and its forced columns set when the hold comes.
 
-The sense latch is unchanged. Its inputs see a line that no longer moves, and the kickback of its decision lands on the match line as today.
+The hold cannot place a single-bit miss both above the latch's floor of about 0.75 V and low enough for the margin, so the sense latch gains a pfet input pair beside its nfet pair, and the held miss is set at 0.33 to 0.50 of the supply, where half the separation of the levels is 400 to 536 mV at 1.6 V and tap 0 lies at least two steps below it. The kickback of the decision lands on the match line as today.
 
 Timing targets
 ~~~~~~~~~~~~~~
@@ -123,23 +123,23 @@ Timing targets
    * - Quantity
      - Target
      - Reason
-   * - search to sae, ss, 1.6 V, -40 C
+   * - search to sae, ss, 1.6 V, -40 C and 105 C
      - at most 950 ps
      - sense_instant keeps its 1,000 ps
-   * - trip to evaluate falling
+   * - detector output to evaluate falling
+     - at most 100 ps at ss
+     - evaluate's load cut to 56 um and its wire
+   * - far end of a line below 0.1 of the supply, after evaluate falls
      - at most 150 ps at ss
-     - one stage after the detector
-   * - line below 0.3 of the supply, after evaluate falls
-     - at most 150 ps at ss, at the far end
-     - stacks off before sae
+     - stacks off before sae, ff and 105 C included
    * - evaluate to sae
-     - the line's fall plus 30 ps at every corner
+     - at least the far end's fall to 0.1 of the supply, at most 60 ps more, at every corner
      - the latch decides on a held line
    * - held single-bit miss, share of the supply
-     - 0.5 to 0.7 at every corner and both temperature ends
-     - within the latch's range and at least 1.5 steps below the full match's window edge
-   * - drift of a held miss after sae, over 1 ns
-     - at most 5 mV
+     - 0.33 to 0.50 at every process corner, both temperature ends and both supply ends
+     - within the range of the latch with both input pairs, and half the separation at least 400 mV at 1.6 V
+   * - fall of a held miss from sae to the latch's decision
+     - at most 10 mV at every corner
      - the decision sees one level
 
 Prototype figures
@@ -187,14 +187,14 @@ A prototype of the scheme ran in the margin bench's deck (the word and replica a
      - 0.638 and 0.631 V
      - 1.810 V
 
-The miss moves by less than 7 mV from 300 ps to 1 ns after sae, so the line is held. Search to sae at ss misses its 1,000 ps by 129 ps and the held miss at ss and -40 C lies at 0.29 of the supply, because evaluate carries 144 um of gate and 30 fF of wire from one inverter. At sf the prototype's operating point failed, as the margin bench's does there, and no figure was taken. The full match drops about 95 mV after sae by the latch's kickback, as it does today. The design must therefore take about 150 ps out of the stop path, by a tapered driver for evaluate placed at the middle of the drivers and a detector that trips above half the supply, before the held levels are set with the number of forced columns.
+The miss moves by less than 7 mV from 300 ps to 1 ns after sae, so the line is held. Search to sae at ss misses its 1,000 ps by 129 ps and the held miss at ss and -40 C lies at 0.29 of the supply, because evaluate carries 144 um of gate and 30 fF of wire from one inverter. At sf the prototype's operating point failed, as the margin bench's does there, and no figure was taken. The full match drops about 95 mV after sae by the latch's kickback, as it does today. The miss still fell 13 to 39 mV in the first 300 ps after sae, while the latch decides, so the prototype's sae came too early at every corner. The design therefore cuts evaluate's load about threefold, which must save at least 180 ps at ss in the prototype before the blocks are drawn, and times sae from a replica line.
 
 Budget lines
 ~~~~~~~~~~~~
 
-The margin budget gains three lines for the hold, each word against replica: the residual discharge between sae and the decision while the far end of a line falls (target at most 10 mV), the coupling of the falling search lines into a held line through the compare devices' overlap (common to the word and the replica, so only its mismatch counts), and the kickback on a held line, which is today's. The half separation shrinks with a higher held miss, while the drift of the window's centre with temperature shrinks with the shorter fall.
+The margin budget gains three lines for the hold, each word against replica: the residual discharge between sae and the decision (at most 10 mV), the coupling of the falling search lines into a held line through the compare devices' overlap (common to the word and the replica, so only its mismatch counts), and the kickback on a held line, which is today's. The prototype moved a held miss at ss by 0.146 of the supply from -40 C to 105 C, against 0.12 today, so the drift line grows to about 79 mV and is recomputed from prototype runs at 1.8 V and 27 C and at the use conditions of each process corner before design. A held miss at 0.50 leaves half the separation at 400 mV at 1.6 V, against a budget of about 270 mV with the new lines.
 
 Rows that cover it
 ~~~~~~~~~~~~~~~~~~
 
-The latch bench gains a row of the project's own at the five corners. It counts the codes at which a held line 60 mV above the tap fails to read 1, or one 60 mV below fails to read 0, before the next precharge, from one code below the lowest held single-bit miss at any corner up to code 14, and it must be 0. The trim on transistors must then be met at every corner. The margin bench takes each sample's margin at the code that the trim logic would choose from that sample's own transistor window, with searches on transistors at each edge and one code beyond, and a row of the project's own counts the samples where that code and the harness's differ by more than one. delay, sense_instant, model_delay and power keep their limits, and power must absorb evaluate's load, about 40 uW at typical by estimate against a margin of 50 uW in the last CI run (0.950 mW against 1.0 mW), so the stop devices are kept to the least that meets the fall time.
+The latch bench gains a row of the project's own at the five corners. It counts the codes at which a held line 60 mV above the tap fails to read 1, or one 60 mV below fails to read 0, from one code below the lowest held single-bit miss at any corner up to code 14, and it must be 0. The line floats on a match line's capacitance from its release before sae, vref comes from the ladder with 17 latches on it, and a decision counts only when the match output has settled within 1.5 ns of sae, inside the delay row's budget. The trim on transistors must then be met at every corner. The margin bench takes each sample's margin, at each use condition, at the code that the trim logic would choose from that sample's own transistor window at 1.8 V and 27 C, found with searches on transistors at each edge and one code beyond, and a row of the project's own counts the samples where that code and the harness's differ by more than one. delay, sense_instant, model_delay and power keep their limits, and power must absorb the hold, about 25 uW at typical by estimate for evaluate's 56 um and wire, plus the replica line and the second input pair, against a margin of 50 uW in the last CI run (0.950 mW against 1.0 mW). The prototype's power is measured before the blocks are drawn. Before any block is drawn, the prototype is run at every process corner at both temperature ends and both supply ends, its operating point reached from a supply ramp, since at sf it failed as the margin bench's does.
