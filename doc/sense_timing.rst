@@ -189,6 +189,45 @@ A prototype of the scheme ran in the margin bench's deck (the word and replica a
 
 The miss moves by less than 7 mV from 300 ps to 1 ns after sae, so the line is held. Search to sae at ss misses its 1,000 ps by 129 ps and the held miss at ss and -40 C lies at 0.29 of the supply, because evaluate carries 144 um of gate and 30 fF of wire from one inverter. At sf the prototype's operating point failed, as the margin bench's does there, and no figure was taken. The full match drops about 95 mV after sae by the latch's kickback, as it does today. The miss still fell 13 to 39 mV in the first 300 ps after sae, while the latch decides, so the prototype's sae came too early at every corner. The design therefore cuts evaluate's load about threefold, which must save at least 180 ps at ss in the prototype before the blocks are drawn, and times sae from a replica line.
 
+Prototype after the review
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The prototype was then run as the review's fixes describe it: one 1.5/0.15 series device per driver, 1/0.15 pull-ups, evaluate from the detector through an inverter of 12/0.15 over 6/0.15, and sae from a replica driver with a search line's load, through an inverter that trips low and a NAND with evaluate. The replica line tracked the far end of the real lines within 6 ps. The times below are from the timing row's fall through half the supply, in the same deck at code 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - evaluate falls
+     - Line through half the supply
+     - Line below 0.1 of the supply
+     - sae
+     - Search to sae
+     - Held miss
+   * - tt, 1.8 V, 27 C
+     - 150 ps
+     - 400 ps
+     - 488 ps
+     - 756 ps
+     - 1,136 ps
+     - 0.484 V
+   * - ss, 1.6 V, -40 C
+     - 223 ps
+     - 579 ps
+     - 675 ps
+     - 1,133 ps
+     - 1,724 ps
+     - 0.340 V
+   * - fs, 1.6 V, 105 C
+     - 182 ps
+     - 486 ps
+     - 609 ps
+     - 902 ps
+     - 1,407 ps
+     - 0.704 V
+
+With a 1/0.15 pull-up the node ahead of each final inverter takes about 200 ps at ss to turn that inverter over, and the line then takes about 100 ps more to fall through half the supply. Even with sae at the moment the far end of the lines falls below 0.1 of the supply, search to sae at ss would be about 1,350 ps, 350 ps over sense_instant, and the pull-ups that would make it faster bring back the load and the power that the review removed. Stopping the search lines therefore cannot meet sense_instant with drivers of today's size, and the plan is not built. The candidate left is a footer device per word between the compare stacks and vss, turned off by evaluate, which stops a word's discharge one gate delay after evaluate falls with no line to discharge. It changes the drawn cell and tile, so it needs a plan and a review of its own.
+
 Budget lines
 ~~~~~~~~~~~~
 
