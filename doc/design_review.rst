@@ -268,4 +268,4 @@ The plan to end the evaluation before the latch decides, in the sense timing doc
      - evaluate to sae has a lower and an upper bound, and the stop path is timed from the detector's output.
      - timing bench
 
-A run of the prototype after the review, with the fixes of P3, P4 and P5, confirmed P3. From the timing row's trip, evaluate fell after 223 ps at ss, 1.6 V and -40 C, and the far end of the lines fell below 0.1 of the supply after 675 ps, so search to sae would be about 1,350 ps against sense_instant's 1,000 ps. The plan was therefore not built. The sense timing document gives the run's figures and the candidate left, a footer per word, which changes the drawn cell and needs its own review.
+A run of the prototype after the review, with the fixes of P3, P4 and P5, confirmed P3. From the timing row's trip, evaluate fell after 223 ps at ss, 1.6 V and -40 C, and the far end of the lines fell below 0.1 of the supply after 675 ps, so search to sae would be about 1,350 ps against sense_instant's 1,000 ps. The plan was therefore not built. A footer per word, tried next in the same deck, let the line share its charge with the foot node and fall a further 560 mV after the footer turned off. The sense timing document gives both runs' figures.

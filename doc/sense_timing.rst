@@ -226,7 +226,7 @@ The prototype was then run as the review's fixes describe it: one 1.5/0.15 serie
      - 1,407 ps
      - 0.704 V
 
-With a 1/0.15 pull-up the node ahead of each final inverter takes about 200 ps at ss to turn that inverter over, and the line then takes about 100 ps more to fall through half the supply. Even with sae at the moment the far end of the lines falls below 0.1 of the supply, search to sae at ss would be about 1,350 ps, 350 ps over sense_instant, and the pull-ups that would make it faster bring back the load and the power that the review removed. Stopping the search lines therefore cannot meet sense_instant with drivers of today's size, and the plan is not built. The candidate left is a footer device per word between the compare stacks and vss, turned off by evaluate, which stops a word's discharge one gate delay after evaluate falls with no line to discharge. It changes the drawn cell and tile, so it needs a plan and a review of its own.
+With a 1/0.15 pull-up the node ahead of each final inverter takes about 200 ps at ss to turn that inverter over, and the line then takes about 100 ps more to fall through half the supply. Even with sae at the moment the far end of the lines falls below 0.1 of the supply, search to sae at ss would be about 1,350 ps, 350 ps over sense_instant, and the pull-ups that would make it faster bring back the load and the power that the review removed. Stopping the search lines therefore cannot meet sense_instant with drivers of today's size, and the plan is not built. A footer device per word between the compare stacks and vss, turned off by evaluate, was tried next in the same deck (a 4/0.15 nfet per word, the stacks' sources on a foot node of their own, and sae three inverters after evaluate). It does not hold the line either. At ss, 1.6 V and -40 C the single-bit miss went on falling from 0.81 V when evaluate fell to 0.46 V at sae and 0.25 V 1 ns later, because the line shares its charge with the foot node, which rose to 0.25 V. Search to sae was 1,127 ps there. A held line in this array therefore needs a hold that neither passes a mid-rail level through a switch at 1.6 V nor leaves a discharge path with capacitance behind it. No such scheme has been found, and the latch floor of review:S1 is left to a second, pfet input pair, which the review also proposed.
 
 Budget lines
 ~~~~~~~~~~~~
