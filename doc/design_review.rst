@@ -233,7 +233,7 @@ The plan to end the evaluation before the latch decides, in the sense timing doc
      - evaluate's load is cut about threefold (P4), and the prototype must show at least 180 ps saved at ss before any block is drawn.
      - sense_instant at ss at both temperature ends, prototype run
    * - P4
-     - The stop devices of the prototype carry 144 um of gate, not the 112 um written, and with the wire, the detector's extra load and the strobe's extra stage add 52 to 58 uW, taking power to 1.002 to 1.008 mW.
+     - The stop devices of the prototype carry 4.5 um of gate a driver, 144 um in all, against the 3.5 um that the plan gave, and with the wire, the detector's extra load and the strobe's extra stage they add 52 to 58 uW, taking power to 1.002 to 1.008 mW.
      - serious
      - One series device shared by both chains of a driver and a 1/0.15 pull-up cut the load to 56 um and about 25 uW. The prototype's power is measured before design.
      - power row at tt, 1.8 V, 50 MHz

@@ -209,3 +209,13 @@ Model bench read without the sign-off's start-up file
 -----------------------------------------------------
 
 The model bench wrote a .spiceinit of its own into each run folder to set one thread. ngspice reads a .spiceinit in the working folder in place of the one that SPICE_USERINIT_DIR names, so the block runs and the transistor delay deck of the model bench were read without the sign-off's settings, ngbehavior=hsa among them, while the delay bench was read with them. The same circuit at ss and -40 C gave 1.52261 ns in the model bench and 1.52414 ns in the delay bench of the CI run, and subcircuit expansion took about seven times as long. The bench now writes no start-up file, and in the next CI run it gave 1.52414 ns at ss, equal to the delay bench, in 5.7 to 6.9 minutes a corner against 8.7 to 9.8. The decks still set one thread in their control blocks.
+
+Held-line prototypes too slow or leaky
+--------------------------------------
+
+Three ways of holding a match line before the latch decides were tried in the margin bench's deck and none was built. A transmission gate per word reads 392 to 892 kohm at 0.8 to 0.9 V at ss, 1.6 V and -40 C, where neither of its devices has gate drive, so it cannot follow a single-bit miss at sense. Stopping the search lines at the drivers' last stage needs the node ahead of each last stage pulled up and the line then discharged, and with pull-ups small enough for the power row that put search to sae about 350 ps over sense_instant at ss. A footer per word left the line sharing its charge with the foot node, and the miss fell a further 560 mV after the footer turned off. The sense timing document gives the figures. The latch floor is left to a second, pfet input pair.
+
+Power run killed for memory in a shared CI run
+----------------------------------------------
+
+A clean-clone CI run made while other simulations of the whole macro ran on the same machine ended SIGNOFF FAIL, because the kernel killed the power run's ngspice for memory and the power row had no value. measure.macro_run counts the whole-macro slots that memory allows on a machine of its own, and it cannot see simulations that it did not start. CI was run again with the machine to itself.

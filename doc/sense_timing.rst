@@ -187,12 +187,12 @@ A prototype of the scheme ran in the margin bench's deck (the word and replica a
      - 0.638 and 0.631 V
      - 1.810 V
 
-The miss moves by less than 7 mV from 300 ps to 1 ns after sae, so the line is held. Search to sae at ss misses its 1,000 ps by 129 ps and the held miss at ss and -40 C lies at 0.29 of the supply, because evaluate carries 144 um of gate and 30 fF of wire from one inverter. At sf the prototype's operating point failed, as the margin bench's does there, and no figure was taken. The full match drops about 95 mV after sae by the latch's kickback, as it does today. The miss still fell 13 to 39 mV in the first 300 ps after sae, while the latch decides, so the prototype's sae came too early at every corner. The design therefore cuts evaluate's load about threefold, which must save at least 180 ps at ss in the prototype before the blocks are drawn, and times sae from a replica line.
+The miss moves by at most 7.3 mV from 300 ps to 1 ns after sae, so the line is held once the lines are down. The prototype's ff corner and its ss corner at 105 C took the nominal resistor and capacitor models. Search to sae at ss misses its 1,000 ps by 129 ps and the held miss at ss and -40 C lies at 0.29 of the supply, because evaluate carries 144 um of gate and 30 fF of wire from one inverter. At sf the prototype's operating point failed, as the margin bench's does there, and no figure was taken. The full match drops about 95 mV after sae by the latch's kickback, as it does today. The miss still fell 13 to 39 mV in the first 300 ps after sae, while the latch decides, so the prototype's sae came too early at every corner. The design therefore cuts evaluate's load about threefold, which must save at least 180 ps at ss in the prototype before the blocks are drawn, and times sae from a replica line.
 
 Prototype after the review
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The prototype was then run as the review's fixes describe it: one 1.5/0.15 series device per driver, 1/0.15 pull-ups, evaluate from the detector through an inverter of 12/0.15 over 6/0.15, and sae from a replica driver with a search line's load, through an inverter that trips low and a NAND with evaluate. The replica line tracked the far end of the real lines within 6 ps. The times below are from the timing row's fall through half the supply, in the same deck at code 10.
+The prototype was then run as the review's fixes describe it: one 1.5/0.15 series device per driver, 1/0.15 pull-ups, evaluate from the detector through an inverter of 12/0.15 over 6/0.15, and sae from a full-size replica driver loaded as a search line of the margin deck (15 um of compare gates and 49.5 fF), through an inverter that trips low and a NAND with evaluate. The replica line tracked the far end of the real lines within 6 ps. The times below are from the timing row's fall through half the supply, in the same deck at code 10.
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +231,7 @@ With a 1/0.15 pull-up the node ahead of each final inverter takes about 200 ps a
 Budget lines
 ~~~~~~~~~~~~
 
-The margin budget gains three lines for the hold, each word against replica: the residual discharge between sae and the decision (at most 10 mV), the coupling of the falling search lines into a held line through the compare devices' overlap (common to the word and the replica, so only its mismatch counts), and the kickback on a held line, which is today's. The prototype moved a held miss at ss by 0.146 of the supply from -40 C to 105 C, against 0.12 today, so the drift line grows to about 79 mV and is recomputed from prototype runs at 1.8 V and 27 C and at the use conditions of each process corner before design. A held miss at 0.50 leaves half the separation at 400 mV at 1.6 V, against a budget of about 270 mV with the new lines.
+The margin budget gains three lines for the hold, each word against replica: the residual discharge between sae and the decision (at most 10 mV), the coupling of the falling search lines into a held line through the compare devices' overlap (common to the word and the replica, so only its mismatch counts), and the kickback on a held line, which is today's. The prototype moved a held miss at ss by 0.146 of the supply from -40 C to 105 C, against 0.12 today, so the drift line grows to about 79 mV and is recomputed from prototype runs at 1.8 V and 27 C and at the use conditions of each process corner before design. A held miss at 0.50 leaves half the separation at 400 mV at 1.6 V, against a budget of about 280 mV with the new lines.
 
 Rows that cover it
 ~~~~~~~~~~~~~~~~~~
