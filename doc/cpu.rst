@@ -5,7 +5,7 @@ Every simulation runs on one thread. A whole-macro run of the pattern or power b
 
 signoff starts the runs in the order of the specification's rows. The seven pattern runs go first, four at once and three in a second wave, with margin samples on the other cores. The power run starts only after the last margin, cell-yield, strike and qcrit runs, and its single simulation, with the planted faults after it, sets the end of the run. The model bench runs its decks at a lower priority, so that they do not slow the power run.
 
-The budget is counted in slot-minutes, the wall-clock minutes of one simulation, because a later machine may have fewer cores. CI must end within 60 minutes and 240 CPU-minutes on this machine, and .ci/run prints both figures against those bars. The measured figures below come from the clean-clone CI run of this design on the 8-core machine, which took 51 minutes (3,067 s) and 343 CPU-minutes of user and system time. The run before it, of the same design but for the model bench's start-up file, took 51 minutes (3,091 s) and 364 CPU-minutes. The build and the tests took under a minute of it. The sign-off of the macro ended SIGNOFF PASS, the tile's SIGNOFF PASS and the blocks' SIGNOFF OPEN, with only the pending trim on transistors unmet.
+The budget is counted in slot-minutes, the wall-clock minutes of one simulation, because a later machine may have fewer cores. CI must end within 60 minutes and 240 CPU-minutes on this machine, and .ci/run prints both figures against those bars. The measured figures below come from the clean-clone CI run of this design on the 8-core machine, which took 51 minutes (3,067 s) and 343 CPU-minutes of user and system time. The run before it, of the same design but for the model bench's start-up file, took 51 minutes (3,091 s) and 364 CPU-minutes. A later clean-clone run of the same circuits and benches, with the bars of 60 minutes and 240 CPU-minutes printed, took 56 minutes (3,356 s) and 361 CPU-minutes and ended the same way. The build and the tests took under a minute of it. The sign-off of the macro ended SIGNOFF PASS, the tile's SIGNOFF PASS and the blocks' SIGNOFF OPEN, with only the pending trim on transistors unmet.
 
 The run before it, of the same benches on a machine of the same kind, took 107 minutes (6,420 s). Each bench ran about twice as slowly there (a pattern run took 24 to 34 minutes against 12.1 to 14.8 in the first wave here, a margin sample 0.98 minutes on average against 0.44), and a margin sample run alone there took 0.55 minutes. The two changes made between the runs, the side configurations started together and the model decks at a lower priority, account for a few minutes at most, so the rest is the speed of the host. A CI run on a host that slow would again be near the bar.
 
