@@ -213,7 +213,7 @@ The model bench wrote a .spiceinit of its own into each run folder to set one th
 Held-line prototypes too slow or leaky
 --------------------------------------
 
-Three ways of holding a match line before the latch decides were tried in the margin bench's deck and none was built. A transmission gate per word reads 392 to 892 kohm at 0.8 to 0.9 V at ss, 1.6 V and -40 C, where neither of its devices has gate drive, so it cannot follow a single-bit miss at sense. Stopping the search lines at the drivers' last stage needs the node ahead of each last stage pulled up and the line then discharged, and with pull-ups small enough for the power row that put search to sae about 350 ps over sense_instant at ss. A footer per word left the line sharing its charge with the foot node, and the miss fell a further 560 mV after the footer turned off. The sense timing document gives the figures. The latch floor is left to a second, pfet input pair.
+Three ways of holding a match line before the latch decides were tried in the margin bench's deck and none was built. A transmission gate per word reads 392 to 892 kohm at 0.8 to 0.9 V at ss, 1.6 V and -40 C, where neither of its devices has gate drive, so it cannot follow a single-bit miss at sense. Stopping the search lines at the drivers' last stage needs the node ahead of each last stage pulled up and the line then discharged, and with pull-ups small enough for the power row that put search to sae about 350 ps over sense_instant at ss. A footer per word left the line sharing its charge with the foot node, and the miss fell a further 560 mV after the footer turned off. Two more were tried after them. A 2/0.15 pull-down per search line on a stop signal held the line, but search to sae was 1,467 ps at ss, 1.6 V and -40 C, because the lines take about as long to fall as to rise. A transmission gate opened just before sae left the latch's input 365 mV above the line, and the latch's kickback then moved that input by hundreds of millivolts. The sense timing document gives the figures. The latch floor is left to a second, pfet input pair.
 
 Power run killed for memory in a shared CI run
 ----------------------------------------------

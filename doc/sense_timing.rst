@@ -228,6 +228,37 @@ The prototype was then run as the review's fixes describe it: one 1.5/0.15 serie
 
 With a 1/0.15 pull-up the node ahead of each final inverter takes about 200 ps at ss to turn that inverter over, and the line then takes about 100 ps more to fall through half the supply. Even with sae at the moment the far end of the lines falls below 0.1 of the supply, search to sae at ss would be about 1,350 ps, 350 ps over sense_instant, and the pull-ups that would make it faster bring back the load and the power that the review removed. Stopping the search lines therefore cannot meet sense_instant with drivers of today's size, and the plan is not built. A footer device per word between the compare stacks and vss, turned off by evaluate, was tried next in the same deck (a 4/0.15 nfet per word, the stacks' sources on a foot node of their own, and sae three inverters after evaluate). It does not hold the line either. At ss, 1.6 V and -40 C the single-bit miss went on falling from 0.81 V when evaluate fell to 0.46 V at sae and 0.25 V 1 ns later, because the line shares its charge with the foot node, which rose to 0.25 V. Search to sae was 1,127 ps there. A held line in this array therefore needs a hold that neither passes a mid-rail level through a switch at 1.6 V nor leaves a discharge path with capacitance behind it. No such scheme has been found, and the latch floor of review:S1 is left to a second, pfet input pair, which the review also proposed.
 
+Direct pull-down and a tracking gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two more holds were run in the same deck at ss, 1.6 V and -40 C, at code 10.
+
+The first gives each search line a 2/0.15 nfet to vss on a signal, stop, and cuts the pull-up of each driver's last stage with a 10/0.15 pfet shared by its two lines, the last stage's pfet widened to 6/0.15 to keep the rise. The detector is widened to 4/0.15 over 2/0.15, two inverters (12/0.15 over 6/0.15, then 48/0.15 over 24/0.15) drive stop, all 16 columns of the timing row are forced, and sae waits for a replica driver's line to fall, through an inverter that trips low and a NAND with stop. The line then holds, and the single-bit miss moved by 13 mV in the nanosecond after sae, most of it the latch's kickback. The path is too slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time at ss, 1.6 V, -40 C
+   * - search to a line through half the supply
+     - 443 ps
+   * - line to the timing row's trip
+     - 147 ps
+   * - trip to stop through half the supply
+     - 305 ps
+   * - stop to the lines below 0.2 of the supply
+     - 242 ps
+   * - those lines to sae
+     - 331 ps
+   * - search to sae
+     - 1,467 ps
+   * - held single-bit miss
+     - 0.652 V, 0.41 of the supply
+
+The lines' own capacitance sets the limit. A 2/0.15 pull-down takes about 240 ps to bring 100 fF below 0.2 of the supply at this corner, about as long as the driver takes to raise it, and the timing row cannot trip before the lines are up. Search to sae would be about 1,140 ps even with sae at the instant the lines fall, 140 ps over sense_instant, and a wider pull-down on 32 lines puts a few hundred micrometres of gate on stop, which the power row cannot carry.
+
+The second puts a transmission gate of a 2/0.15 nfet and a 4/0.15 pfet between each match line and its latch, the nfet's gate one inverter after the detector and the pfet's two, so that the gate opens just before sae. When the nfet's gate fell, the single-bit miss was at 0.632 V while the latch's input had stopped at 0.997 V, because the gate stops conducting as the line passes 0.7 to 1.0 V. The latch's kickback then moved the isolated input by about 240 mV for the miss and 380 mV for a full match, since the input has only the latch's own capacitance. Isolation therefore fails on tracking and on kickback, as its sweep predicted.
+
 Budget lines
 ~~~~~~~~~~~~
 
