@@ -269,3 +269,48 @@ The plan to end the evaluation before the latch decides, in the sense timing doc
      - timing bench
 
 A run of the prototype after the review, with the fixes of P3, P4 and P5, confirmed P3. From the timing row's trip, evaluate fell after 223 ps at ss, 1.6 V and -40 C, and the far end of the lines fell below 0.1 of the supply after 675 ps, so search to sae would be about 1,350 ps against sense_instant's 1,000 ps. The plan was therefore not built. A footer per word, tried next in the same deck, let the line share its charge with the foot node and fall a further 560 mV after the footer turned off. The sense timing document gives both runs' figures.
+
+Review of the sense figures and CI time
+---------------------------------------
+
+The landed design was read again against the figures that CI printed for it, with diagnostic reruns of the delay, qcrit and margin decks. Every row was met in CI, but some figures did not describe the product. Each finding is kept here with its fix, or with the reason that it has none yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The latch decides 104 to 171 ps after sae while a single-bit miss is still falling, by 136 to 226 mV over that time in the delay deck at the mid-scale code. At fs and 105 C the miss is 17 mV below vref at the sae edge and 243 mV below it at the decision, so the trim on transistors lands 1.87 steps from the centre of the levels at tt and 2.79 at fs, and the margin bench's held code is not the one that the product's own trim would choose.
+     - serious
+     - None yet. Five holds were tried in prototypes, and none meets sense_instant at ss, 1.6 V and -40 C (the held-line sections of the sense timing document). The margin at each sample's transistor code is not built, because at today's sense instant it would be taken at a code two to three steps from the centre.
+     - trim_transistors (pending), and the margin at the transistor code once a hold is found
+   * - H2
+     - The latch does not decide while both inputs sit below about 0.75 V at ss and -40 C, so the lower edge of the window at cold is set by the latch and not by the miss level.
+     - serious
+     - A second, pfet input pair.
+     - latch row of the project's own at the five corners, review:S1
+   * - H3
+     - The critical charge with the word line high moved from 12 to 1,640 fC with the way the bitlines were held, and the datasheet gave one figure without its hold.
+     - moderate
+     - The qcrit bench prints the charge for the stated hold, for bl_eqwd and bl_bias as if a word line overlapped the equaliser, and for floating bitlines, with the macro's own periphery. The datasheet says which state the product can reach.
+     - qcrit and tile_qcrit
+   * - H4
+     - The margin budget names fs, 1.6 V and 105 C as the least separation, but the margin rows ran at ss and ff only. At sf the corner pass's operating point was false for some codes after gmin stepping, and the bench failed.
+     - serious
+     - The taps come from a transient with no operating point, the log check refuses any stepped operating point, and rows of the project's own hold margin and trim_centre at sf and fs with 40 samples in CI and 200 outside it.
+     - margin_skewed and trim_centre_skewed, ``make margin-corners``
+   * - H5
+     - CI took 84 minutes and 335 CPU-minutes on a clean clone, and 92 minutes in its landing run.
+     - serious
+     - .ci/run prints both figures against 60 minutes and 240 CPU-minutes, and the CPU document keeps a ceiling for every bench.
+     - the figures that .ci/run prints
+   * - H6
+     - ``make pattern`` stopped at once on a fresh clone, because it did not build the tile's layout that the macro simulates.
+     - minor
+     - The target builds the layout first.
+     - ``make pattern`` on a fresh clone, recorded in the README
