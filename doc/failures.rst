@@ -219,3 +219,8 @@ Power run killed for memory in a shared CI run
 ----------------------------------------------
 
 A clean-clone CI run made while other simulations of the whole macro ran on the same machine ended SIGNOFF FAIL, because the kernel killed the power run's ngspice for memory and the power row had no value. measure.macro_run counts the whole-macro slots that memory allows on a machine of its own, and it cannot see simulations that it did not start. CI was run again with the machine to itself.
+
+Second, pfet input pair not adopted
+-----------------------------------
+
+A prototype of the sense latch with a second input pair, four 1/0.15 pfet fingers a side on a pfet tail from an inverted sae, each side pulling the StrongARM's node down through a 1/0.15 nfet, decided the former failing case at code 2 at all five corners. On a line held on 45 fF it read every code from 0 to 14 right at tt and ss, but at ff a line 60 mV below codes 0 to 2 read 1, and at sf (code 1) and fs (codes 0, 2 and 3) some searches read wrong or did not settle within 1.5 ns. Where the pfet pair decides alone, its drains and tail rise when the inverted sae falls and lift the floating line through the pair's gate capacitance by about the 60 mV under test, while vref stays on its 5 pF. The latch's power rose from 4.3 to 7.2 uW, about 55 uW over 17 latches with the extra load on sae, which would put the macro near 1.005 mW against the power row's 1.0 mW, and the latch offset's budget line rose from 36 to 65 mV. The prototype was therefore not adopted. A smaller pfet pair, or a device on ml that cancels its kickback, is the change left. The same runs found the former latch's offset without mismatch at 0.94 of the supply to be 41.1 mV at tt and 44.2 mV at ff, above the 40 mV that latch_offset holds at 0.7 of the supply, where it is measured.

@@ -61,6 +61,8 @@ The input pair is symmetric, 3/0.3 on each side, with the gate area of the forme
 
 Below about 0.75 V on vref at ss and -40 C, and 0.70 V at fs and 105 C, neither input device conducts before a falling miss has passed the threshold, so the latch does not decide and the SR stage keeps the previous result. The trim searches the full match before the miss at every code, so an undecided miss keeps the full match's 1 and that code fails. The window's lower edge at cold is therefore set by this floor rather than by the miss level, one or two codes above it.
 
+A second input pair of pfet fingers was prototyped to remove the floor and was not adopted, because its kickback misread held lines at the lowest codes at ff, sf and fs and it added about 55 uW (see "Second, pfet input pair not adopted" in Design failures).
+
 Margin budget
 -------------
 
