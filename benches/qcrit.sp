@@ -1,174 +1,461 @@
-qcrit, critical charge with the word line high and the bitlines held at half supply
+qcrit, critical charge with the word line high and the bitlines held three ways
 
 .include $ROOT/spice/rhcam_tile.sp
+.include $ROOT/build/xschem/bl_eqwd.spice
+.include $ROOT/build/xschem/bl_bias.spice
+.include $ROOT/build/xschem/sl_driver.spice
+.include $ROOT/build/xschem/ml_precharge.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* a third of the time of the default solver on three tiles
+.options klu
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
+vwordline wordline_in 0 pwl(0 0 100p 0 200p {vdd})
 
-* word 0 selected, the other words off
-vwl wlon 0 {vdd}
-rwl0 wlon wl0 200
-vwloff wloff 0 0
-rwl1 wloff wl1 200
-rwl2 wloff wl2 200
-rwl3 wloff wl3 200
+* Three tiles, each with its own word-line buffers, search-line drivers and precharge, so that a strike in one
+* cannot reach another. Word 0 of each rises at 0.1 ns through the logic's buffer, the other words stay off.
+rwordline_held wordline_in wordline_held_a 200
+xwordline_held wordline_held_a vss vss vdd vdd wl_held sky130_fd_sc_hd__buf_2
+rwordline_held1 vss wordline_held1_a 200
+xwordline_held1 wordline_held1_a vss vss vdd vdd wl_held1 sky130_fd_sc_hd__buf_2
+rwordline_held2 vss wordline_held2_a 200
+xwordline_held2 wordline_held2_a vss vss vdd vdd wl_held2 sky130_fd_sc_hd__buf_2
+rwordline_held3 vss wordline_held3_a 200
+xwordline_held3 wordline_held3_a vss vss vdd vdd wl_held3 sky130_fd_sc_hd__buf_2
+rwordline_equalised wordline_in wordline_equalised_a 200
+xwordline_equalised wordline_equalised_a vss vss vdd vdd wl_equalised sky130_fd_sc_hd__buf_2
+rwordline_equalised1 vss wordline_equalised1_a 200
+xwordline_equalised1 wordline_equalised1_a vss vss vdd vdd wl_equalised1 sky130_fd_sc_hd__buf_2
+rwordline_equalised2 vss wordline_equalised2_a 200
+xwordline_equalised2 wordline_equalised2_a vss vss vdd vdd wl_equalised2 sky130_fd_sc_hd__buf_2
+rwordline_equalised3 vss wordline_equalised3_a 200
+xwordline_equalised3 wordline_equalised3_a vss vss vdd vdd wl_equalised3 sky130_fd_sc_hd__buf_2
+rwordline_floating wordline_in wordline_floating_a 200
+xwordline_floating wordline_floating_a vss vss vdd vdd wl_floating sky130_fd_sc_hd__buf_2
+rwordline_floating1 vss wordline_floating1_a 200
+xwordline_floating1 wordline_floating1_a vss vss vdd vdd wl_floating1 sky130_fd_sc_hd__buf_2
+rwordline_floating2 vss wordline_floating2_a 200
+xwordline_floating2 wordline_floating2_a vss vss vdd vdd wl_floating2 sky130_fd_sc_hd__buf_2
+rwordline_floating3 vss wordline_floating3_a 200
+xwordline_floating3 wordline_floating3_a vss vss vdd vdd wl_floating3 sky130_fd_sc_hd__buf_2
 
-* bitlines held apart at half supply through 500 ohm each
+* search low, so both search lines of every column are low
+rsearch_held vss search_held_a 200
+xsearch_held search_held_a vss vss vdd vdd search_held sky130_fd_sc_hd__buf_2
+rkey_held vss key_held 200
+xdriver_held0 key_held search_held sl_held0 sln_held0 vdd vss sl_driver
+xdriver_held1 key_held search_held sl_held1 sln_held1 vdd vss sl_driver
+xdriver_held2 key_held search_held sl_held2 sln_held2 vdd vss sl_driver
+xdriver_held3 key_held search_held sl_held3 sln_held3 vdd vss sl_driver
+rsearch_equalised vss search_equalised_a 200
+xsearch_equalised search_equalised_a vss vss vdd vdd search_equalised sky130_fd_sc_hd__buf_2
+rkey_equalised vss key_equalised 200
+xdriver_equalised0 key_equalised search_equalised sl_equalised0 sln_equalised0 vdd vss sl_driver
+xdriver_equalised1 key_equalised search_equalised sl_equalised1 sln_equalised1 vdd vss sl_driver
+xdriver_equalised2 key_equalised search_equalised sl_equalised2 sln_equalised2 vdd vss sl_driver
+xdriver_equalised3 key_equalised search_equalised sl_equalised3 sln_equalised3 vdd vss sl_driver
+rsearch_floating vss search_floating_a 200
+xsearch_floating search_floating_a vss vss vdd vdd search_floating sky130_fd_sc_hd__buf_2
+rkey_floating vss key_floating 200
+xdriver_floating0 key_floating search_floating sl_floating0 sln_floating0 vdd vss sl_driver
+xdriver_floating1 key_floating search_floating sl_floating1 sln_floating1 vdd vss sl_driver
+xdriver_floating2 key_floating search_floating sl_floating2 sln_floating2 vdd vss sl_driver
+xdriver_floating3 key_floating search_floating sl_floating3 sln_floating3 vdd vss sl_driver
+* the other rows and the timing row on each search line, 6 fF a row
+cload_sl_held0 sl_held0 vss 84f
+cload_sln_held0 sln_held0 vss 84f
+cload_sl_held1 sl_held1 vss 84f
+cload_sln_held1 sln_held1 vss 84f
+cload_sl_held2 sl_held2 vss 84f
+cload_sln_held2 sln_held2 vss 84f
+cload_sl_held3 sl_held3 vss 84f
+cload_sln_held3 sln_held3 vss 84f
+cload_sl_equalised0 sl_equalised0 vss 84f
+cload_sln_equalised0 sln_equalised0 vss 84f
+cload_sl_equalised1 sl_equalised1 vss 84f
+cload_sln_equalised1 sln_equalised1 vss 84f
+cload_sl_equalised2 sl_equalised2 vss 84f
+cload_sln_equalised2 sln_equalised2 vss 84f
+cload_sl_equalised3 sl_equalised3 vss 84f
+cload_sln_equalised3 sln_equalised3 vss 84f
+cload_sl_floating0 sl_floating0 vss 84f
+cload_sln_floating0 sln_floating0 vss 84f
+cload_sl_floating1 sl_floating1 vss 84f
+cload_sln_floating1 sln_floating1 vss 84f
+cload_sl_floating2 sl_floating2 vss 84f
+cload_sln_floating2 sln_floating2 vss 84f
+cload_sl_floating3 sl_floating3 vss 84f
+cload_sln_floating3 sln_floating3 vss 84f
+
+* match lines precharged, pre_n low through the logic's buffer
+rprecharge_held vss precharge_held_a 200
+xprecharge_held precharge_held_a vss vss vdd vdd pre_n_held sky130_fd_sc_hd__buf_2
+xprecharge_held0 pre_n_held ml_held0 vdd ml_precharge
+xprecharge_held1 pre_n_held ml_held1 vdd ml_precharge
+xprecharge_held2 pre_n_held ml_held2 vdd ml_precharge
+xprecharge_held3 pre_n_held ml_held3 vdd ml_precharge
+rprecharge_equalised vss precharge_equalised_a 200
+xprecharge_equalised precharge_equalised_a vss vss vdd vdd pre_n_equalised sky130_fd_sc_hd__buf_2
+xprecharge_equalised0 pre_n_equalised ml_equalised0 vdd ml_precharge
+xprecharge_equalised1 pre_n_equalised ml_equalised1 vdd ml_precharge
+xprecharge_equalised2 pre_n_equalised ml_equalised2 vdd ml_precharge
+xprecharge_equalised3 pre_n_equalised ml_equalised3 vdd ml_precharge
+rprecharge_floating vss precharge_floating_a 200
+xprecharge_floating precharge_floating_a vss vss vdd vdd pre_n_floating sky130_fd_sc_hd__buf_2
+xprecharge_floating0 pre_n_floating ml_floating0 vdd ml_precharge
+xprecharge_floating1 pre_n_floating ml_floating1 vdd ml_precharge
+xprecharge_floating2 pre_n_floating ml_floating2 vdd ml_precharge
+xprecharge_floating3 pre_n_floating ml_floating3 vdd ml_precharge
+
+* held apart at half supply through 500 ohm each from a stiff source, as the specification states
 vmid mid 0 {vdd/2}
-rbl0 mid bl0 500
-rbln0 mid bln0 500
-rbl1 mid bl1 500
-rbln1 mid bln1 500
-rbl2 mid bl2 500
-rbln2 mid bln2 500
-rbl3 mid bl3 500
-rbln3 mid bln3 500
+rbl_held0 mid bl_held0 500
+rbln_held0 mid bln_held0 500
+rbl_held1 mid bl_held1 500
+rbln_held1 mid bln_held1 500
+rbl_held2 mid bl_held2 500
+rbln_held2 mid bln_held2 500
+rbl_held3 mid bl_held3 500
+rbln_held3 mid bln_held3 500
 
-* search lines low and match lines held at the supply, as in standby
-vsearch slow 0 0
-rsl0 slow sl0 200
-rsln0 slow sln0 200
-rsl1 slow sl1 200
-rsln1 slow sln1 200
-rsl2 slow sl2 200
-rsln2 slow sln2 200
-rsl3 slow sl3 200
-rsln3 slow sln3 200
-rml0 vdd ml0 1k
-rml1 vdd ml1 1k
-rml2 vdd ml2 1k
-rml3 vdd ml3 1k
+* equalised by the macro's own bl_eqwd and bl_bias, wen low
+rwen vss wen_a 200
+xwen wen_a vss vss vdd vdd wen sky130_fd_sc_hd__buf_2
+rwdata vss wdata_a 200
+xwdata wdata_a vss vss vdd vdd wdata sky130_fd_sc_hd__buf_2
+xbias vmid_equalised vdd vss bl_bias
+xwrite0 wen wdata bl_equalised0 bln_equalised0 vmid_equalised vdd vss bl_eqwd
+xwrite1 wen wdata bl_equalised1 bln_equalised1 vmid_equalised vdd vss bl_eqwd
+xwrite2 wen wdata bl_equalised2 bln_equalised2 vmid_equalised vdd vss bl_eqwd
+xwrite3 wen wdata bl_equalised3 bln_equalised3 vmid_equalised vdd vss bl_eqwd
 
-x1 vdd vss wl0 wl1 wl2 wl3 bl0 bln0 bl1 bln1 bl2 bln2 bl3 bln3 sl0 sln0 sl1 sln1 sl2 sln2 sl3 sln3 ml0 ml1 ml2 ml3 rhcam_tile
+* floating from half supply, released at time zero, on the rest of the column: three more extracted tiles
+* with their words off (11.9 fF on bl and 10.9 fF on bln each at ss and 105 C), the replica cell (0.7 fF)
+* and 2 fF of wire across the replica row
+cother_bl0 bl_floating0 vss 38.4f
+cother_bln0 bln_floating0 vss 35.4f
+cother_bl1 bl_floating1 vss 38.4f
+cother_bln1 bln_floating1 vss 35.4f
+cother_bl2 bl_floating2 vss 38.4f
+cother_bln2 bln_floating2 vss 35.4f
+cother_bl3 bl_floating3 vss 38.4f
+cother_bln3 bln_floating3 vss 35.4f
+.ic v(bl_floating0)={vdd/2} v(bln_floating0)={vdd/2} v(bl_floating1)={vdd/2} v(bln_floating1)={vdd/2} v(bl_floating2)={vdd/2} v(bln_floating2)={vdd/2} v(bl_floating3)={vdd/2} v(bln_floating3)={vdd/2}
 
-* strike shape, a 50 ps triangle of unit height
-vshape shape 0 pwl(0 0 500p 0 525p 1 550p 0)
+xheld vdd vss wl_held wl_held1 wl_held2 wl_held3 bl_held0 bln_held0 bl_held1 bln_held1 bl_held2 bln_held2 bl_held3 bln_held3
++ sl_held0 sln_held0 sl_held1 sln_held1 sl_held2 sln_held2 sl_held3 sln_held3 ml_held0 ml_held1 ml_held2 ml_held3 rhcam_tile
+xequalised vdd vss wl_equalised wl_equalised1 wl_equalised2 wl_equalised3 bl_equalised0 bln_equalised0 bl_equalised1 bln_equalised1 bl_equalised2 bln_equalised2 bl_equalised3 bln_equalised3
++ sl_equalised0 sln_equalised0 sl_equalised1 sln_equalised1 sl_equalised2 sln_equalised2 sl_equalised3 sln_equalised3 ml_equalised0 ml_equalised1 ml_equalised2 ml_equalised3 rhcam_tile
+xfloating vdd vss wl_floating wl_floating1 wl_floating2 wl_floating3 bl_floating0 bln_floating0 bl_floating1 bln_floating1 bl_floating2 bln_floating2 bl_floating3 bln_floating3
++ sl_floating0 sln_floating0 sl_floating1 sln_floating1 sl_floating2 sln_floating2 sl_floating3 sln_floating3 ml_floating0 ml_floating1 ml_floating2 ml_floating3 rhcam_tile
 
-* one transconductor per storage node, pushing it away from its value
+* Strike shapes, 50 ps triangles of unit height. The held and equalised bitlines have settled 2.3 ns after the
+* word line rises, and the floating ones are struck 0.4 ns after it, while the cells are still pulling them apart.
+vshape shape 0 pwl(0 0 2.5n 0 2.525n 1 2.55n 0)
+vshape_floating shape_floating 0 pwl(0 0 600p 0 625p 1 650p 0)
+
+* one transconductor per storage node of cell w0b0 in each tile, pushing it away from its value
 * a gain of 40 uA/V gives 1 fC
-gd x1.xw0b0.d 0 shape 0 0
-gdn 0 x1.xw0b0.dn shape 0 0
-gd1 x1.xw0b0.d1 0 shape 0 0
-gdn1 0 x1.xw0b0.dn1 shape 0 0
+gd_held xheld.xw0b0.d 0 shape 0 0
+gdn_held 0 xheld.xw0b0.dn shape 0 0
+gd1_held xheld.xw0b0.d1 0 shape 0 0
+gdn1_held 0 xheld.xw0b0.dn1 shape 0 0
+gd_equalised xequalised.xw0b0.d 0 shape 0 0
+gdn_equalised 0 xequalised.xw0b0.dn shape 0 0
+gd1_equalised xequalised.xw0b0.d1 0 shape 0 0
+gdn1_equalised 0 xequalised.xw0b0.dn1 shape 0 0
+gd_floating xfloating.xw0b0.d 0 shape_floating 0 0
+gdn_floating 0 xfloating.xw0b0.dn shape_floating 0 0
+gd1_floating xfloating.xw0b0.d1 0 shape_floating 0 0
+gdn1_floating 0 xfloating.xw0b0.dn1 shape_floating 0 0
 
 * every cell starts with d high
-.ic v(x1.xw0b0.d)={vdd} v(x1.xw0b0.dn)=0 v(x1.xw0b0.d1)={vdd} v(x1.xw0b0.dn1)=0
-.ic v(x1.xw0b1.d)={vdd} v(x1.xw0b1.dn)=0 v(x1.xw0b1.d1)={vdd} v(x1.xw0b1.dn1)=0
-.ic v(x1.xw0b2.d)={vdd} v(x1.xw0b2.dn)=0 v(x1.xw0b2.d1)={vdd} v(x1.xw0b2.dn1)=0
-.ic v(x1.xw0b3.d)={vdd} v(x1.xw0b3.dn)=0 v(x1.xw0b3.d1)={vdd} v(x1.xw0b3.dn1)=0
-.ic v(x1.xw1b0.d)={vdd} v(x1.xw1b0.dn)=0 v(x1.xw1b0.d1)={vdd} v(x1.xw1b0.dn1)=0
-.ic v(x1.xw1b1.d)={vdd} v(x1.xw1b1.dn)=0 v(x1.xw1b1.d1)={vdd} v(x1.xw1b1.dn1)=0
-.ic v(x1.xw1b2.d)={vdd} v(x1.xw1b2.dn)=0 v(x1.xw1b2.d1)={vdd} v(x1.xw1b2.dn1)=0
-.ic v(x1.xw1b3.d)={vdd} v(x1.xw1b3.dn)=0 v(x1.xw1b3.d1)={vdd} v(x1.xw1b3.dn1)=0
-.ic v(x1.xw2b0.d)={vdd} v(x1.xw2b0.dn)=0 v(x1.xw2b0.d1)={vdd} v(x1.xw2b0.dn1)=0
-.ic v(x1.xw2b1.d)={vdd} v(x1.xw2b1.dn)=0 v(x1.xw2b1.d1)={vdd} v(x1.xw2b1.dn1)=0
-.ic v(x1.xw2b2.d)={vdd} v(x1.xw2b2.dn)=0 v(x1.xw2b2.d1)={vdd} v(x1.xw2b2.dn1)=0
-.ic v(x1.xw2b3.d)={vdd} v(x1.xw2b3.dn)=0 v(x1.xw2b3.d1)={vdd} v(x1.xw2b3.dn1)=0
-.ic v(x1.xw3b0.d)={vdd} v(x1.xw3b0.dn)=0 v(x1.xw3b0.d1)={vdd} v(x1.xw3b0.dn1)=0
-.ic v(x1.xw3b1.d)={vdd} v(x1.xw3b1.dn)=0 v(x1.xw3b1.d1)={vdd} v(x1.xw3b1.dn1)=0
-.ic v(x1.xw3b2.d)={vdd} v(x1.xw3b2.dn)=0 v(x1.xw3b2.d1)={vdd} v(x1.xw3b2.dn1)=0
-.ic v(x1.xw3b3.d)={vdd} v(x1.xw3b3.dn)=0 v(x1.xw3b3.d1)={vdd} v(x1.xw3b3.dn1)=0
+.ic v(xheld.xw0b0.d)={vdd} v(xheld.xw0b0.dn)=0 v(xheld.xw0b0.d1)={vdd} v(xheld.xw0b0.dn1)=0
+.ic v(xheld.xw0b1.d)={vdd} v(xheld.xw0b1.dn)=0 v(xheld.xw0b1.d1)={vdd} v(xheld.xw0b1.dn1)=0
+.ic v(xheld.xw0b2.d)={vdd} v(xheld.xw0b2.dn)=0 v(xheld.xw0b2.d1)={vdd} v(xheld.xw0b2.dn1)=0
+.ic v(xheld.xw0b3.d)={vdd} v(xheld.xw0b3.dn)=0 v(xheld.xw0b3.d1)={vdd} v(xheld.xw0b3.dn1)=0
+.ic v(xheld.xw1b0.d)={vdd} v(xheld.xw1b0.dn)=0 v(xheld.xw1b0.d1)={vdd} v(xheld.xw1b0.dn1)=0
+.ic v(xheld.xw1b1.d)={vdd} v(xheld.xw1b1.dn)=0 v(xheld.xw1b1.d1)={vdd} v(xheld.xw1b1.dn1)=0
+.ic v(xheld.xw1b2.d)={vdd} v(xheld.xw1b2.dn)=0 v(xheld.xw1b2.d1)={vdd} v(xheld.xw1b2.dn1)=0
+.ic v(xheld.xw1b3.d)={vdd} v(xheld.xw1b3.dn)=0 v(xheld.xw1b3.d1)={vdd} v(xheld.xw1b3.dn1)=0
+.ic v(xheld.xw2b0.d)={vdd} v(xheld.xw2b0.dn)=0 v(xheld.xw2b0.d1)={vdd} v(xheld.xw2b0.dn1)=0
+.ic v(xheld.xw2b1.d)={vdd} v(xheld.xw2b1.dn)=0 v(xheld.xw2b1.d1)={vdd} v(xheld.xw2b1.dn1)=0
+.ic v(xheld.xw2b2.d)={vdd} v(xheld.xw2b2.dn)=0 v(xheld.xw2b2.d1)={vdd} v(xheld.xw2b2.dn1)=0
+.ic v(xheld.xw2b3.d)={vdd} v(xheld.xw2b3.dn)=0 v(xheld.xw2b3.d1)={vdd} v(xheld.xw2b3.dn1)=0
+.ic v(xheld.xw3b0.d)={vdd} v(xheld.xw3b0.dn)=0 v(xheld.xw3b0.d1)={vdd} v(xheld.xw3b0.dn1)=0
+.ic v(xheld.xw3b1.d)={vdd} v(xheld.xw3b1.dn)=0 v(xheld.xw3b1.d1)={vdd} v(xheld.xw3b1.dn1)=0
+.ic v(xheld.xw3b2.d)={vdd} v(xheld.xw3b2.dn)=0 v(xheld.xw3b2.d1)={vdd} v(xheld.xw3b2.dn1)=0
+.ic v(xheld.xw3b3.d)={vdd} v(xheld.xw3b3.dn)=0 v(xheld.xw3b3.d1)={vdd} v(xheld.xw3b3.dn1)=0
+.ic v(xequalised.xw0b0.d)={vdd} v(xequalised.xw0b0.dn)=0 v(xequalised.xw0b0.d1)={vdd} v(xequalised.xw0b0.dn1)=0
+.ic v(xequalised.xw0b1.d)={vdd} v(xequalised.xw0b1.dn)=0 v(xequalised.xw0b1.d1)={vdd} v(xequalised.xw0b1.dn1)=0
+.ic v(xequalised.xw0b2.d)={vdd} v(xequalised.xw0b2.dn)=0 v(xequalised.xw0b2.d1)={vdd} v(xequalised.xw0b2.dn1)=0
+.ic v(xequalised.xw0b3.d)={vdd} v(xequalised.xw0b3.dn)=0 v(xequalised.xw0b3.d1)={vdd} v(xequalised.xw0b3.dn1)=0
+.ic v(xequalised.xw1b0.d)={vdd} v(xequalised.xw1b0.dn)=0 v(xequalised.xw1b0.d1)={vdd} v(xequalised.xw1b0.dn1)=0
+.ic v(xequalised.xw1b1.d)={vdd} v(xequalised.xw1b1.dn)=0 v(xequalised.xw1b1.d1)={vdd} v(xequalised.xw1b1.dn1)=0
+.ic v(xequalised.xw1b2.d)={vdd} v(xequalised.xw1b2.dn)=0 v(xequalised.xw1b2.d1)={vdd} v(xequalised.xw1b2.dn1)=0
+.ic v(xequalised.xw1b3.d)={vdd} v(xequalised.xw1b3.dn)=0 v(xequalised.xw1b3.d1)={vdd} v(xequalised.xw1b3.dn1)=0
+.ic v(xequalised.xw2b0.d)={vdd} v(xequalised.xw2b0.dn)=0 v(xequalised.xw2b0.d1)={vdd} v(xequalised.xw2b0.dn1)=0
+.ic v(xequalised.xw2b1.d)={vdd} v(xequalised.xw2b1.dn)=0 v(xequalised.xw2b1.d1)={vdd} v(xequalised.xw2b1.dn1)=0
+.ic v(xequalised.xw2b2.d)={vdd} v(xequalised.xw2b2.dn)=0 v(xequalised.xw2b2.d1)={vdd} v(xequalised.xw2b2.dn1)=0
+.ic v(xequalised.xw2b3.d)={vdd} v(xequalised.xw2b3.dn)=0 v(xequalised.xw2b3.d1)={vdd} v(xequalised.xw2b3.dn1)=0
+.ic v(xequalised.xw3b0.d)={vdd} v(xequalised.xw3b0.dn)=0 v(xequalised.xw3b0.d1)={vdd} v(xequalised.xw3b0.dn1)=0
+.ic v(xequalised.xw3b1.d)={vdd} v(xequalised.xw3b1.dn)=0 v(xequalised.xw3b1.d1)={vdd} v(xequalised.xw3b1.dn1)=0
+.ic v(xequalised.xw3b2.d)={vdd} v(xequalised.xw3b2.dn)=0 v(xequalised.xw3b2.d1)={vdd} v(xequalised.xw3b2.dn1)=0
+.ic v(xequalised.xw3b3.d)={vdd} v(xequalised.xw3b3.dn)=0 v(xequalised.xw3b3.d1)={vdd} v(xequalised.xw3b3.dn1)=0
+.ic v(xfloating.xw0b0.d)={vdd} v(xfloating.xw0b0.dn)=0 v(xfloating.xw0b0.d1)={vdd} v(xfloating.xw0b0.dn1)=0
+.ic v(xfloating.xw0b1.d)={vdd} v(xfloating.xw0b1.dn)=0 v(xfloating.xw0b1.d1)={vdd} v(xfloating.xw0b1.dn1)=0
+.ic v(xfloating.xw0b2.d)={vdd} v(xfloating.xw0b2.dn)=0 v(xfloating.xw0b2.d1)={vdd} v(xfloating.xw0b2.dn1)=0
+.ic v(xfloating.xw0b3.d)={vdd} v(xfloating.xw0b3.dn)=0 v(xfloating.xw0b3.d1)={vdd} v(xfloating.xw0b3.dn1)=0
+.ic v(xfloating.xw1b0.d)={vdd} v(xfloating.xw1b0.dn)=0 v(xfloating.xw1b0.d1)={vdd} v(xfloating.xw1b0.dn1)=0
+.ic v(xfloating.xw1b1.d)={vdd} v(xfloating.xw1b1.dn)=0 v(xfloating.xw1b1.d1)={vdd} v(xfloating.xw1b1.dn1)=0
+.ic v(xfloating.xw1b2.d)={vdd} v(xfloating.xw1b2.dn)=0 v(xfloating.xw1b2.d1)={vdd} v(xfloating.xw1b2.dn1)=0
+.ic v(xfloating.xw1b3.d)={vdd} v(xfloating.xw1b3.dn)=0 v(xfloating.xw1b3.d1)={vdd} v(xfloating.xw1b3.dn1)=0
+.ic v(xfloating.xw2b0.d)={vdd} v(xfloating.xw2b0.dn)=0 v(xfloating.xw2b0.d1)={vdd} v(xfloating.xw2b0.dn1)=0
+.ic v(xfloating.xw2b1.d)={vdd} v(xfloating.xw2b1.dn)=0 v(xfloating.xw2b1.d1)={vdd} v(xfloating.xw2b1.dn1)=0
+.ic v(xfloating.xw2b2.d)={vdd} v(xfloating.xw2b2.dn)=0 v(xfloating.xw2b2.d1)={vdd} v(xfloating.xw2b2.dn1)=0
+.ic v(xfloating.xw2b3.d)={vdd} v(xfloating.xw2b3.dn)=0 v(xfloating.xw2b3.d1)={vdd} v(xfloating.xw2b3.dn1)=0
+.ic v(xfloating.xw3b0.d)={vdd} v(xfloating.xw3b0.dn)=0 v(xfloating.xw3b0.d1)={vdd} v(xfloating.xw3b0.dn1)=0
+.ic v(xfloating.xw3b1.d)={vdd} v(xfloating.xw3b1.dn)=0 v(xfloating.xw3b1.d1)={vdd} v(xfloating.xw3b1.dn1)=0
+.ic v(xfloating.xw3b2.d)={vdd} v(xfloating.xw3b2.dn)=0 v(xfloating.xw3b2.d1)={vdd} v(xfloating.xw3b2.dn1)=0
+.ic v(xfloating.xw3b3.d)={vdd} v(xfloating.xw3b3.dn)=0 v(xfloating.xw3b3.d1)={vdd} v(xfloating.xw3b3.dn1)=0
 
 .control
-save x1.xw0b0.d x1.xw0b0.dn x1.xw0b0.d1 x1.xw0b0.dn1 bl0 bln0
+save xheld.xw0b0.d xheld.xw0b0.dn xheld.xw0b0.d1 xheld.xw0b0.dn1
+save xheld.xw0b1.d xheld.xw0b1.dn xheld.xw0b1.d1 xheld.xw0b1.dn1
+save xheld.xw0b2.d xheld.xw0b2.dn xheld.xw0b2.d1 xheld.xw0b2.dn1
+save xheld.xw0b3.d xheld.xw0b3.dn xheld.xw0b3.d1 xheld.xw0b3.dn1
+save xequalised.xw0b0.d xequalised.xw0b0.dn xequalised.xw0b0.d1 xequalised.xw0b0.dn1
+save xequalised.xw0b1.d xequalised.xw0b1.dn xequalised.xw0b1.d1 xequalised.xw0b1.dn1
+save xequalised.xw0b2.d xequalised.xw0b2.dn xequalised.xw0b2.d1 xequalised.xw0b2.dn1
+save xequalised.xw0b3.d xequalised.xw0b3.dn xequalised.xw0b3.d1 xequalised.xw0b3.dn1
+save xfloating.xw0b0.d xfloating.xw0b0.dn xfloating.xw0b0.d1 xfloating.xw0b0.dn1
+save xfloating.xw0b1.d xfloating.xw0b1.dn xfloating.xw0b1.d1 xfloating.xw0b1.dn1
+save xfloating.xw0b2.d xfloating.xw0b2.dn xfloating.xw0b2.d1 xfloating.xw0b2.dn1
+save xfloating.xw0b3.d xfloating.xw0b3.dn xfloating.xw0b3.d1 xfloating.xw0b3.dn1
+save vdd bl_held0 bln_held0 wl_held bl_equalised0 bln_equalised0 wl_equalised bl_floating0 bln_floating0 wl_floating vmid_equalised
 
 let gain_per_fc = 4e-5
 let ceiling_fc = 2560
-let worst_fc = 1e6
-let worst_node = -1
-let node = 0
-let probe_d = 0
-let probe_dn = 0
-let probe_d1 = 0
-let probe_dn1 = 0
+alter @gd_held[gain] = 0
+alter @gdn_held[gain] = 0
+alter @gd1_held[gain] = 0
+alter @gdn1_held[gain] = 0
+alter @gd_equalised[gain] = 0
+alter @gdn_equalised[gain] = 0
+alter @gd1_equalised[gain] = 0
+alter @gdn1_equalised[gain] = 0
+alter @gd_floating[gain] = 0
+alter @gdn_floating[gain] = 0
+alter @gd1_floating[gain] = 0
+alter @gdn1_floating[gain] = 0
 
-* the charge doubles from 40 fC until the node upsets, then eight bisection steps
+* the holds without a strike for 20 ns, where a cell that a hold upsets by itself is found
+tran 20p 20n 0 200p
+let last = length(time) - 1
+let before = floor(mean(time lt 2.5n)*length(time) + 0.5) - 1
+let before_floating = floor(mean(time lt 600p)*length(time) + 0.5) - 1
+let quarter = v(vdd)[last]/4
+let bl_held_v = v(bl_held0)[before]
+let bln_held_v = v(bln_held0)[before]
+let wordline_held_v = v(wl_held)[before]
+let high_node_held_v = v(xheld.xw0b0.d)[before]
+let low_node_held_v = v(xheld.xw0b0.dn)[before]
+let separation_held = v(xheld.xw0b0.d)[before] - v(xheld.xw0b0.dn)[before]
+let separation_copy_held = v(xheld.xw0b0.d1)[before] - v(xheld.xw0b0.dn1)[before]
+let kept_held = (v(xheld.xw0b0.d)[last] - v(xheld.xw0b0.dn)[last] gt quarter) & (v(xheld.xw0b0.d1)[last] - v(xheld.xw0b0.dn1)[last] gt quarter) & (v(xheld.xw0b1.d)[last] - v(xheld.xw0b1.dn)[last] gt quarter) & (v(xheld.xw0b1.d1)[last] - v(xheld.xw0b1.dn1)[last] gt quarter)
+let kept_held = kept_held & (v(xheld.xw0b2.d)[last] - v(xheld.xw0b2.dn)[last] gt quarter) & (v(xheld.xw0b2.d1)[last] - v(xheld.xw0b2.dn1)[last] gt quarter) & (v(xheld.xw0b3.d)[last] - v(xheld.xw0b3.dn)[last] gt quarter) & (v(xheld.xw0b3.d1)[last] - v(xheld.xw0b3.dn1)[last] gt quarter)
+let bl_equalised_v = v(bl_equalised0)[before]
+let bln_equalised_v = v(bln_equalised0)[before]
+let wordline_equalised_v = v(wl_equalised)[before]
+let high_node_equalised_v = v(xequalised.xw0b0.d)[before]
+let low_node_equalised_v = v(xequalised.xw0b0.dn)[before]
+let separation_equalised = v(xequalised.xw0b0.d)[before] - v(xequalised.xw0b0.dn)[before]
+let separation_copy_equalised = v(xequalised.xw0b0.d1)[before] - v(xequalised.xw0b0.dn1)[before]
+let kept_equalised = (v(xequalised.xw0b0.d)[last] - v(xequalised.xw0b0.dn)[last] gt quarter) & (v(xequalised.xw0b0.d1)[last] - v(xequalised.xw0b0.dn1)[last] gt quarter) & (v(xequalised.xw0b1.d)[last] - v(xequalised.xw0b1.dn)[last] gt quarter) & (v(xequalised.xw0b1.d1)[last] - v(xequalised.xw0b1.dn1)[last] gt quarter)
+let kept_equalised = kept_equalised & (v(xequalised.xw0b2.d)[last] - v(xequalised.xw0b2.dn)[last] gt quarter) & (v(xequalised.xw0b2.d1)[last] - v(xequalised.xw0b2.dn1)[last] gt quarter) & (v(xequalised.xw0b3.d)[last] - v(xequalised.xw0b3.dn)[last] gt quarter) & (v(xequalised.xw0b3.d1)[last] - v(xequalised.xw0b3.dn1)[last] gt quarter)
+let bl_floating_v = v(bl_floating0)[before_floating]
+let bln_floating_v = v(bln_floating0)[before_floating]
+let wordline_floating_v = v(wl_floating)[before_floating]
+let high_node_floating_v = v(xfloating.xw0b0.d)[before_floating]
+let low_node_floating_v = v(xfloating.xw0b0.dn)[before_floating]
+let separation_floating = v(xfloating.xw0b0.d)[before_floating] - v(xfloating.xw0b0.dn)[before_floating]
+let separation_copy_floating = v(xfloating.xw0b0.d1)[before_floating] - v(xfloating.xw0b0.dn1)[before_floating]
+let kept_floating = (v(xfloating.xw0b0.d)[last] - v(xfloating.xw0b0.dn)[last] gt quarter) & (v(xfloating.xw0b0.d1)[last] - v(xfloating.xw0b0.dn1)[last] gt quarter) & (v(xfloating.xw0b1.d)[last] - v(xfloating.xw0b1.dn)[last] gt quarter) & (v(xfloating.xw0b1.d1)[last] - v(xfloating.xw0b1.dn1)[last] gt quarter)
+let kept_floating = kept_floating & (v(xfloating.xw0b2.d)[last] - v(xfloating.xw0b2.dn)[last] gt quarter) & (v(xfloating.xw0b2.d1)[last] - v(xfloating.xw0b2.dn1)[last] gt quarter) & (v(xfloating.xw0b3.d)[last] - v(xfloating.xw0b3.dn)[last] gt quarter) & (v(xfloating.xw0b3.d1)[last] - v(xfloating.xw0b3.dn1)[last] gt quarter)
+let vmid_equalised_v = v(vmid_equalised)[before]
+let kept = vector(3)
+let kept[0] = kept_held
+let kept[1] = kept_equalised
+let kept[2] = kept_floating
+let half_separation = vector(3)
+let half_separation_copy = vector(3)
+let half_separation[0] = separation_held/2
+let half_separation_copy[0] = separation_copy_held/2
+let half_separation[1] = separation_equalised/2
+let half_separation_copy[1] = separation_copy_equalised/2
+let half_separation[2] = separation_floating/2
+let half_separation_copy[2] = separation_copy_floating/2
+set holdplot = $curplot
+
+* A hold that upsets a cell by itself has no critical charge above zero and is not searched.
+* Elsewhere the charge doubles from 40 fC until the node upsets, then eight bisection steps, one node at a
+* time in each tile. An upset is a cell whose separation at 4 ns is under half its value before the strike.
+setplot const
+let kept = {$holdplot}.kept
+let half_separation = {$holdplot}.half_separation
+let half_separation_copy = {$holdplot}.half_separation_copy
+let worst = kept*1e6
+let worst_node = vector(3)*0 - 1
+let probe = vector(12)*0
+let node = 0
 repeat 4
-  let low = 0
-  let high = 0
-  let charge = 40
-  let steps = 0
-  while steps lt 8
-    let gain_d = charge*gain_per_fc*(node = 0)
-    let gain_dn = charge*gain_per_fc*(node = 1)
-    let gain_d1 = charge*gain_per_fc*(node = 2)
-    let gain_dn1 = charge*gain_per_fc*(node = 3)
-    alter @gd[gain] = $&gain_d
-    alter @gdn[gain] = $&gain_dn
-    alter @gd1[gain] = $&gain_d1
-    alter @gdn1[gain] = $&gain_dn1
-    tran 5p 2n
+  let low_fc = vector(3)*0
+  let high_fc = vector(3)*0
+  let charge = vector(3)*0 + 40
+  let steps = 8*not(kept)
+  let first = 1
+  let active = vecmin(steps) lt 8
+  while active
+    let gain = charge*gain_per_fc*(steps lt 8)
+    let gain_d_held = gain[0]*(node = 0)
+    let gain_dn_held = gain[0]*(node = 1)
+    let gain_d1_held = gain[0]*(node = 2)
+    let gain_dn1_held = gain[0]*(node = 3)
+    let gain_d_equalised = gain[1]*(node = 0)
+    let gain_dn_equalised = gain[1]*(node = 1)
+    let gain_d1_equalised = gain[1]*(node = 2)
+    let gain_dn1_equalised = gain[1]*(node = 3)
+    let gain_d_floating = gain[2]*(node = 0)
+    let gain_dn_floating = gain[2]*(node = 1)
+    let gain_d1_floating = gain[2]*(node = 2)
+    let gain_dn1_floating = gain[2]*(node = 3)
+    alter @gd_held[gain] = $&gain_d_held
+    alter @gdn_held[gain] = $&gain_dn_held
+    alter @gd1_held[gain] = $&gain_d1_held
+    alter @gdn1_held[gain] = $&gain_dn1_held
+    alter @gd_equalised[gain] = $&gain_d_equalised
+    alter @gdn_equalised[gain] = $&gain_dn_equalised
+    alter @gd1_equalised[gain] = $&gain_d1_equalised
+    alter @gdn1_equalised[gain] = $&gain_dn1_equalised
+    alter @gd_floating[gain] = $&gain_d_floating
+    alter @gdn_floating[gain] = $&gain_dn_floating
+    alter @gd1_floating[gain] = $&gain_d1_floating
+    alter @gdn1_floating[gain] = $&gain_dn1_floating
+    tran 5p 4n 0 20p
     let last = length(time) - 1
-    let crossed = (v(x1.xw0b0.d)[last] lt v(x1.xw0b0.dn)[last]) | (v(x1.xw0b0.d1)[last] lt v(x1.xw0b0.dn1)[last])
-    let swing_d = vecmax(v(x1.xw0b0.d)) - vecmin(v(x1.xw0b0.d))
-    let swing_dn = vecmax(v(x1.xw0b0.dn)) - vecmin(v(x1.xw0b0.dn))
-    let swing_d1 = vecmax(v(x1.xw0b0.d1)) - vecmin(v(x1.xw0b0.d1))
-    let swing_dn1 = vecmax(v(x1.xw0b0.dn1)) - vecmin(v(x1.xw0b0.dn1))
+    let crossed = vector(3)*0
+    let swing = vector(3)*0
+    let crossed[0] = (v(xheld.xw0b0.d)[last] - v(xheld.xw0b0.dn)[last] lt half_separation[0]) | (v(xheld.xw0b0.d1)[last] - v(xheld.xw0b0.dn1)[last] lt half_separation_copy[0])
+    let crossed[1] = (v(xequalised.xw0b0.d)[last] - v(xequalised.xw0b0.dn)[last] lt half_separation[1]) | (v(xequalised.xw0b0.d1)[last] - v(xequalised.xw0b0.dn1)[last] lt half_separation_copy[1])
+    let crossed[2] = (v(xfloating.xw0b0.d)[last] - v(xfloating.xw0b0.dn)[last] lt half_separation[2]) | (v(xfloating.xw0b0.d1)[last] - v(xfloating.xw0b0.dn1)[last] lt half_separation_copy[2])
+    let swing[0] = (node = 0)*(vecmax(v(xheld.xw0b0.d)) - vecmin(v(xheld.xw0b0.d))) + (node = 1)*(vecmax(v(xheld.xw0b0.dn)) - vecmin(v(xheld.xw0b0.dn)))
+    let swing[0] = swing[0] + (node = 2)*(vecmax(v(xheld.xw0b0.d1)) - vecmin(v(xheld.xw0b0.d1))) + (node = 3)*(vecmax(v(xheld.xw0b0.dn1)) - vecmin(v(xheld.xw0b0.dn1)))
+    let swing[1] = (node = 0)*(vecmax(v(xequalised.xw0b0.d)) - vecmin(v(xequalised.xw0b0.d))) + (node = 1)*(vecmax(v(xequalised.xw0b0.dn)) - vecmin(v(xequalised.xw0b0.dn)))
+    let swing[1] = swing[1] + (node = 2)*(vecmax(v(xequalised.xw0b0.d1)) - vecmin(v(xequalised.xw0b0.d1))) + (node = 3)*(vecmax(v(xequalised.xw0b0.dn1)) - vecmin(v(xequalised.xw0b0.dn1)))
+    let swing[2] = (node = 0)*(vecmax(v(xfloating.xw0b0.d)) - vecmin(v(xfloating.xw0b0.d))) + (node = 1)*(vecmax(v(xfloating.xw0b0.dn)) - vecmin(v(xfloating.xw0b0.dn)))
+    let swing[2] = swing[2] + (node = 2)*(vecmax(v(xfloating.xw0b0.d1)) - vecmin(v(xfloating.xw0b0.d1))) + (node = 3)*(vecmax(v(xfloating.xw0b0.dn1)) - vecmin(v(xfloating.xw0b0.dn1)))
     set runplot = $curplot
     setplot const
     let upset = {$runplot}.crossed
-    if charge = 40
-      let probe_d = probe_d + (node = 0)*{$runplot}.swing_d
-      let probe_dn = probe_dn + (node = 1)*{$runplot}.swing_dn
-      let probe_d1 = probe_d1 + (node = 2)*{$runplot}.swing_d1
-      let probe_dn1 = probe_dn1 + (node = 3)*{$runplot}.swing_dn1
+    if first
+      let probe[node] = {$runplot}.swing[0]
+      let probe[4 + node] = {$runplot}.swing[1]
+      let probe[8 + node] = {$runplot}.swing[2]
+      let first = 0
     end
     destroy $runplot
-    if high = 0
-      if upset
-        let high = charge
-        let charge = (low + high)/2
-      else
-        let low = charge
-        let charge = 2*charge
-        if charge gt ceiling_fc
-          let high = ceiling_fc
-          let steps = 8
+    let hold = 0
+    repeat 3
+      if steps[hold] lt 8
+        if high_fc[hold] = 0
+          if upset[hold]
+            let high_fc[hold] = charge[hold]
+            let charge[hold] = (low_fc[hold] + high_fc[hold])/2
+          else
+            let low_fc[hold] = charge[hold]
+            let charge[hold] = 2*charge[hold]
+            if charge[hold] gt ceiling_fc
+              let high_fc[hold] = ceiling_fc
+              let steps[hold] = 8
+            end
+          end
+        else
+          if upset[hold]
+            let high_fc[hold] = charge[hold]
+          else
+            let low_fc[hold] = charge[hold]
+          end
+          let charge[hold] = (low_fc[hold] + high_fc[hold])/2
+          let steps[hold] = steps[hold] + 1
         end
       end
-    else
-      if upset
-        let high = charge
-      else
-        let low = charge
-      end
-      let charge = (low + high)/2
-      let steps = steps + 1
+      let hold = hold + 1
     end
+    let active = vecmin(steps) lt 8
   end
-  if high lt worst_fc
-    let worst_fc = high
-    let worst_node = node
+  let hold = 0
+  repeat 3
+    if kept[hold] & (high_fc[hold] lt worst[hold])
+      let worst[hold] = high_fc[hold]
+      let worst_node[hold] = node
+    end
+    let hold = hold + 1
   end
   let node = node + 1
 end
-
-* rerun the worst node just below its critical charge for the bitline levels at the strike
-let charge = worst_fc*0.95
-let gain_d = charge*gain_per_fc*(worst_node = 0)
-let gain_dn = charge*gain_per_fc*(worst_node = 1)
-let gain_d1 = charge*gain_per_fc*(worst_node = 2)
-let gain_dn1 = charge*gain_per_fc*(worst_node = 3)
-alter @gd[gain] = $&gain_d
-alter @gdn[gain] = $&gain_dn
-alter @gd1[gain] = $&gain_d1
-alter @gdn1[gain] = $&gain_dn1
-tran 5p 2n
-meas tran v_bl_strike_v find v(bl0) at=537.5p
-meas tran v_bln_strike_v find v(bln0) at=537.5p
-meas tran level_high_v find v(x1.xw0b0.d) at=490p
-meas tran level_low_v find v(x1.xw0b0.dn) at=490p
+setplot $holdplot
 
 * no upset up to the ceiling on any node reads as the ceiling, a floor
-let qcrit_fc = worst_fc
-let qcrit_node = worst_node
-let upset_found = worst_fc lt ceiling_fc
+let qcrit_fc = worst[0]
+let qcrit_node = worst_node[0]
+let upset_found = worst[0] lt ceiling_fc
+let qcrit_equalised_fc = worst[1]
+let qcrit_equalised_node = worst_node[1]
+let upset_found_equalised = worst[1] lt ceiling_fc
+let qcrit_floating_fc = worst[2]
+let qcrit_floating_node = worst_node[2]
+let upset_found_floating = worst[2] lt ceiling_fc
+let probe_swing_d_v = probe[0]
+let probe_swing_dn_v = probe[1]
+let probe_swing_d1_v = probe[2]
+let probe_swing_dn1_v = probe[3]
+let probe_equalised_v = vecmin(probe[4,7])
+let probe_floating_v = vecmin(probe[8,11])
 echo "qcrit_fc = $&qcrit_fc"
 echo "qcrit_node = $&qcrit_node"
 echo "upset_found = $&upset_found"
-echo "probe_swing_d_v = $&probe_d"
-echo "probe_swing_dn_v = $&probe_dn"
-echo "probe_swing_d1_v = $&probe_d1"
-echo "probe_swing_dn1_v = $&probe_dn1"
+echo "kept_held = $&kept_held"
+echo "bl_held_v = $&bl_held_v"
+echo "bln_held_v = $&bln_held_v"
+echo "qcrit_equalised_fc = $&qcrit_equalised_fc"
+echo "qcrit_equalised_node = $&qcrit_equalised_node"
+echo "upset_found_equalised = $&upset_found_equalised"
+echo "kept_equalised = $&kept_equalised"
+echo "bl_equalised_v = $&bl_equalised_v"
+echo "bln_equalised_v = $&bln_equalised_v"
+echo "vmid_equalised_v = $&vmid_equalised_v"
+echo "qcrit_floating_fc = $&qcrit_floating_fc"
+echo "qcrit_floating_node = $&qcrit_floating_node"
+echo "upset_found_floating = $&upset_found_floating"
+echo "kept_floating = $&kept_floating"
+echo "bl_floating_v = $&bl_floating_v"
+echo "bln_floating_v = $&bln_floating_v"
+echo "wordline_held_v = $&wordline_held_v"
+echo "high_node_held_v = $&high_node_held_v"
+echo "low_node_held_v = $&low_node_held_v"
+echo "wordline_equalised_v = $&wordline_equalised_v"
+echo "high_node_equalised_v = $&high_node_equalised_v"
+echo "low_node_equalised_v = $&low_node_equalised_v"
+echo "wordline_floating_v = $&wordline_floating_v"
+echo "high_node_floating_v = $&high_node_floating_v"
+echo "low_node_floating_v = $&low_node_floating_v"
+echo "probe_swing_d_v = $&probe_swing_d_v"
+echo "probe_swing_dn_v = $&probe_swing_dn_v"
+echo "probe_swing_d1_v = $&probe_swing_d1_v"
+echo "probe_swing_dn1_v = $&probe_swing_dn1_v"
+echo "probe_equalised_v = $&probe_equalised_v"
+echo "probe_floating_v = $&probe_floating_v"
 .endc
 .end

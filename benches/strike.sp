@@ -97,40 +97,26 @@ xt2 vdd vss wl0 wl1 wl2 wl3 bl8 bln8 bl9 bln9 bl10 bln10 bl11 bln11
 xt3 vdd vss wl0 wl1 wl2 wl3 bl12 bln12 bl13 bln13 bl14 bln14 bl15 bln15
 + sl12 sln12 sl13 sln13 sl14 sln14 sl15 sln15 ml0 ml1 ml2 ml3 rhcam_tile
 
-* bitlines held near half supply as by the equaliser
-vmid mid 0 {vdd/2}
-rbl0 mid bl0 5k
-rbln0 mid bln0 5k
-rbl1 mid bl1 5k
-rbln1 mid bln1 5k
-rbl2 mid bl2 5k
-rbln2 mid bln2 5k
-rbl3 mid bl3 5k
-rbln3 mid bln3 5k
-rbl4 mid bl4 5k
-rbln4 mid bln4 5k
-rbl5 mid bl5 5k
-rbln5 mid bln5 5k
-rbl6 mid bl6 5k
-rbln6 mid bln6 5k
-rbl7 mid bl7 5k
-rbln7 mid bln7 5k
-rbl8 mid bl8 5k
-rbln8 mid bln8 5k
-rbl9 mid bl9 5k
-rbln9 mid bln9 5k
-rbl10 mid bl10 5k
-rbln10 mid bln10 5k
-rbl11 mid bl11 5k
-rbln11 mid bln11 5k
-rbl12 mid bl12 5k
-rbln12 mid bln12 5k
-rbl13 mid bl13 5k
-rbln13 mid bln13 5k
-rbl14 mid bl14 5k
-rbln14 mid bln14 5k
-rbl15 mid bl15 5k
-rbln15 mid bln15 5k
+* bitlines equalised to half supply by the macro's own bl_eqwd and bl_bias, wen low as in standby
+rwen vss wen 200
+rwdata vss wdata 200
+xbias vmid vdd vss bl_bias
+xwrite0 wen wdata bl0 bln0 vmid vdd vss bl_eqwd
+xwrite1 wen wdata bl1 bln1 vmid vdd vss bl_eqwd
+xwrite2 wen wdata bl2 bln2 vmid vdd vss bl_eqwd
+xwrite3 wen wdata bl3 bln3 vmid vdd vss bl_eqwd
+xwrite4 wen wdata bl4 bln4 vmid vdd vss bl_eqwd
+xwrite5 wen wdata bl5 bln5 vmid vdd vss bl_eqwd
+xwrite6 wen wdata bl6 bln6 vmid vdd vss bl_eqwd
+xwrite7 wen wdata bl7 bln7 vmid vdd vss bl_eqwd
+xwrite8 wen wdata bl8 bln8 vmid vdd vss bl_eqwd
+xwrite9 wen wdata bl9 bln9 vmid vdd vss bl_eqwd
+xwrite10 wen wdata bl10 bln10 vmid vdd vss bl_eqwd
+xwrite11 wen wdata bl11 bln11 vmid vdd vss bl_eqwd
+xwrite12 wen wdata bl12 bln12 vmid vdd vss bl_eqwd
+xwrite13 wen wdata bl13 bln13 vmid vdd vss bl_eqwd
+xwrite14 wen wdata bl14 bln14 vmid vdd vss bl_eqwd
+xwrite15 wen wdata bl15 bln15 vmid vdd vss bl_eqwd
 
 * four cells of the replica word, which are placed as the cell itself and not as the drawn tile
 rwl16 wl16 vss 200
@@ -206,6 +192,43 @@ gcompare_late3 0 ml3 shape_late 0 112u
 
 * the run starts from these levels without an operating point, which fails to converge at sf
 .ic v(vref)={0.62*vdd}
+* The supply starts at its level, because under uic it would otherwise step from zero at the first time point
+* and kick vmid up by 0.3 to 0.4 V, which bl_bias takes about 40 ns to restore. The equalisers start on.
+.ic v(vdd)={vdd} v(vmid)={vdd/2}
+.ic v(xwrite0.wen_n)={vdd} v(xwrite0.wdata_n)={vdd} v(xwrite0.drive_a)=0 v(xwrite0.drive_n)={vdd} v(xwrite0.drive)=0
+.ic v(xwrite0.equal_a)={vdd} v(xwrite0.equal_n)=0 v(xwrite0.equal)={vdd}
+.ic v(xwrite1.wen_n)={vdd} v(xwrite1.wdata_n)={vdd} v(xwrite1.drive_a)=0 v(xwrite1.drive_n)={vdd} v(xwrite1.drive)=0
+.ic v(xwrite1.equal_a)={vdd} v(xwrite1.equal_n)=0 v(xwrite1.equal)={vdd}
+.ic v(xwrite2.wen_n)={vdd} v(xwrite2.wdata_n)={vdd} v(xwrite2.drive_a)=0 v(xwrite2.drive_n)={vdd} v(xwrite2.drive)=0
+.ic v(xwrite2.equal_a)={vdd} v(xwrite2.equal_n)=0 v(xwrite2.equal)={vdd}
+.ic v(xwrite3.wen_n)={vdd} v(xwrite3.wdata_n)={vdd} v(xwrite3.drive_a)=0 v(xwrite3.drive_n)={vdd} v(xwrite3.drive)=0
+.ic v(xwrite3.equal_a)={vdd} v(xwrite3.equal_n)=0 v(xwrite3.equal)={vdd}
+.ic v(xwrite4.wen_n)={vdd} v(xwrite4.wdata_n)={vdd} v(xwrite4.drive_a)=0 v(xwrite4.drive_n)={vdd} v(xwrite4.drive)=0
+.ic v(xwrite4.equal_a)={vdd} v(xwrite4.equal_n)=0 v(xwrite4.equal)={vdd}
+.ic v(xwrite5.wen_n)={vdd} v(xwrite5.wdata_n)={vdd} v(xwrite5.drive_a)=0 v(xwrite5.drive_n)={vdd} v(xwrite5.drive)=0
+.ic v(xwrite5.equal_a)={vdd} v(xwrite5.equal_n)=0 v(xwrite5.equal)={vdd}
+.ic v(xwrite6.wen_n)={vdd} v(xwrite6.wdata_n)={vdd} v(xwrite6.drive_a)=0 v(xwrite6.drive_n)={vdd} v(xwrite6.drive)=0
+.ic v(xwrite6.equal_a)={vdd} v(xwrite6.equal_n)=0 v(xwrite6.equal)={vdd}
+.ic v(xwrite7.wen_n)={vdd} v(xwrite7.wdata_n)={vdd} v(xwrite7.drive_a)=0 v(xwrite7.drive_n)={vdd} v(xwrite7.drive)=0
+.ic v(xwrite7.equal_a)={vdd} v(xwrite7.equal_n)=0 v(xwrite7.equal)={vdd}
+.ic v(xwrite8.wen_n)={vdd} v(xwrite8.wdata_n)={vdd} v(xwrite8.drive_a)=0 v(xwrite8.drive_n)={vdd} v(xwrite8.drive)=0
+.ic v(xwrite8.equal_a)={vdd} v(xwrite8.equal_n)=0 v(xwrite8.equal)={vdd}
+.ic v(xwrite9.wen_n)={vdd} v(xwrite9.wdata_n)={vdd} v(xwrite9.drive_a)=0 v(xwrite9.drive_n)={vdd} v(xwrite9.drive)=0
+.ic v(xwrite9.equal_a)={vdd} v(xwrite9.equal_n)=0 v(xwrite9.equal)={vdd}
+.ic v(xwrite10.wen_n)={vdd} v(xwrite10.wdata_n)={vdd} v(xwrite10.drive_a)=0 v(xwrite10.drive_n)={vdd} v(xwrite10.drive)=0
+.ic v(xwrite10.equal_a)={vdd} v(xwrite10.equal_n)=0 v(xwrite10.equal)={vdd}
+.ic v(xwrite11.wen_n)={vdd} v(xwrite11.wdata_n)={vdd} v(xwrite11.drive_a)=0 v(xwrite11.drive_n)={vdd} v(xwrite11.drive)=0
+.ic v(xwrite11.equal_a)={vdd} v(xwrite11.equal_n)=0 v(xwrite11.equal)={vdd}
+.ic v(xwrite12.wen_n)={vdd} v(xwrite12.wdata_n)={vdd} v(xwrite12.drive_a)=0 v(xwrite12.drive_n)={vdd} v(xwrite12.drive)=0
+.ic v(xwrite12.equal_a)={vdd} v(xwrite12.equal_n)=0 v(xwrite12.equal)={vdd}
+.ic v(xwrite13.wen_n)={vdd} v(xwrite13.wdata_n)={vdd} v(xwrite13.drive_a)=0 v(xwrite13.drive_n)={vdd} v(xwrite13.drive)=0
+.ic v(xwrite13.equal_a)={vdd} v(xwrite13.equal_n)=0 v(xwrite13.equal)={vdd}
+.ic v(xwrite14.wen_n)={vdd} v(xwrite14.wdata_n)={vdd} v(xwrite14.drive_a)=0 v(xwrite14.drive_n)={vdd} v(xwrite14.drive)=0
+.ic v(xwrite14.equal_a)={vdd} v(xwrite14.equal_n)=0 v(xwrite14.equal)={vdd}
+.ic v(xwrite15.wen_n)={vdd} v(xwrite15.wdata_n)={vdd} v(xwrite15.drive_a)=0 v(xwrite15.drive_n)={vdd} v(xwrite15.drive)=0
+.ic v(xwrite15.equal_a)={vdd} v(xwrite15.equal_n)=0 v(xwrite15.equal)={vdd}
+.ic v(bl0)={vdd/2} v(bln0)={vdd/2} v(bl1)={vdd/2} v(bln1)={vdd/2} v(bl2)={vdd/2} v(bln2)={vdd/2} v(bl3)={vdd/2} v(bln3)={vdd/2} v(bl4)={vdd/2} v(bln4)={vdd/2} v(bl5)={vdd/2} v(bln5)={vdd/2} v(bl6)={vdd/2} v(bln6)={vdd/2} v(bl7)={vdd/2} v(bln7)={vdd/2}
+.ic v(bl8)={vdd/2} v(bln8)={vdd/2} v(bl9)={vdd/2} v(bln9)={vdd/2} v(bl10)={vdd/2} v(bln10)={vdd/2} v(bl11)={vdd/2} v(bln11)={vdd/2} v(bl12)={vdd/2} v(bln12)={vdd/2} v(bl13)={vdd/2} v(bln13)={vdd/2} v(bl14)={vdd/2} v(bln14)={vdd/2} v(bl15)={vdd/2} v(bln15)={vdd/2}
 
 * stored data, each word holds the key with one bit inverted
 .ic v(xt0.xw0b0.d)=0 v(xt0.xw0b0.dn)={vdd} v(xt0.xw0b0.d1)=0 v(xt0.xw0b0.dn1)={vdd}
@@ -279,7 +302,7 @@ gcompare_late3 0 ml3 shape_late 0 112u
 .ic v(xr3.d)=0 v(xr3.dn)={vdd} v(xr3.d1)=0 v(xr3.dn1)={vdd}
 
 .control
-save vdd search sae vref ml0 ml1 ml2 ml3 match0 match1 match2 match3
+save vdd search sae vref ml0 ml1 ml2 ml3 match0 match1 match2 match3 vmid bl4 bln4
 save xt0.xw2b0.cd xt0.xw3b1.cdn xt3.xw0b3.cd1 xt0.xw2b0.cdn xt3.xw1b2.cdn1 xt0.xw3b1.cd xt3.xw0b3.cdn1 xt3.xw1b2.cd1
 save xt1.xw0b0.d xt1.xw0b0.dn xt1.xw0b0.d1 xt1.xw0b0.dn1
 save xt1.xw0b1.d xt1.xw0b1.dn xt1.xw0b1.d1 xt1.xw0b1.dn1
@@ -398,6 +421,11 @@ foreach node xt0.xw2b0.cd xt0.xw3b1.cdn xt3.xw0b3.cd1 xt0.xw2b0.cdn xt3.xw1b2.cd
   end
   let index = index + 1
 end
+
+* bitline levels in standby just before the storage strikes
+meas tran vmid_standby_v find v(vmid) at=1.9n
+meas tran bl_standby_v find v(bl4) at=1.9n
+meas tran bln_standby_v find v(bln4) at=1.9n
 
 echo "upsets = $&upsets"
 echo "false_matches = $&false_matches"

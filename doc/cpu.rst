@@ -53,14 +53,14 @@ The ceiling of each bench is its share of the 90-minute bar: its measured slot-m
    * - strike, one corner
      - macro
      - 5
-     - 0.8 to 1.1 min
+     - 0.8 to 1.1 min, 1.7 to 1.9 min with bl_eqwd and bl_bias in development runs on a loaded machine
      - 5
      - 9
-   * - qcrit, search to an upset
+   * - qcrit, three holds side by side, search to an upset
      - macro
      - 1
-     - 1.4 min
-     - 1.4
+     - 14.7 min in a development run at ss on a loaded machine, 1.4 min before the three holds
+     - 14.7
      - 2.5
    * - cellyield, one sample
      - macro
@@ -107,14 +107,16 @@ The ceiling of each bench is its share of the 90-minute bar: its measured slot-m
    * - qcrit of the drawn tile, one corner, beside its DRC, LVS and planted fault
      - tile
      - 3
-     - 1.5 to 3.1 min
-     - 7.3
+     - 15.1 min in a development run at tt on a loaded machine, 1.5 to 3.1 min before the three holds
+     - 45
      - 13
    * - total of the macro
      -
      -
      -
-     - 349, and 38 held
+     - 349 in the CI run and 38 held, 362 with the development figure of qcrit
      - 609
+
+The qcrit bench now runs three tiles with their own periphery, one for each way of holding the bitlines, about 47 transients of 4 ns each, and its figures above are development runs made while the machine carried a load average of about 15 on its 8 cores, while the earlier bench took 1.1 minutes at tt and 1.2 at ss earlier in the same session, at a lower load. Both qcrit rows are over their ceilings by these figures. The held hold alone sets the count of transients, and eight bisection steps on a ceiling of 2,560 fC cost 14 of them a node. The slot-minutes of the tile's row count its three corners at the tt figure. The clean-clone CI run has not been repeated with this bench.
 
 The times of each run are read from its folder in build/signoff, from the time that signoff dispatched it to the last file that it wrote, so a run that waited for a whole-macro slot counts its wait as held. The blocks' configuration ended at 34 minutes and the tile's at 4, both well before the macro's, which ended at 51. The three pattern runs of the second wave waited 12 to 14 minutes each for a slot while margin samples took the cores. The model bench took a third less time than in the run before, once its decks were read with the sign-off's start-up file (see "Model bench read without the sign-off's start-up file" in Design failures).

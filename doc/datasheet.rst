@@ -311,17 +311,17 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
      - 0 upsets
      - 0 upsets from 28 fC on each storage node
      - all five corners
-     - extracted tiles and schematic replica cells, CI run
+     - extracted tiles and schematic replica cells, bitlines held by bl_eqwd and bl_bias, development runs
    * - strike_compare
      - 0 false matches
      - 0 false matches from 2.8 fC on each compare node
      - all five corners
-     - extracted tiles, CI run
+     - extracted tiles, bitlines held by bl_eqwd and bl_bias, development runs
    * - qcrit
      - at least 5.6 fC
-     - 895 fC
+     - 870 fC, bitlines held apart at VDD/2 through 500 ohm
      - ss, 1.6 V, 105 C
-     - extracted tile, CI run
+     - extracted tile, development run ``signoff sim signoff/pemtagcam.toml qcrit --corner ss``
    * - power
      - at most 1.0 mW
      - 0.950 mW
@@ -358,7 +358,44 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
      - each corner
      - trim logic through d_cosim on the replica row, CI run
 
-The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. Power by block at tt is 0.343 mW for the array and match lines, 0.425 mW for the search-line drivers and lines, 0.131 mW for the strobe and latches and 0.051 mW for the ladder and bitline bias. The pattern bench prints inner levels during the searches. In the CI run at tt the four DICE nodes of word 0 sit within 0.2 mV of the rails with the written data, vref stays between 1.307 and 1.329 V against a tap of 1.326 V at code 10, and match line 0 swings from 1.82 V to -0.08 V, the undershoot coming from the falling search lines. The stretch row at 1.5 V runs at ss and ff in CI. A development run at sf and 1.5 V read one full match as a miss (2 errors in 414 results), and a rerun of the same deck with more saved nodes read it correctly, so that case is a listed miss whose cause is not found. The strike bench holds the mid-scale code 8, where a struck single-bit miss at fs sits only 15 mV below vref at sense. No false match results, and a part trimmed to its own code has more room.
+The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. Power by block at tt is 0.343 mW for the array and match lines, 0.425 mW for the search-line drivers and lines, 0.131 mW for the strobe and latches and 0.051 mW for the ladder and bitline bias. The pattern bench prints inner levels during the searches. In the CI run at tt the four DICE nodes of word 0 sit within 0.2 mV of the rails with the written data, vref stays between 1.307 and 1.329 V against a tap of 1.326 V at code 10, and match line 0 swings from 1.82 V to -0.08 V, the undershoot coming from the falling search lines. The stretch row at 1.5 V runs at ss and ff in CI. A development run at sf and 1.5 V read one full match as a miss (2 errors in 414 results), and a rerun of the same deck with more saved nodes read it correctly, so that case is a listed miss whose cause is not found. The strike bench holds the mid-scale code 8. Its bitlines are held by the macro's own bl_eqwd (wen low) and bl_bias, as in standby, and sit within 8 mV of half the supply before the storage strikes at every corner. In the development runs of this bench (``signoff sim signoff/pemtagcam.toml strike --corner CORNER`` at all five corners) the word struck on its match line at fs sits 18 mV above vref at sense, where the CI run of the earlier bench, which held each bitline through 5 kohm to an ideal source and started its supply with a step, read 15 mV below. The latch still reads that word as a miss, because the line keeps falling while the latch decides, so no false match results, but the margin there is negative and a part trimmed to its own code has more room.
+
+Critical charge with the word line high
+---------------------------------------
+
+The specification states the critical charge with the word line high and the bitlines at VDD/2. The bitlines can be held there in more than one way, and the critical charge depends strongly on the way, so the qcrit bench strikes one cell of the extracted tile in three holds side by side. Each hold has its own tile, and each tile has its own word-line buffers (sky130_fd_sc_hd__buf_2, as the logic drives the macro), its own sl_driver instances with search low and its own ml_precharge instances with pre_n low through a buffer. The run starts in standby with every cell at its rails, and word 0 of each tile rises at 0.1 ns. Each storage node of cell w0b0 is then struck in turn, in the polarity that pushes it away from its value, and the charge doubles from 40 fC until the cell upsets and is then bisected in eight steps. A strike counts as an upset when the cell's separation (d against dn, or d1 against dn1) at 4 ns is below half its value before the strike. A first run of 20 ns with no strike checks that every cell of word 0 keeps its data in the hold, and a hold that loses a cell on its own has a critical charge of zero and is not searched.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hold
+     - Bitlines
+     - Figure
+     - ss, 1.6 V, 105 C
+     - tt, 1.8 V, 27 C
+   * - held
+     - apart at VDD/2 through 500 ohm each from a stiff source, the condition that the specification states, struck at 2.5 ns
+     - qcrit_fc, the qcrit and tile_qcrit rows
+     - 870 fC, bl 0.801 V and bln 0.744 V at the strike
+     - 1,130 fC, bl 0.903 V and bln 0.795 V
+   * - equalised
+     - by the macro's own bl_eqwd (wen low) and bl_bias, as if a word line overlapped the equaliser, struck at 2.5 ns
+     - qcrit_equalised_fc
+     - 10.8 fC, bl 0.376 V, bln 0.300 V and vmid 0.337 V, the cell's high node at 1.110 V
+     - 0 fC, the hold alone upsets cell w0b0 within 10 ns, with bl near 0.46 V and bln near 0.38 V
+   * - floating
+     - released at VDD/2 at time zero on the column's own capacitance, struck at 0.6 ns, about 0.4 ns after the word line has risen
+     - qcrit_floating_fc
+     - 925 fC, bl 0.809 V and bln 0.636 V at the strike
+     - 1,755 fC, bl 0.911 V and bln 0.262 V
+
+All figures come from the extracted tile with schematic periphery. The ss column is a development run of ``signoff sim signoff/pemtagcam.toml qcrit --corner ss``, which runs at 105 C as the row states, and the tt column a development run of ``signoff sim signoff/rhcam_tile.toml qcrit --corner tt``. The tile's configuration was not run with this bench at its ss (-40 C) and ff corners. The worst node was dn in every search but that of the equalised hold at ss, where it was dn1.
+
+With the equaliser on, the short between bl and bln lets each selected cell's pull-down drag the pair and vmid down, because bl_bias is a divider of about 120 kohm. The cell's high node then sits near 1.1 V, and its low node is pulled up through the access device, which leaves little loop gain. At ss and 105 C the pair settles at 0.38 and 0.30 V about 2 ns after the word line rises, and a strike of 10.8 fC upsets the cell. At tt the pair and vmid ring for several nanoseconds after the word line rises, and cell w0b0 of the tile ends with all four storage nodes near 0.62 V, its data lost without any strike, while the other three cells of the word keep theirs.
+
+The capacitance of the floating column is the tile's own, extracted, and 38.4 fF on bl and 35.4 fF on bln for the rest of the column: three more tiles with their word lines low (11.9 fF on bl and 10.9 fF on bln each), one replica cell (0.7 fF) and the 2 fF of wire across the replica row. The tile's and the replica cell's figures were measured at ss and 105 C in a development run that ramps the bitlines by 0.4 V/ns around VDD/2 and divides the current by the slope. They are 5% lower at tt and 10% lower at ff and 105 C, and the bench uses the ss figures at every corner. The drains of the column's bl_eqwd are left out, since that block never leaves the bitlines floating.
+
+The macro never reaches the equalised or the floating state with a word line high. pemtagcam_ctrl raises a word line at the falling edge half a cycle after wen rises, lowers it at the next rising edge, and lowers wen at the falling edge after that. Both enables come from registers on opposite clock edges, so the word line lies inside wen with half a cycle (10 ns at 50 MHz) on each side at every corner and supply, and bl_eqwd switches from equaliser to drivers and back through enables that do not overlap (the eqwd_gap rows). A reset clears the word-line registers at once and wen only at the next falling edge, through a register that samples rst_n, so a write cut short by reset ends with its bitlines still driven. If rst_n falls just before a falling edge, wen falls at that edge, one register delay after the word line, and the order still holds. Before the first reset the registers are unknown and a word line can be high with the equaliser on, while the stored data are unknown as well, so rst_n must be asserted at power-up before the contents matter. The model counts a violation whenever a word line rises or falls with wen low, and the logic bench in Icarus and Verilator requires none, through writes, searches, trim runs and a reset in the middle of a write. The pattern bench runs the same controller through d_cosim on the transistors at every corner.
 
 .. image:: delay.png
 
@@ -399,7 +436,7 @@ rtl/pemtagcam_model.sv is a real-number model of the macro with the macro's port
    * - compare strike before sense
      - takes its charge off the match line
 
-A word with one bit off opens two stacks, one in each copy. The critical charges are the strike and qcrit rows' figures, not block runs: 895 fC with the word line high, and 28 fC in standby, the largest charge the strike row shows leaving a node unchanged and so a lower bound. In the model a storage strike above the critical charge flips one copy and leaves it flipped until the word is written again. In the DICE itself two homologous copies that differ are not a stable state. A word whose copies differ in one bit opens one stack there and lies near the trimmed threshold at sense, so the model's answer for it follows its levels and not the rule that both copies must match. The model bench checks at each corner that a storage strike below the critical charge leaves the word, that one above flips one copy, and that a compare strike of 2.8 fC leaves a full match a match. The model bench, ``model``, runs the blocks at each corner on the corner's netlists. One deck holds the 16 search-line drivers, a single-bit-miss row, a row that misses in eight bits, a full-match row, the timing row, search_timing, the ladder and the 17 latches, with two latches on held lines 100 and 300 mV below a held reference. A second deck reads the 16 taps and the ladder's current. The bench writes the parameter file, runs the model in Icarus on the delay bench's pattern and code, runs the delay bench's deck at the same corner beside the block runs, and prints both delays and model.delay_error_pct. No parameter comes from the delay deck. The trim search of the margin bench runs the logic against the model, with the replica's levels at sense and its latch offset taken from each mismatch sample.
+A word with one bit off opens two stacks, one in each copy. The critical charges are the strike and qcrit rows' figures, not block runs. With the word line high the model takes 870 fC, the qcrit row's figure at ss, which assumes the bitlines held apart at VDD/2 through 500 ohm. The macro's own equaliser would give 10.8 fC at ss and none at tt, but the controller never raises a word line while wen is low, so the model does not carry that hold. In standby it takes 28 fC, the largest charge the strike row shows leaving a node unchanged and so a lower bound. In the model a storage strike above the critical charge flips one copy and leaves it flipped until the word is written again. In the DICE itself two homologous copies that differ are not a stable state. A word whose copies differ in one bit opens one stack there and lies near the trimmed threshold at sense, so the model's answer for it follows its levels and not the rule that both copies must match. The model bench checks at each corner that a storage strike below the critical charge leaves the word, that one above flips one copy, and that a compare strike of 2.8 fC leaves a full match a match. The model bench, ``model``, runs the blocks at each corner on the corner's netlists. One deck holds the 16 search-line drivers, a single-bit-miss row, a row that misses in eight bits, a full-match row, the timing row, search_timing, the ladder and the 17 latches, with two latches on held lines 100 and 300 mV below a held reference. A second deck reads the 16 taps and the ladder's current. The bench writes the parameter file, runs the model in Icarus on the delay bench's pattern and code, runs the delay bench's deck at the same corner beside the block runs, and prints both delays and model.delay_error_pct. No parameter comes from the delay deck. The trim search of the margin bench runs the logic against the model, with the replica's levels at sense and its latch offset taken from each mismatch sample.
 
 The planted circuit fault that moves a figure of the model draws the last stage of the sense strobe at the minimum width of 0.42 um. In one development run at ss, 1.6 V and -40 C, with the delay deck's earlier start 360 ns after the ramp, the delay rose from 1.53 to 4.55 ns on transistors, past the 3.0 ns of the delay row, and the model's delay rose from 1.49 to 4.33 ns with it, because its strobe delay (0.31 to 2.96 ns) and latch resolution (0.40 to 0.77 ns) come from the same patched blocks. model_delay stayed met at 4.5%, and the delay row catches the fault.
 
@@ -534,4 +571,6 @@ Not yet verified
 - The write energy uses an estimated bitline load, not the extracted tile's.
 - Noise is an estimate from .noise on the latch's input pair, not a transient noise run of the whole latch.
 - Only the 4 by 4 tile is drawn. The periphery, the replica row and the timing row are schematics with estimated wire loads.
+- The qcrit bench with its three holds and the strike bench with bl_eqwd and bl_bias have run only as development runs, not in a clean-clone CI run. The qcrit bench ran at ss and 105 C in the macro's configuration and at tt in the tile's, and the tile's ss and ff corners have not been run with it. It took about 15 minutes a corner on a loaded machine, over its share of the CI budget.
+- At fs the word struck on its match line sits 18 mV above vref at sense at the mid-scale code, and only the latch's late decision keeps it a miss.
 

@@ -209,3 +209,28 @@ Model bench read without the sign-off's start-up file
 -----------------------------------------------------
 
 The model bench wrote a .spiceinit of its own into each run folder to set one thread. ngspice reads a .spiceinit in the working folder in place of the one that SPICE_USERINIT_DIR names, so the block runs and the transistor delay deck of the model bench were read without the sign-off's settings, ngbehavior=hsa among them, while the delay bench was read with them. The same circuit at ss and -40 C gave 1.52261 ns in the model bench and 1.52414 ns in the delay bench of the CI run, and subcircuit expansion took about seven times as long. The bench now writes no start-up file, and in the next CI run it gave 1.52414 ns at ss, equal to the delay bench, in 5.7 to 6.9 minutes a corner against 8.7 to 9.8. The decks still set one thread in their control blocks.
+
+Critical charge from one hold only
+----------------------------------
+
+The qcrit bench held each bitline at VDD/2 through 500 ohm from an ideal source and read 895 fC at ss, 1.6 V and 105 C. The same cell with the macro's own bl_eqwd and bl_bias read about 12 fC, because the equaliser's short lets the selected cells drag the pair and vmid down to about 0.35 V. The bench now runs the specification's hold beside the equalised and the floating holds, each on its own tile with the macro's word-line buffer, search-line drivers and precharge, and the datasheet gives all three with the reason that the controller never reaches the other two.
+
+Operating point of the DICE after gmin stepping
+-----------------------------------------------
+
+A first version of the three-hold bench gave the cells .nodeset guesses and let the operating point find each hold's levels with the word line high. At ss and 105 C the operating point came out of dynamic gmin stepping with all four storage nodes at 0.74 V in every tile, and every charge upset the cell. The cells now start at their rails by .ic in standby, and the word line rises in the transient through its buffer.
+
+Strikes in four columns at once
+-------------------------------
+
+A faster version struck d, dn, d1 and dn1 in four cells of the same word at the same time, one node a cell. The four strikes couple through the word line, and the node in column 1 upset at 1,040 fC at tt against more than 1,120 fC when struck alone. Each tile now takes one strike at a time.
+
+Word line over equalised bitlines
+---------------------------------
+
+With the word line high and the equaliser on, cell w0b0 of the extracted tile loses its data at tt without any strike. Its four storage nodes settle near 0.62 V within 10 ns of the word line rising, while the other cells of the word keep theirs. No change was made to the cell, because the controller raises a word line only inside wen, with half a cycle on each side, and the model and the logic bench count any word line edge outside wen as a violation.
+
+Supply step under uic in the strike bench
+-----------------------------------------
+
+Once the strike bench held its bitlines with bl_eqwd and bl_bias in place of 5 kohm to an ideal source, vmid read 1.12 V at ss and 1.38 V at ff just before the storage strikes, not half the supply. The bench starts with uic, and every node without an initial condition, the supply among them, starts at zero, so the supply stepped to its level at the first time point and coupled into vmid, which bl_bias takes about 40 ns to restore. The supply now has an initial condition at its level, and the equalisers' inner nodes start at their standby levels.

@@ -31,9 +31,12 @@ module pemtagcam_model (
   real full_droop_mv         = 10.0;
   // Critical charges from the strike and qcrit rows, not from block runs. In
   // standby only 28 fC is shown to leave a node unchanged, so that is taken
-  // as the critical charge there, a lower bound.
+  // as the critical charge there, a lower bound. With the word line high the
+  // figure assumes the qcrit row's hold, bitlines apart at VDD/2 through
+  // 500 ohm. With the equaliser on instead it is about 11 fC at ss and zero
+  // at tt, but the controller raises a word line only inside wen.
   real qcrit_hold_fc         = 28.0;
-  real qcrit_wordline_fc     = 895.0;
+  real qcrit_wordline_fc     = 870.0;
   real driver_energy_pj      = 0.37;
   real match_energy_pj       = 0.25;
   real stack_energy_pj       = 0.02;
