@@ -234,3 +234,13 @@ Supply step under uic in the strike bench
 -----------------------------------------
 
 Once the strike bench held its bitlines with bl_eqwd and bl_bias in place of 5 kohm to an ideal source, vmid read 1.12 V at ss and 1.38 V at ff just before the storage strikes, not half the supply. The bench starts with uic, and every node without an initial condition, the supply among them, starts at zero, so the supply stepped to its level at the first time point and coupled into vmid, which bl_bias takes about 40 ns to restore. The supply now has an initial condition at its level, and the equalisers' inner nodes start at their standby levels.
+
+Held-line prototypes too slow or leaky
+--------------------------------------
+
+Three ways of holding a match line before the latch decides were tried in the margin bench's deck and none was built. A transmission gate per word reads 392 to 892 kohm at 0.8 to 0.9 V at ss, 1.6 V and -40 C, where neither of its devices has gate drive, so it cannot follow a single-bit miss at sense. Stopping the search lines at the drivers' last stage needs the node ahead of each last stage pulled up and the line then discharged, and with pull-ups small enough for the power row that put search to sae about 350 ps over sense_instant at ss. A footer per word left the line sharing its charge with the foot node, and the miss fell a further 560 mV after the footer turned off. The sense timing document gives the figures. The latch floor is left to a second, pfet input pair.
+
+Power run killed for memory in a shared CI run
+----------------------------------------------
+
+A clean-clone CI run made while other simulations of the whole macro ran on the same machine ended SIGNOFF FAIL, because the kernel killed the power run's ngspice for memory and the power row had no value. measure.macro_run counts the whole-macro slots that memory allows on a machine of its own, and it cannot see simulations that it did not start. CI was run again with the machine to itself.

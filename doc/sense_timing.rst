@@ -92,3 +92,148 @@ Delay
 -----
 
 The delay at ss and 1.6 V was 1.43 ns at -40 C and 1.39 ns at 105 C against 3.0 ns, in the development runs above, with vref settled at its tap. With the smaller search-line drivers a development run gave 1.53 ns at -40 C and 1.46 ns at 105 C, so the stretch figure of 1.8 ns is still met.
+
+Held-line sensing (plan)
+------------------------
+
+This section is the plan for the next change of the sense timing. It is not built yet, and the sections above describe the design as it stands.
+
+In the design as it stands the latch decides while a single-bit miss is still falling. Its output crosses half the supply 104 to 171 ps after sae rises, and the miss falls a further 136 to 226 mV meanwhile, so the trim on transistors chooses codes up to 2.8 steps from the centre of the levels at sense. In the planned scheme the evaluation ends before the latch decides. The timing row's trip brings every search line down, so that no compare stack conducts, and sae rises only once the lines are low. Each match line then holds the level that it had when its stacks turned off, and the latch compares a held line with vref.
+
+Isolation rejected
+~~~~~~~~~~~~~~~~~~
+
+An isolation device per word between the match line and its latch was considered first and rejected. A transmission gate of a 1/0.15 nfet and a 2/0.15 pfet, its gates at the rails, was swept in ngspice at ss, 1.6 V and -40 C. It conducts 1.8 to 6.4 kohm at 0.4 to 0.6 V and 3.4 to 7.9 kohm at 1.2 to 1.4 V, but 34 kohm at 0.7 V, 392 kohm at 0.8 V, 892 kohm at 0.9 V and 114 kohm at 1.0 V, because at that supply neither device has gate drive near mid-rail. A single-bit miss crosses that range at sense, so a latch input of about 11 fF would lag the line by hundreds of picoseconds and the held level would depend on the gate's threshold. The same gate at fs, 1.6 V and 105 C stays below 10.5 kohm at every level.
+
+Scheme
+~~~~~~
+
+sl_driver gains an input, evaluate, which is high from the start of a search until the hold. In each of the two chains a 1/0.15 pfet pulls the node ahead of the final inverter high while evaluate is low, and one 1.5/0.15 nfet, shared by the pull-downs of that stage in both chains, cuts them, so the final inverter's nfet discharges the line with no contention. Only one line of a pair is high in a search, so the shared device carries one stage's current. evaluate adds 3.5 um of gate per driver, 56 um in all, and sl and the line's rise are unchanged while evaluate is high.
+
+search_timing drives evaluate from the detector, so that evaluate falls soon after the trip and rises again when the timing row is precharged. sae is timed from a replica line at the far end of the drivers, a quarter-scale copy of a driver's last stage with a quarter of a search line's load, gated by evaluate as the drivers are. sae rises when the replica line falls below 0.1 of the supply, so that the stacks are off at every corner before the latch starts. The timing row keeps its place and its forced columns set when the hold comes.
+
+The hold cannot place a single-bit miss both above the latch's floor of about 0.75 V and low enough for the margin, so the sense latch gains a pfet input pair beside its nfet pair, and the held miss is set at 0.33 to 0.50 of the supply, where half the separation of the levels is 400 to 536 mV at 1.6 V and tap 0 lies at least two steps below it. The kickback of the decision lands on the match line as today.
+
+Timing targets
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Target
+     - Reason
+   * - search to sae, ss, 1.6 V, -40 C and 105 C
+     - at most 950 ps
+     - sense_instant keeps its 1,000 ps
+   * - detector output to evaluate falling
+     - at most 100 ps at ss
+     - evaluate's load cut to 56 um and its wire
+   * - far end of a line below 0.1 of the supply, after evaluate falls
+     - at most 150 ps at ss
+     - stacks off before sae, ff and 105 C included
+   * - evaluate to sae
+     - at least the far end's fall to 0.1 of the supply, at most 60 ps more, at every corner
+     - the latch decides on a held line
+   * - held single-bit miss, share of the supply
+     - 0.33 to 0.50 at every process corner, both temperature ends and both supply ends
+     - within the range of the latch with both input pairs, and half the separation at least 400 mV at 1.6 V
+   * - fall of a held miss from sae to the latch's decision
+     - at most 10 mV at every corner
+     - the decision sees one level
+
+Prototype figures
+~~~~~~~~~~~~~~~~~
+
+A prototype of the scheme ran in the margin bench's deck (the word and replica as compare stacks, 16 drivers, the timing row, the strobe and two latches on schematic transistors, code 10) with eight forced columns, a 3/0.15 pull-up and a 1.5/0.15 series device per chain, and evaluate driven from the detector by an inverter of 20/0.15 over 10/0.15. It held the lines, but its stop path was too slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip to evaluate
+     - Search to sae
+     - Miss at sae
+     - Miss 300 ps and 1 ns after sae
+     - Full match 1 ns after sae
+   * - tt, 1.8 V, 27 C
+     - 187 ps
+     - 750 ps
+     - 0.608 V
+     - 0.585 and 0.584 V
+     - 1.683 V
+   * - ss, 1.6 V, -40 C
+     - 273 ps
+     - 1,129 ps
+     - 0.477 V
+     - 0.464 and 0.464 V
+     - 1.514 V
+   * - ss, 1.6 V, 105 C
+     - 271 ps
+     - 1,093 ps
+     - 0.710 V
+     - 0.685 and 0.679 V
+     - 1.511 V
+   * - fs, 1.6 V, 105 C
+     - 229 ps
+     - 949 ps
+     - 0.783 V
+     - 0.755 and 0.751 V
+     - 1.517 V
+   * - ff, 1.95 V, 105 C
+     - 151 ps
+     - 602 ps
+     - 0.677 V
+     - 0.638 and 0.631 V
+     - 1.810 V
+
+The miss moves by at most 7.3 mV from 300 ps to 1 ns after sae, so the line is held once the lines are down. The prototype's ff corner and its ss corner at 105 C took the nominal resistor and capacitor models. Search to sae at ss misses its 1,000 ps by 129 ps and the held miss at ss and -40 C lies at 0.29 of the supply, because evaluate carries 144 um of gate and 30 fF of wire from one inverter. At sf the prototype's operating point failed, as the margin bench's does there, and no figure was taken. The full match drops about 95 mV after sae by the latch's kickback, as it does today. The miss still fell 13 to 39 mV in the first 300 ps after sae, while the latch decides, so the prototype's sae came too early at every corner. The design therefore cuts evaluate's load about threefold, which must save at least 180 ps at ss in the prototype before the blocks are drawn, and times sae from a replica line.
+
+Prototype after the review
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The prototype was then run as the review's fixes describe it: one 1.5/0.15 series device per driver, 1/0.15 pull-ups, evaluate from the detector through an inverter of 12/0.15 over 6/0.15, and sae from a full-size replica driver loaded as a search line of the margin deck (15 um of compare gates and 49.5 fF), through an inverter that trips low and a NAND with evaluate. The replica line tracked the far end of the real lines within 6 ps. The times below are from the timing row's fall through half the supply, in the same deck at code 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - evaluate falls
+     - Line through half the supply
+     - Line below 0.1 of the supply
+     - sae
+     - Search to sae
+     - Held miss
+   * - tt, 1.8 V, 27 C
+     - 150 ps
+     - 400 ps
+     - 488 ps
+     - 756 ps
+     - 1,136 ps
+     - 0.484 V
+   * - ss, 1.6 V, -40 C
+     - 223 ps
+     - 579 ps
+     - 675 ps
+     - 1,133 ps
+     - 1,724 ps
+     - 0.340 V
+   * - fs, 1.6 V, 105 C
+     - 182 ps
+     - 486 ps
+     - 609 ps
+     - 902 ps
+     - 1,407 ps
+     - 0.704 V
+
+With a 1/0.15 pull-up the node ahead of each final inverter takes about 200 ps at ss to turn that inverter over, and the line then takes about 100 ps more to fall through half the supply. Even with sae at the moment the far end of the lines falls below 0.1 of the supply, search to sae at ss would be about 1,350 ps, 350 ps over sense_instant, and the pull-ups that would make it faster bring back the load and the power that the review removed. Stopping the search lines therefore cannot meet sense_instant with drivers of today's size, and the plan is not built. A footer device per word between the compare stacks and vss, turned off by evaluate, was tried next in the same deck (a 4/0.15 nfet per word, the stacks' sources on a foot node of their own, and sae three inverters after evaluate). It does not hold the line either. At ss, 1.6 V and -40 C the single-bit miss went on falling from 0.81 V when evaluate fell to 0.46 V at sae and 0.25 V 1 ns later, because the line shares its charge with the foot node, which rose to 0.25 V. Search to sae was 1,127 ps there. A held line in this array therefore needs a hold that neither passes a mid-rail level through a switch at 1.6 V nor leaves a discharge path with capacitance behind it. No such scheme has been found, and the latch floor of review:S1 is left to a second, pfet input pair, which the review also proposed.
+
+Budget lines
+~~~~~~~~~~~~
+
+The margin budget gains three lines for the hold, each word against replica: the residual discharge between sae and the decision (at most 10 mV), the coupling of the falling search lines into a held line through the compare devices' overlap (common to the word and the replica, so only its mismatch counts), and the kickback on a held line, which is today's. The prototype moved a held miss at ss by 0.146 of the supply from -40 C to 105 C, against 0.12 today, so the drift line grows to about 79 mV and is recomputed from prototype runs at 1.8 V and 27 C and at the use conditions of each process corner before design. A held miss at 0.50 leaves half the separation at 400 mV at 1.6 V, against a budget of about 280 mV with the new lines.
+
+Rows that cover it
+~~~~~~~~~~~~~~~~~~
+
+The latch bench gains a row of the project's own at the five corners. It counts the codes at which a held line 60 mV above the tap fails to read 1, or one 60 mV below fails to read 0, from one code below the lowest held single-bit miss at any corner up to code 14, and it must be 0. The line floats on a match line's capacitance from its release before sae, vref comes from the ladder with 17 latches on it, and a decision counts only when the match output has settled within 1.5 ns of sae, inside the delay row's budget. The trim on transistors must then be met at every corner. The margin bench takes each sample's margin, at each use condition, at the code that the trim logic would choose from that sample's own transistor window at 1.8 V and 27 C, found with searches on transistors at each edge and one code beyond, and a row of the project's own counts the samples where that code and the harness's differ by more than one. delay, sense_instant, model_delay and power keep their limits, and power must absorb the hold, about 25 uW at typical by estimate for evaluate's 56 um and wire, plus the replica line and the second input pair, against a margin of 50 uW in the last CI run (0.950 mW against 1.0 mW). The prototype's power is measured before the blocks are drawn. Before any block is drawn, the prototype is run at every process corner at both temperature ends and both supply ends, its operating point reached from a supply ramp, since at sf it failed as the margin bench's does.
