@@ -23,7 +23,7 @@ The ceiling of each bench is its share of the 90-minute bar: its measured slot-m
    * - pattern, whole macro with the logic, 23 searches
      - macro
      - 7
-     - 12.1 to 17.9 min, set-up included
+     - 12.1 to 17.9 min, set-up included, in the CI run before bypass and the longer steps. 11.1 min at ss and 12.9 min at tt in development runs after them.
      - 105, and 38 held by runs waiting for a whole-macro slot
      - 250
    * - power, whole macro at typical
@@ -116,5 +116,38 @@ The ceiling of each bench is its share of the 90-minute bar: its measured slot-m
      -
      - 349, and 38 held
      - 609
+
+The pattern bench now runs with bypass and with steps of up to 10 ns between the edges of the host's clock, each edge a time point (see "Time reversal in the Icarus shim" in Design failures). Each development run below ran the deck that the sign-off writes for the corner directly in ngspice, with the match lines, the strobe and vref saved as well, the deck before and after the change side by side, so that both saw the same load on the machine. The figures are user and system time from /usr/bin/time and ngspice's own counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pattern run, development
+     - Wall-clock
+     - CPU
+     - Accepted and rejected time points
+     - Newton iterations
+   * - tt, 1.8 V, before, beside other workers' CI run
+     - 15.7 min
+     - 14.6 min
+     - 3,236 and 695
+     - 19,224
+   * - tt, 1.8 V, after, beside it
+     - 12.9 min
+     - 11.9 min
+     - 2,978 and 689
+     - 18,225
+   * - ss, 1.6 V, before, on an idle machine
+     - 13.1 min
+     - 13.0 min
+     - 3,068 and 666
+     - 19,222
+   * - ss, 1.6 V, after, beside it
+     - 11.1 min
+     - 11.1 min
+     - 3,116 and 745
+     - 19,468
+
+A run takes 15 to 18% less CPU and wall-clock time, short of the third that was sought. Most of the gain is bypass, which cut the load time a Newton iteration from 33 to 26 ms at tt. The longer steps saved 8% of the time points at tt and none at ss, because each write and search edge still starts its steps again at tens of picoseconds. The write phase holds about 43% of the time points, four edges a write with about 17 points each, so a faster write clock would save only the few points between the settled edges. Setting up the deck took 35 s of CPU at ss on the idle machine and 86 s at tt beside the other runs. A Newton iteration is slow because every transistor carries its own 48 model bins, so sharing one set of cards among the transistors of one size would cut both the set-up and the load time, but the sign-off supplies the kit's models as they are and that was not tried. In the same runs every search gave the same 17 decisions and the same result from the controller as before at both corners, and the runs of ``signoff sim signoff/pemtagcam.toml pattern`` after the change gave 0 errors in 414 results at tt and ss, each at its own supply and at 1.5 V. The match-line levels at the strobe moved by up to 41 mV at tt and 93 mV at ss, and the strobe by up to 101 ps at tt and 143 ps at ss against search. The longer steps alone moved them by 61 mV and 102 ps at tt, and the same run spreads the strobe over 130 ps from search to search at ss, so these shifts are the step sensitivity of the run. The least distance of any match line from vref at the strobe was 342 mV before and 341 mV after at tt, and 380 and 422 mV at ss. The latches' state before the first strobe, which the logic ignores, came out differently. The ff, sf and fs corners were not run after the change.
 
 The times of each run are read from its folder in build/signoff, from the time that signoff dispatched it to the last file that it wrote, so a run that waited for a whole-macro slot counts its wait as held. The blocks' configuration ended at 34 minutes and the tile's at 4, both well before the macro's, which ended at 51. The three pattern runs of the second wave waited 12 to 14 minutes each for a slot while margin samples took the cores. The model bench took a third less time than in the run before, once its decks were read with the sign-off's start-up file (see "Model bench read without the sign-off's start-up file" in Design failures).

@@ -209,3 +209,8 @@ Model bench read without the sign-off's start-up file
 -----------------------------------------------------
 
 The model bench wrote a .spiceinit of its own into each run folder to set one thread. ngspice reads a .spiceinit in the working folder in place of the one that SPICE_USERINIT_DIR names, so the block runs and the transistor delay deck of the model bench were read without the sign-off's settings, ngbehavior=hsa among them, while the delay bench was read with them. The same circuit at ss and -40 C gave 1.52261 ns in the model bench and 1.52414 ns in the delay bench of the CI run, and subcircuit expansion took about seven times as long. The bench now writes no start-up file, and in the next CI run it gave 1.52414 ns at ss, equal to the delay bench, in 5.7 to 6.9 minutes a corner against 8.7 to 9.8. The decks still set one thread in their control blocks.
+
+Time reversal in the Icarus shim
+--------------------------------
+
+The pattern and trim benches ran with a largest step of 1 ns, which set about a quarter of the pattern run's time points while the array sat idle between edges. With a largest step of 5 or 20 ns the trim bench at tt printed "time reversal" errors from the Icarus shim of d_cosim at clock edges. A long step that spanned an edge ran Icarus past the edge, and a step rejected after that took ngspice back before it. The pattern bench now places a time point on every edge of the host's clock with a repeating PWL source on a node of its own, so that no step spans an edge, and it allows steps of up to 10 ns between them. With bypass on as well, the bench ran with 8% fewer time points at tt and none fewer at ss, a fifth less load time a Newton iteration, and no such error at tt, ss or 1.5 V. The trim bench with the same edge points at tt took 10,389 accepted and 2,928 rejected points against 13,807, and no less CPU, because its stricter truncation error rejects the longer steps, so it keeps its 1 ns limit.
