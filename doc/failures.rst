@@ -244,3 +244,8 @@ Power run killed for memory in a shared CI run
 ----------------------------------------------
 
 A clean-clone CI run made while other simulations of the whole macro ran on the same machine ended SIGNOFF FAIL, because the kernel killed the power run's ngspice for memory and the power row had no value. measure.macro_run counts the whole-macro slots that memory allows on a machine of its own, and it cannot see simulations that it did not start. CI was run again with the machine to itself.
+
+Time reversal in the Icarus shim
+--------------------------------
+
+The pattern and trim benches ran with a largest step of 1 ns, which set about a quarter of the pattern run's time points while the array sat idle between edges. With a largest step of 5 or 20 ns the trim bench at tt printed "time reversal" errors from the Icarus shim of d_cosim at clock edges. A long step that spanned an edge ran Icarus past the edge, and a step rejected after that took ngspice back before it. The pattern bench now places a time point on every edge of the host's clock with a repeating PWL source on a node of its own, so that no step spans an edge, and it allows steps of up to 10 ns between them. With bypass on as well, the bench ran with 8% fewer time points at tt and none fewer at ss, a fifth less load time a Newton iteration, and no such error at tt, ss or 1.5 V. The trim bench with the same edge points at tt took 10,389 accepted and 2,928 rejected points against 13,807, and no less CPU, because its stricter truncation error rejects the longer steps, so it keeps its 1 ns limit.
