@@ -6,18 +6,12 @@ pattern: write 16 words and the replica, then search hits, misses and single-bit
 .include $ROOT/spice/pemtagcam.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* SPARSE refactors the matrix at nearly every step of this circuit, KLU does not. Bypass skips the devices whose
-* terminals have not moved, most of the idle array, and cuts the load time of a Newton iteration by a fifth.
-.options klu bypass=1
+* SPARSE refactors the matrix at nearly every step of this circuit, KLU does not
+.options klu
 
 * supply ramp, with every node starting from 0 V
 vsupply vdd 0 pwl(0 0 20n {vdd})
 vground vss 0 0
-
-* Time points on every edge of the host's clock, every 10 ns. A step longer than 1 ns could otherwise span an edge
-* that Icarus has already passed, and a rejected step then takes ngspice back before it, which the Icarus shim
-* reports as a time reversal. The node is loaded by nothing else.
-vclock_edges clock_edges 0 pwl(0 0 10n 1 20n 0) r=0
 
 * macro
 xmacro vdd vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wen wdata0
@@ -155,8 +149,7 @@ save match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 m
 save match16 result_index3 result_index2 result_index1 result_index0 result_hit result_valid
 * ngspice drops trtol to 1 for any XSPICE device; the digital bridges need no such step, so the analog default of 7 is restored
 set xtrtol=7
-* steps of up to 10 ns between edges, where the array is idle
-tran 1n 1.28u 0 10n uic
+tran 1n 1.28u uic
 
 * inner levels of word 0 (bits 0 and 1 hold 0 and 1), vref and a match line during the searches. The
 * names are those of the extracted tile, which names its inner nodes xw0b0_d and so on.

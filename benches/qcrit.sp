@@ -7,8 +7,9 @@ qcrit, critical charge with the word line high and the bitlines held three ways
 .include $ROOT/build/xschem/ml_precharge.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* a third of the time of the default solver on three tiles
-.options klu
+* KLU takes a third of the time of the default solver on three tiles, and bypass, which skips the devices whose
+* terminals have not moved, about half of what is left
+.options klu bypass=1
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -299,26 +300,44 @@ let half_separation[2] = separation_floating/2
 let half_separation_copy[2] = separation_copy_floating/2
 set holdplot = $curplot
 
-* A hold that upsets a cell by itself has no critical charge above zero and is not searched.
-* Elsewhere the charge doubles from 40 fC until the node upsets, then eight bisection steps, one node at a
-* time in each tile. An upset is a cell whose separation at 4 ns is under half its value before the strike.
+* A hold that upsets a cell by itself has no critical charge above zero and is not searched. Elsewhere the
+* first node is searched from its hold's start charge, doubling or halving until the cell upsets at one charge
+* and keeps its data at half of it, then halving the ratio of the two until it is under the tolerance. Only the
+* lowest node counts, so each later node is struck once at the largest charge that the lowest node so far
+* survived, and searched downward from there only if that upsets it, first by the tolerance and then by halves.
+
+* An upset is a cell whose separation at 8 ns is under half its value before the strike. At ss and -40 C a
+* cell struck on d with 9 to 400 fC sits near 0.8 V for over 1.5 ns and recovers by 3.5 ns after the strike,
+* so the run goes on for 5.5 ns after it.
 setplot const
 let kept = {$holdplot}.kept
 let half_separation = {$holdplot}.half_separation
 let half_separation_copy = {$holdplot}.half_separation_copy
+compose start_fc values 640 10 640
+compose order values 1 3 0 2
+let ratio_tolerance = 1.1
+let floor_fc = 1
 let worst = kept*1e6
+let worst_low = vector(3)*0
 let worst_node = vector(3)*0 - 1
 let probe = vector(12)*0
-let node = 0
+let transients = 0
+let pass = 0
 repeat 4
+  let node = order[pass]
   let low_fc = vector(3)*0
   let high_fc = vector(3)*0
-  let charge = vector(3)*0 + 40
-  let steps = 8*not(kept)
+  if pass = 0
+    let charge = start_fc
+    let done = not(kept)
+  else
+    let charge = worst_low
+    let done = not(kept) | (worst_low = 0)
+  end
   let first = 1
-  let active = vecmin(steps) lt 8
+  let active = vecmin(done) lt 1
   while active
-    let gain = charge*gain_per_fc*(steps lt 8)
+    let gain = charge*gain_per_fc*not(done)
     let gain_d_held = gain[0]*(node = 0)
     let gain_dn_held = gain[0]*(node = 1)
     let gain_d1_held = gain[0]*(node = 2)
@@ -343,7 +362,8 @@ repeat 4
     alter @gdn_floating[gain] = $&gain_dn_floating
     alter @gd1_floating[gain] = $&gain_d1_floating
     alter @gdn1_floating[gain] = $&gain_dn1_floating
-    tran 5p 4n 0 20p
+    * steps of 10 to 40 ps agree, while 80 ps kept the floating hold's cell through 1,810 fC at tt
+    tran 5p 8n 0 40p
     let last = length(time) - 1
     let crossed = vector(3)*0
     let swing = vector(3)*0
@@ -366,44 +386,57 @@ repeat 4
       let first = 0
     end
     destroy $runplot
+    let transients = transients + 1
     let hold = 0
     repeat 3
-      if steps[hold] lt 8
+      if done[hold] = 0
+        if upset[hold]
+          let high_fc[hold] = charge[hold]
+        else
+          let low_fc[hold] = charge[hold]
+        end
         if high_fc[hold] = 0
-          if upset[hold]
-            let high_fc[hold] = charge[hold]
-            let charge[hold] = (low_fc[hold] + high_fc[hold])/2
-          else
-            let low_fc[hold] = charge[hold]
-            let charge[hold] = 2*charge[hold]
-            if charge[hold] gt ceiling_fc
-              let high_fc[hold] = ceiling_fc
-              let steps[hold] = 8
-            end
+          let charge[hold] = 2*charge[hold]
+          if (pass gt 0) | (charge[hold] gt ceiling_fc)
+            let done[hold] = 1
           end
         else
-          if upset[hold]
-            let high_fc[hold] = charge[hold]
+          if low_fc[hold] = 0
+            if (pass gt 0) & (charge[hold] = worst_low[hold])
+              let charge[hold] = charge[hold]/ratio_tolerance
+            else
+              let charge[hold] = charge[hold]/2
+            end
+            if charge[hold] lt floor_fc
+              let done[hold] = 1
+            end
           else
-            let low_fc[hold] = charge[hold]
+            let charge[hold] = sqrt(low_fc[hold]*high_fc[hold])
+            if high_fc[hold] le 1.001*ratio_tolerance*low_fc[hold]
+              let done[hold] = 1
+            end
           end
-          let charge[hold] = (low_fc[hold] + high_fc[hold])/2
-          let steps[hold] = steps[hold] + 1
         end
       end
       let hold = hold + 1
     end
-    let active = vecmin(steps) lt 8
+    let active = vecmin(done) lt 1
   end
   let hold = 0
   repeat 3
-    if kept[hold] & (high_fc[hold] lt worst[hold])
+    if kept[hold] & (high_fc[hold] gt 0) & (high_fc[hold] lt worst[hold])
       let worst[hold] = high_fc[hold]
+      let worst_low[hold] = low_fc[hold]
+      let worst_node[hold] = node
+    end
+    if kept[hold] & (pass = 0) & (high_fc[hold] = 0)
+      let worst[hold] = ceiling_fc
+      let worst_low[hold] = ceiling_fc
       let worst_node[hold] = node
     end
     let hold = hold + 1
   end
-  let node = node + 1
+  let pass = pass + 1
 end
 setplot $holdplot
 
@@ -424,6 +457,7 @@ let probe_swing_dn1_v = probe[3]
 let probe_equalised_v = vecmin(probe[4,7])
 let probe_floating_v = vecmin(probe[8,11])
 echo "qcrit_fc = $&qcrit_fc"
+echo "transients = $&transients"
 echo "qcrit_node = $&qcrit_node"
 echo "upset_found = $&upset_found"
 echo "kept_held = $&kept_held"

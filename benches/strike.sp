@@ -302,7 +302,7 @@ gcompare_late3 0 ml3 shape_late 0 112u
 .ic v(xr3.d)=0 v(xr3.dn)={vdd} v(xr3.d1)=0 v(xr3.dn1)={vdd}
 
 .control
-save vdd search sae vref ml0 ml1 ml2 ml3 match0 match1 match2 match3 vmid bl4 bln4
+save vdd search sae vref ml0 ml1 ml2 ml3 match0 match1 match2 match3 vmid bl4 bln4 xlatch0.outl xlatch0.outr
 save xt0.xw2b0.cd xt0.xw3b1.cdn xt3.xw0b3.cd1 xt0.xw2b0.cdn xt3.xw1b2.cdn1 xt0.xw3b1.cd xt3.xw0b3.cdn1 xt3.xw1b2.cd1
 save xt1.xw0b0.d xt1.xw0b0.dn xt1.xw0b0.d1 xt1.xw0b0.dn1
 save xt1.xw0b1.d xt1.xw0b1.dn xt1.xw0b1.d1 xt1.xw0b1.dn1
@@ -389,12 +389,22 @@ repeat 4
   let cycle = cycle + 1
 end
 
-* word 0 at sae with a strike on its match line (second search) and on an inner node (third search)
-meas tran ml_sense_struck find v(ml0) when v(sae)=half rise=2
-meas tran ml_sense_inner find v(ml0) when v(sae)=half rise=3
-meas tran vref_sense find v(vref) when v(sae)=half rise=2
-let ml_bump_mv = (ml_sense_struck - ml_sense_inner)*1000
+* Word 0 at sae in the first search, with no strike, and in the second, with its match line struck. sae
+* pulses once at the start under uic, so each edge is counted from its own search.
+meas tran ml_sense_clean find v(ml0) when v(sae)=half rise=1 td=10n
+meas tran ml_sense_struck find v(ml0) when v(sae)=half rise=1 td=30n
+meas tran vref_sense find v(vref) when v(sae)=half rise=1 td=30n
+let ml_bump_mv = (ml_sense_struck - ml_sense_clean)*1000
 let struck_below_vref_mv = (vref_sense - ml_sense_struck)*1000
+
+* the same word where its latch has decided, its two outputs half the supply apart
+let latch_split = abs(v(xlatch0.outl) - v(xlatch0.outr))
+meas tran decided when latch_split=half rise=1 td=30n
+meas tran ml_decided find v(ml0) at=decided
+meas tran vref_decided find v(vref) at=decided
+let struck_below_vref_decided_mv = (vref_decided - ml_decided)*1000
+meas tran sae_struck when v(sae)=half rise=1 td=30n
+let decide_after_sae_ps = (decided - sae_struck)*1e12
 let sae_delay_ns = delay*1e9
 
 * probes, the smallest swing of a struck storage node around its strike, and the
@@ -432,6 +442,8 @@ echo "false_matches = $&false_matches"
 echo "baseline_errors = $&baseline_errors"
 echo "ml_bump_mv = $&ml_bump_mv"
 echo "struck_below_vref_mv = $&struck_below_vref_mv"
+echo "struck_below_vref_decided_mv = $&struck_below_vref_decided_mv"
+echo "decide_after_sae_ps = $&decide_after_sae_ps"
 echo "sae_delay_ns = $&sae_delay_ns"
 echo "probe_storage_v = $&probe_storage_v"
 echo "probe_compare_v = $&probe_compare_v"

@@ -23,7 +23,7 @@ The ceiling of each bench is its share of the 240 CPU-minutes: its measured slot
    * - pattern, whole macro with the logic, 23 searches
      - macro
      - 7
-     - 12.1 to 17.9 min, set-up included, in the CI run before bypass and the longer steps. 11.1 min at ss and 12.9 min at tt in development runs after them.
+     - 12.1 to 17.9 min, set-up included, in the CI run. 14.7 min of CPU at sf in a development run beside other workers' runs.
      - 105, and 38 held by runs waiting for a whole-macro slot
      - 73
    * - power, whole macro at typical
@@ -59,8 +59,8 @@ The ceiling of each bench is its share of the 240 CPU-minutes: its measured slot
    * - qcrit, three holds side by side, search to an upset
      - macro
      - 1
-     - 14.7 min in a development run at ss on a loaded machine, 1.4 min before the three holds
-     - 14.7
+     - 1.9 min in a development run at ss, 14.7 min with the eight-step search, 1.4 min before the three holds
+     - 1.9
      - 1.0
    * - cellyield, one sample
      - macro
@@ -107,19 +107,19 @@ The ceiling of each bench is its share of the 240 CPU-minutes: its measured slot
    * - qcrit of the drawn tile, one corner, beside its DRC, LVS and planted fault
      - tile
      - 3
-     - 15.1 min in a development run at tt on a loaded machine, 1.5 to 3.1 min before the three holds
-     - 45
+     - 4.6 min of CPU for its three corners and the extraction in one development run, 15.1 min at tt alone with the eight-step search, 1.5 to 3.1 min before the three holds
+     - 4.6
      - 5.1
    * - total of the macro
      -
      -
      -
-     - 349 in the CI run and 38 held, 362 with the development figure of qcrit
+     - 349 in the CI run and 38 held, 353 with the development figures of strike and qcrit
      - 244
 
-The qcrit bench now runs three tiles with their own periphery, one for each way of holding the bitlines, about 47 transients of 4 ns each, and its figures above are development runs made while the machine carried a load average of about 15 on its 8 cores, while the earlier bench took 1.1 minutes at tt and 1.2 at ss earlier in the same session, at a lower load. Both qcrit rows are over their ceilings by these figures. The held hold alone sets the count of transients, and eight bisection steps on a ceiling of 2,560 fC cost 14 of them a node. The slot-minutes of the tile's row count its three corners at the tt figure. The clean-clone CI run has not been repeated with this bench.
+The qcrit bench runs three tiles with their own periphery, one for each way of holding the bitlines. With a search that bisected every node in eight steps it took 47 transients of 4 ns and 14.7 minutes at ss on a loaded machine. It now searches the first node to within 10%, strikes each later node once unless that upsets it, and runs with bypass and a largest step of 40 ps, and at ss and 105 C it took nine transients of 8 ns and 1.9 minutes of CPU (111 s user and 1.5 s system, from /usr/bin/time around ``signoff sim signoff/pemtagcam.toml qcrit --corner ss``). It stays above its ceiling of 1.0. The tile's configuration ran its three corners in 279 s of CPU, extraction included, and ``signoff sim`` ran two of them at once. The strike bench at fs took 1.6 minutes of CPU (94 s user and 5 s system). The clean-clone CI run has not been repeated with these benches.
 
-The pattern bench now runs with bypass and with steps of up to 10 ns between the edges of the host's clock, each edge a time point (see "Time reversal in the Icarus shim" in Design failures). Each development run below ran the deck that the sign-off writes for the corner directly in ngspice, with the match lines, the strobe and vref saved as well, the deck before and after the change side by side, so that both saw the same load on the machine. The figures are user and system time from /usr/bin/time and ngspice's own counts.
+The pattern bench was run for a time with bypass and with steps of up to 10 ns between the edges of the host's clock, each edge a time point (see "Time reversal in the Icarus shim" in Design failures). Each development run below ran the deck that the sign-off writes for the corner directly in ngspice, with the match lines, the strobe and vref saved as well, the deck before and after the change side by side, so that both saw the same load on the machine. The figures are user and system time from /usr/bin/time and ngspice's own counts.
 
 .. list-table::
    :header-rows: 1
@@ -151,5 +151,57 @@ The pattern bench now runs with bypass and with steps of up to 10 ns between the
      - 19,468
 
 A run takes 15 to 18% less CPU and wall-clock time, short of the third that was sought. Most of the gain is bypass, which cut the load time a Newton iteration from 33 to 26 ms at tt. The longer steps saved 8% of the time points at tt and none at ss, because each write and search edge still starts its steps again at tens of picoseconds. The write phase holds about 43% of the time points, four edges a write with about 17 points each, so a faster write clock would save only the few points between the settled edges. Setting up the deck took 35 s of CPU at ss on the idle machine and 86 s at tt beside the other runs. A Newton iteration is slow because every transistor carries its own 48 model bins, so sharing one set of cards among the transistors of one size would cut both the set-up and the load time, but the sign-off supplies the kit's models as they are and that was not tried. In the same runs every search gave the same 17 decisions and the same result from the controller as before at both corners, and the runs of ``signoff sim signoff/pemtagcam.toml pattern`` after the change gave 0 errors in 414 results at tt and ss, each at its own supply and at 1.5 V. The match-line levels at the strobe moved by up to 41 mV at tt and 93 mV at ss, and the strobe by up to 101 ps at tt and 143 ps at ss against search. The longer steps alone moved them by 61 mV and 102 ps at tt, and the same run spreads the strobe over 130 ps from search to search at ss, so these shifts are the step sensitivity of the run. The least distance of any match line from vref at the strobe was 342 mV before and 341 mV after at tt, and 380 and 422 mV at ss. The latches' state before the first strobe, which the logic ignores, came out differently. The ff, sf and fs corners were not run after the change.
+
+Runs at the other corners then showed that bypass turned a latch's decision at sf, and that without bypass the longer steps turned two at ff (see "Bypass and longer steps turned latch decisions in the pattern bench" in Design failures). The runs below are development runs of ``signoff sim signoff/pemtagcam.toml pattern`` at the corner given, except the three at sf, which ran the deck that the sign-off writes for sf directly in ngspice with the match line, latch and strobe of word 5 saved as well. The CPU times come from /usr/bin/time, or from the ngspice process's own counters read every 5 s where the sign-off started it. All ran beside other workers' simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pattern run, development
+     - Settings
+     - Errors in 414 results
+     - CPU
+   * - ff, 1.95 V, 105 C
+     - bypass, edge points, steps up to 10 ns
+     - 0
+     - 10.8 min of wall-clock, CPU not read
+   * - ff, 1.5 V, 105 C
+     - bypass, edge points, steps up to 10 ns
+     - 0
+     - 10.4 min of wall-clock, CPU not read
+   * - fs, 1.6 V, 105 C
+     - bypass, edge points, steps up to 10 ns
+     - 0
+     - 11.3 min
+   * - sf, 1.6 V, -40 C
+     - bypass, edge points, steps up to 10 ns
+     - 2, the full match of word 5 and the controller's hit in one search
+     - 12.5 min, and 12.6 min in the direct run
+   * - sf, 1.5 V, -40 C
+     - bypass, edge points, steps up to 10 ns
+     - 10, five full matches and the controller's hits
+     - 11.7 min
+   * - sf, 1.6 V, -40 C
+     - the earlier settings, steps up to 1 ns
+     - 0
+     - 14.7 min
+   * - sf, 1.6 V, -40 C
+     - edge points and steps up to 10 ns, no bypass
+     - 0
+     - 15.9 min
+   * - fs, 1.6 V, 105 C
+     - edge points and steps up to 10 ns, no bypass
+     - 0
+     - 13.5 min
+   * - ff, 1.5 V, 105 C
+     - edge points and steps up to 10 ns, no bypass
+     - 0
+     - 12.8 min
+   * - ff, 1.95 V, 105 C
+     - edge points and steps up to 10 ns, no bypass
+     - 4, the full matches of words 0 and 1 and the controller's hits in the first two searches
+     - 12.1 min up to the last reading, 5 s before the end
+
+Without bypass a run at sf took 8% more CPU than with the earlier settings in the same session, and the run at ff and 1.95 V failed, so the pattern bench is back on its earlier settings (KLU, steps of at most 1 ns, no edge points) and its CPU time is that of the CI run. A run of those settings at ff and 1.95 V was started at the end of this work and its result is not recorded here. The fs run at 1.5 V with bypass was stopped unfinished, to keep two whole-macro runs at a time.
 
 The times of each run are read from its folder in build/signoff, from the time that signoff dispatched it to the last file that it wrote, so a run that waited for a whole-macro slot counts its wait as held. The blocks' configuration ended at 34 minutes and the tile's at 4, both well before the macro's, which ended at 51. The three pattern runs of the second wave waited 12 to 14 minutes each for a slot while margin samples took the cores. The model bench took a third less time than in the run before, once its decks were read with the sign-off's start-up file (see "Model bench read without the sign-off's start-up file" in Design failures).

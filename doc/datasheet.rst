@@ -319,7 +319,7 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
      - extracted tiles, bitlines held by bl_eqwd and bl_bias, development runs
    * - qcrit
      - at least 5.6 fC
-     - 870 fC, bitlines held apart at VDD/2 through 500 ohm
+     - 905 fC, bitlines held apart at VDD/2 through 500 ohm
      - ss, 1.6 V, 105 C
      - extracted tile, development run ``signoff sim signoff/pemtagcam.toml qcrit --corner ss``
    * - power
@@ -358,12 +358,30 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
      - each corner
      - trim logic through d_cosim on the replica row, CI run
 
-The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. Power by block at tt is 0.343 mW for the array and match lines, 0.425 mW for the search-line drivers and lines, 0.131 mW for the strobe and latches and 0.051 mW for the ladder and bitline bias. The pattern bench prints inner levels during the searches. In the CI run at tt the four DICE nodes of word 0 sit within 0.2 mV of the rails with the written data, vref stays between 1.307 and 1.329 V against a tap of 1.326 V at code 10, and match line 0 swings from 1.82 V to -0.08 V, the undershoot coming from the falling search lines. The stretch row at 1.5 V runs at ss and ff in CI. A development run at sf and 1.5 V read one full match as a miss (2 errors in 414 results), and a rerun of the same deck with more saved nodes read it correctly, so that case is a listed miss whose cause is not found. The strike bench holds the mid-scale code 8. Its bitlines are held by the macro's own bl_eqwd (wen low) and bl_bias, as in standby, and sit within 8 mV of half the supply before the storage strikes at every corner. In the development runs of this bench (``signoff sim signoff/pemtagcam.toml strike --corner CORNER`` at all five corners) the word struck on its match line at fs sits 18 mV above vref at sense, where the CI run of the earlier bench, which held each bitline through 5 kohm to an ideal source and started its supply with a step, read 15 mV below. The latch still reads that word as a miss, because the line keeps falling while the latch decides, so no false match results, but the margin there is negative and a part trimmed to its own code has more room.
+The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. Power by block at tt is 0.343 mW for the array and match lines, 0.425 mW for the search-line drivers and lines, 0.131 mW for the strobe and latches and 0.051 mW for the ladder and bitline bias. The pattern bench prints inner levels during the searches. In the CI run at tt the four DICE nodes of word 0 sit within 0.2 mV of the rails with the written data, vref stays between 1.307 and 1.329 V against a tap of 1.326 V at code 10, and match line 0 swings from 1.82 V to -0.08 V, the undershoot coming from the falling search lines. The stretch row at 1.5 V runs at ss and ff in CI. A development run at sf and 1.5 V read one full match as a miss (2 errors in 414 results), and a rerun of the same deck with more saved nodes read it correctly, so that case is a listed miss whose cause is not found. The strike bench holds the mid-scale code 8. Its bitlines are held by the macro's own bl_eqwd (wen low) and bl_bias, as in standby, and sit within 8 mV of half the supply before the storage strikes at every corner. The bench prints, for word 0 in the search whose match line is struck, the bump of the strike against the same word in the unstruck first search (ml_bump_mv), its level below vref at the sae edge (struck_below_vref_mv) and at the instant where its latch's outputs are half the supply apart (struck_below_vref_decided_mv), and that instant after sae (decide_after_sae_ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strike on match line 0 at fs, 1.6 V, 105 C, code 8
+     - Figure
+   * - bump of 2.8 fC against the unstruck search
+     - 48.8 mV
+   * - struck word below vref at the sae edge
+     - -60.5 mV
+   * - struck word below vref where the latch decides
+     - 215.6 mV
+   * - latch decision after sae
+     - 170 ps
+
+These come from a development run of ``signoff sim signoff/pemtagcam.toml strike --corner fs``, on the extracted tiles. At fs and code 8 every single-bit miss of the bench sits 15 to 25 mV above vref at the sae edge even with no strike, so the strike's margin at that edge is negative. The latch decides on the level that the line reaches while it regenerates, as the design review's finding H1 describes, and by then the struck word is well below vref, so no false match results. A strike that peaks at the decision instant would move the line by the same 49 mV against 216 mV. In development runs at ss the struck word sits 231 mV below vref at the edge and 396 mV below it where the latch decides, 154 ps after sae, at tt 141 and 285 mV, 91 ps after sae, and at sf 263 and 441 mV, 107 ps after sae. The ff corner was not rerun after this change to the bench's measures, and the earlier values of these figures at every corner were read from the wrong search (see "Strike bench counted a start-up pulse of sae" in Design failures).
 
 Critical charge with the word line high
 ---------------------------------------
 
-The specification states the critical charge with the word line high and the bitlines at VDD/2. The bitlines can be held there in more than one way, and the critical charge depends strongly on the way, so the qcrit bench strikes one cell of the extracted tile in three holds side by side. Each hold has its own tile, and each tile has its own word-line buffers (sky130_fd_sc_hd__buf_2, as the logic drives the macro), its own sl_driver instances with search low and its own ml_precharge instances with pre_n low through a buffer. The run starts in standby with every cell at its rails, and word 0 of each tile rises at 0.1 ns. Each storage node of cell w0b0 is then struck in turn, in the polarity that pushes it away from its value, and the charge doubles from 40 fC until the cell upsets and is then bisected in eight steps. A strike counts as an upset when the cell's separation (d against dn, or d1 against dn1) at 4 ns is below half its value before the strike. A first run of 20 ns with no strike checks that every cell of word 0 keeps its data in the hold, and a hold that loses a cell on its own has a critical charge of zero and is not searched.
+The specification states the critical charge with the word line high and the bitlines at VDD/2. The bitlines can be held there in more than one way, and the critical charge depends strongly on the way, so the qcrit bench strikes one cell of the extracted tile in three holds side by side. Each hold has its own tile, and each tile has its own word-line buffers (sky130_fd_sc_hd__buf_2, as the logic drives the macro), its own sl_driver instances with search low and its own ml_precharge instances with pre_n low through a buffer. The run starts in standby with every cell at its rails, and word 0 of each tile rises at 0.1 ns. Each storage node of cell w0b0 is then struck in turn, in the polarity that pushes it away from its value, one transient of 4 ns for each charge tried. A strike counts as an upset when the cell's separation (d against dn, or d1 against dn1) at 4 ns is below half its value before the strike. A first run of 20 ns with no strike checks that every cell of word 0 keeps its data in the hold, and a hold that loses a cell on its own has a critical charge of zero and is not searched.
+
+The search on the first node (dn) starts at 640 fC in the held and floating holds and at 10 fC in the equalised hold. The charge doubles or halves until the cell upsets at one charge and keeps its data at half of it, and the geometric mean of the two is then tried until they lie within 10% of each other. The figure is the lowest charge that upset the cell, so it lies up to 10% above the threshold. Only the lowest node counts, so each later node (dn1, d and d1 in that order) is struck once at the largest charge that the lowest node so far survived. Only a node that upsets there is searched further, first 10% lower and then by halves. The node that a figure names is the one whose search set it, and another node's threshold can lie within the same 10%. The three holds share each transient, so a run takes as many transients as its slowest hold, nine at ss and 105 C.
 
 .. list-table::
    :header-rows: 1
@@ -372,26 +390,36 @@ The specification states the critical charge with the word line high and the bit
      - Bitlines
      - Figure
      - ss, 1.6 V, 105 C
+     - ss, 1.6 V, -40 C
+     - ff, 1.95 V, 105 C
      - tt, 1.8 V, 27 C
    * - held
      - apart at VDD/2 through 500 ohm each from a stiff source, the condition that the specification states, struck at 2.5 ns
      - qcrit_fc, the qcrit and tile_qcrit rows
-     - 870 fC, bl 0.801 V and bln 0.744 V at the strike
-     - 1,130 fC, bl 0.903 V and bln 0.795 V
+     - 905 fC, bl 0.801 V and bln 0.744 V at the strike
+     - 1,280 fC, bl 0.800 V and bln 0.721 V
+     - 987 fC, bl 0.986 V and bln 0.854 V
+     - 1,174 fC, bl 0.903 V and bln 0.795 V
    * - equalised
      - by the macro's own bl_eqwd (wen low) and bl_bias, as if a word line overlapped the equaliser, struck at 2.5 ns
      - qcrit_equalised_fc
-     - 10.8 fC, bl 0.376 V, bln 0.300 V and vmid 0.337 V, the cell's high node at 1.110 V
-     - 0 fC, the hold alone upsets cell w0b0 within 10 ns, with bl near 0.46 V and bln near 0.38 V
+     - 10.9 fC, bl 0.376 V, bln 0.300 V and vmid 0.337 V, the cell's high node at 1.110 V
+     - 0 fC, the hold alone upsets cell w0b0 within 20 ns
+     - 18.3 fC, bl 0.517 V, bln 0.422 V and vmid 0.468 V
+     - 0 fC, the hold alone upsets cell w0b0 within 20 ns
    * - floating
      - released at VDD/2 at time zero on the column's own capacitance, struck at 0.6 ns, about 0.4 ns after the word line has risen
      - qcrit_floating_fc
-     - 925 fC, bl 0.809 V and bln 0.636 V at the strike
-     - 1,755 fC, bl 0.911 V and bln 0.262 V
+     - 987 fC, bl 0.809 V and bln 0.636 V at the strike
+     - 1,174 fC, bl 0.807 V and bln 0.700 V
+     - no upset up to the search's ceiling of 2,560 fC
+     - 1,810 fC, bl 0.911 V and bln 0.262 V
 
-All figures come from the extracted tile with schematic periphery. The ss column is a development run of ``signoff sim signoff/pemtagcam.toml qcrit --corner ss``, which runs at 105 C as the row states, and the tt column a development run of ``signoff sim signoff/rhcam_tile.toml qcrit --corner tt``. The tile's configuration was not run with this bench at its ss (-40 C) and ff corners. The worst node was dn in every search but that of the equalised hold at ss, where it was dn1.
+All figures come from the extracted tile with schematic periphery. The ss column at 105 C is a development run of ``signoff sim signoff/pemtagcam.toml qcrit --corner ss``, which runs at 105 C as the row states, and the other three columns are one development run of ``signoff sim signoff/rhcam_tile.toml qcrit --corner ss,ff,tt`` at the tile configuration's own corners. The worst node was dn in every search but that of the equalised hold at ss and 105 C, where it was dn1. The bench prints the swing of each struck node at the first charge of its search (probe_swing_d_v and the rest), and at 640 to 1,280 fC, near the held and floating figures, a low node struck upward swings by 14 to 22 V in the simulation and a high node struck downward by 5 to 6 V, far past the level at which their junctions would hold them in silicon. Those figures therefore show that the cell holds far beyond the limit, and not where a real part would upset. The equalised figures lie in the range where the node stays within about a volt of the rails.
 
-With the equaliser on, the short between bl and bln lets each selected cell's pull-down drag the pair and vmid down, because bl_bias is a divider of about 120 kohm. The cell's high node then sits near 1.1 V, and its low node is pulled up through the access device, which leaves little loop gain. At ss and 105 C the pair settles at 0.38 and 0.30 V about 2 ns after the word line rises, and a strike of 10.8 fC upsets the cell. At tt the pair and vmid ring for several nanoseconds after the word line rises, and cell w0b0 of the tile ends with all four storage nodes near 0.62 V, its data lost without any strike, while the other three cells of the word keep theirs.
+The bench before this search bisected every node in eight steps with a largest step of 20 ps and judged each strike at 4 ns. At ss and 105 C it gave 870 fC held, 10.8 fC equalised and 925 fC floating in 47 transients and about 15 minutes, and at tt in the tile's configuration 1,130 fC, 0 fC and 1,755 fC. The present bench gives 905, 10.9 and 987 fC at ss and 105 C, each the upper end of a bracket of 10% that holds the earlier figure, in nine transients and 1.9 CPU-minutes. Bypass, which turned a latch decision in the pattern bench, was kept here after that check, since every earlier figure at ss and 105 C and at tt lies in the bracket that the present bench finds. At ss and -40 C the earlier judgement at 4 ns would have read a slow recovery as an upset at 8.3 fC (see "Critical charge judged before a slow cell had recovered" in Design failures).
+
+With the equaliser on, the short between bl and bln lets each selected cell's pull-down drag the pair and vmid down, because bl_bias is a divider of about 120 kohm. The cell's high node then sits near 1.1 V, and its low node is pulled up through the access device, which leaves little loop gain. At ss and 105 C the pair settles at 0.38 and 0.30 V about 2 ns after the word line rises, and a strike of 10.9 fC upsets the cell. At tt, and at ss and -40 C, the pair and vmid ring for several nanoseconds after the word line rises, and cell w0b0 of the tile ends with all four storage nodes near 0.62 V, its data lost without any strike, while the other three cells of the word keep theirs.
 
 The capacitance of the floating column is the tile's own, extracted, and 38.4 fF on bl and 35.4 fF on bln for the rest of the column: three more tiles with their word lines low (11.9 fF on bl and 10.9 fF on bln each), one replica cell (0.7 fF) and the 2 fF of wire across the replica row. The tile's and the replica cell's figures were measured at ss and 105 C in a development run that ramps the bitlines by 0.4 V/ns around VDD/2 and divides the current by the slope. They are 5% lower at tt and 10% lower at ff and 105 C, and the bench uses the ss figures at every corner. The drains of the column's bl_eqwd are left out, since that block never leaves the bitlines floating.
 
@@ -436,7 +464,7 @@ rtl/pemtagcam_model.sv is a real-number model of the macro with the macro's port
    * - compare strike before sense
      - takes its charge off the match line
 
-A word with one bit off opens two stacks, one in each copy. The critical charges are the strike and qcrit rows' figures, not block runs. With the word line high the model takes 870 fC, the qcrit row's figure at ss, which assumes the bitlines held apart at VDD/2 through 500 ohm. The macro's own equaliser would give 10.8 fC at ss and none at tt, but the controller never raises a word line while wen is low, so the model does not carry that hold. In standby it takes 28 fC, the largest charge the strike row shows leaving a node unchanged and so a lower bound. In the model a storage strike above the critical charge flips one copy and leaves it flipped until the word is written again. In the DICE itself two homologous copies that differ are not a stable state. A word whose copies differ in one bit opens one stack there and lies near the trimmed threshold at sense, so the model's answer for it follows its levels and not the rule that both copies must match. The model bench checks at each corner that a storage strike below the critical charge leaves the word, that one above flips one copy, and that a compare strike of 2.8 fC leaves a full match a match. The model bench, ``model``, runs the blocks at each corner on the corner's netlists. One deck holds the 16 search-line drivers, a single-bit-miss row, a row that misses in eight bits, a full-match row, the timing row, search_timing, the ladder and the 17 latches, with two latches on held lines 100 and 300 mV below a held reference. A second deck reads the 16 taps and the ladder's current. The bench writes the parameter file, runs the model in Icarus on the delay bench's pattern and code, runs the delay bench's deck at the same corner beside the block runs, and prints both delays and model.delay_error_pct. No parameter comes from the delay deck. The trim search of the margin bench runs the logic against the model, with the replica's levels at sense and its latch offset taken from each mismatch sample.
+A word with one bit off opens two stacks, one in each copy. The critical charges are the strike and qcrit rows' figures, not block runs. With the word line high the model takes 870 fC, the figure of the earlier eight-step search at ss, which lies within the 10% below the present qcrit figure of 905 fC and assumes the bitlines held apart at VDD/2 through 500 ohm. The macro's own equaliser would give 10.9 fC at ss and 105 C and none at tt, but the controller never raises a word line while wen is low, so the model does not carry that hold. In standby it takes 28 fC, the largest charge the strike row shows leaving a node unchanged and so a lower bound. In the model a storage strike above the critical charge flips one copy and leaves it flipped until the word is written again. In the DICE itself two homologous copies that differ are not a stable state. A word whose copies differ in one bit opens one stack there and lies near the trimmed threshold at sense, so the model's answer for it follows its levels and not the rule that both copies must match. The model bench checks at each corner that a storage strike below the critical charge leaves the word, that one above flips one copy, and that a compare strike of 2.8 fC leaves a full match a match. The model bench, ``model``, runs the blocks at each corner on the corner's netlists. One deck holds the 16 search-line drivers, a single-bit-miss row, a row that misses in eight bits, a full-match row, the timing row, search_timing, the ladder and the 17 latches, with two latches on held lines 100 and 300 mV below a held reference. A second deck reads the 16 taps and the ladder's current. The bench writes the parameter file, runs the model in Icarus on the delay bench's pattern and code, runs the delay bench's deck at the same corner beside the block runs, and prints both delays and model.delay_error_pct. No parameter comes from the delay deck. The trim search of the margin bench runs the logic against the model, with the replica's levels at sense and its latch offset taken from each mismatch sample.
 
 The planted circuit fault that moves a figure of the model draws the last stage of the sense strobe at the minimum width of 0.42 um. In one development run at ss, 1.6 V and -40 C, with the delay deck's earlier start 360 ns after the ramp, the delay rose from 1.53 to 4.55 ns on transistors, past the 3.0 ns of the delay row, and the model's delay rose from 1.49 to 4.33 ns with it, because its strobe delay (0.31 to 2.96 ns) and latch resolution (0.40 to 0.77 ns) come from the same patched blocks. model_delay stayed met at 4.5%, and the delay row catches the fault.
 
@@ -566,11 +594,11 @@ Not yet verified
 ----------------
 
 - trim_transistors, the trim on transistors, is out of reach with this latch and sense timing after three recorded attempts, and the latch floor of the design review (S1) likewise. Both stand in signoff/pending with their best figures.
-- The stretch row at sf and 1.5 V, outside CI, read one full match as a miss in one development run. The cause is not found.
+- The stretch row at sf and 1.5 V, outside CI, read one full match as a miss in one development run. With bypass and longer steps, a later run there read five full matches as misses, and those settings were dropped because they turned latch decisions at sf and 1.6 V and at ff and 1.95 V. The latch's decision in the whole-macro run depends on the run's steps, and sf at 1.5 V has not been run again with the earlier settings.
 - The model's energy is about a fifth below the power bench, and no row bounds it.
 - The write energy uses an estimated bitline load, not the extracted tile's.
 - Noise is an estimate from .noise on the latch's input pair, not a transient noise run of the whole latch.
 - Only the 4 by 4 tile is drawn. The periphery, the replica row and the timing row are schematics with estimated wire loads.
-- The qcrit bench with its three holds and the strike bench with bl_eqwd and bl_bias have run only as development runs, not in a clean-clone CI run. The qcrit bench ran at ss and 105 C in the macro's configuration and at tt in the tile's, and the tile's ss and ff corners have not been run with it. It took about 15 minutes a corner on a loaded machine, over its share of the CI budget.
-- At fs the word struck on its match line sits 18 mV above vref at sense at the mid-scale code, and only the latch's late decision keeps it a miss.
+- The qcrit bench with its three holds and the strike bench with bl_eqwd and bl_bias have run only as development runs, not in a clean-clone CI run. The qcrit bench ran at ss and 105 C in the macro's configuration and at its three corners in the tile's, without the tile's DRC, LVS and planted fault. It takes 1.9 CPU-minutes at ss and 105 C, above its ceiling of 1.0 in the CPU budget.
+- At fs and the mid-scale code every single-bit miss of the strike bench sits above vref at the sae edge, the struck one by 60.5 mV, and only the latch's decision 170 ps later, 216 mV below vref, keeps it a miss. The strike bench's new measures ran at fs, ss, tt and sf, not at ff.
 

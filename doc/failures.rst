@@ -248,4 +248,24 @@ A clean-clone CI run made while other simulations of the whole macro ran on the 
 Time reversal in the Icarus shim
 --------------------------------
 
-The pattern and trim benches ran with a largest step of 1 ns, which set about a quarter of the pattern run's time points while the array sat idle between edges. With a largest step of 5 or 20 ns the trim bench at tt printed "time reversal" errors from the Icarus shim of d_cosim at clock edges. A long step that spanned an edge ran Icarus past the edge, and a step rejected after that took ngspice back before it. The pattern bench now places a time point on every edge of the host's clock with a repeating PWL source on a node of its own, so that no step spans an edge, and it allows steps of up to 10 ns between them. With bypass on as well, the bench ran with 8% fewer time points at tt and none fewer at ss, a fifth less load time a Newton iteration, and no such error at tt, ss or 1.5 V. The trim bench with the same edge points at tt took 10,389 accepted and 2,928 rejected points against 13,807, and no less CPU, because its stricter truncation error rejects the longer steps, so it keeps its 1 ns limit.
+The pattern and trim benches ran with a largest step of 1 ns, which set about a quarter of the pattern run's time points while the array sat idle between edges. With a largest step of 5 or 20 ns the trim bench at tt printed "time reversal" errors from the Icarus shim of d_cosim at clock edges. A long step that spanned an edge ran Icarus past the edge, and a step rejected after that took ngspice back before it. The pattern bench now places a time point on every edge of the host's clock with a repeating PWL source on a node of its own, so that no step spans an edge, and it allows steps of up to 10 ns between them. With bypass on as well, the bench ran with 8% fewer time points at tt and none fewer at ss, a fifth less load time a Newton iteration, and no such error at tt, ss or 1.5 V. The trim bench with the same edge points at tt took 10,389 accepted and 2,928 rejected points against 13,807, and no less CPU, because its stricter truncation error rejects the longer steps, so it keeps its 1 ns limit. The pattern bench later went back to its 1 ns limit as well, without the edge points (see "Bypass and longer steps turned latch decisions in the pattern bench").
+
+Strike bench counted a start-up pulse of sae
+--------------------------------------------
+
+At fs the strike bench printed the word struck on its match line 18 mV above vref at sense. The bench counted the edges of sae from time zero, but under uic, with the supply starting at its level, search_timing pulses sae once at about 0.04 ns. The second edge was therefore the first search, in which no node is struck, and the 18 mV belonged to word 0 unstruck. The bump of the strike came out as -48.8 mV, the level of the unstruck search less that of the struck one. Each edge is now counted from its own search. At fs, in the mid-scale code that the bench holds, every single-bit miss sits 15 to 25 mV above vref at the sae edge with no strike, and the struck word 60.5 mV above it. The latch decides 170 ps after the edge, and by then the struck word is 216 mV below vref, so no false match results. The bench now prints that level as well.
+
+Critical charge judged before a slow cell had recovered
+--------------------------------------------------------
+
+The qcrit bench judged each strike 1.5 ns after it. In the tile's configuration at ss and -40 C, a strike of 9 to 400 fC on d left the cell near 0.8 V on d and 0.66 V on dn1 at that time, and the cell recovered fully by 3.5 ns after the strike. The bench read that as an upset and gave 8.3 fC. The run now goes on for 5.5 ns after the strike, and the same corner gives 1,280 fC.
+
+qcrit bench over its CPU share
+------------------------------
+
+With three holds side by side the qcrit bench took 47 transients and about 15 minutes at ss and 105 C, against a share of about 1 slot-minute. It bisected every node in eight steps, although only the lowest node gives the figure, and stepped at most 20 ps. It now searches the first node to within 10%, strikes each later node once at the largest charge that the lowest node so far survived, and searches a node further only if that upsets it. Bypass and a largest step of 40 ps take about 40% off the time of a transient. A largest step of 80 ps was tried and dropped, because it let the floating hold's cell keep its data through 1,810 fC at tt where steps of 10, 20 and 40 ps upset it. The run at the same corner takes nine transients of 8 ns and 1.9 minutes of CPU, and gives 905, 10.9 and 987 fC against the earlier 870, 10.8 and 925 fC, each within the 10% that the search now allows.
+
+Bypass and longer steps turned latch decisions in the pattern bench
+--------------------------------------------------------------------
+
+With bypass on, the pattern bench at sf, 1.6 V and -40 C read the full match of word 5 in the sixth search as a miss, so the controller reported no hit (2 errors in 414 results), and at sf and 1.5 V five full matches were read as misses (10 errors). The CI run with the earlier settings had read every result at sf correctly. In the failing search match line 5 stood at 1.63 V against vref at 1.17 V when sae rose, and the latch still resolved toward a miss within one step of 84 ps. Bypass skips the evaluation of devices whose terminals have moved less than the tolerances, and the start of a StrongARM's regeneration rests on just such small differences. The same deck without bypass, with the edge points and the longer steps kept, read all 414 results correctly at sf, and the latch resolved toward the match. The same deck without bypass at ff and 1.95 V then read the full matches of words 0 and 1 in the first two searches as misses (4 errors), where the run with bypass and the CI run with the earlier settings had read them correctly, so the longer steps and edge points turn decisions as well. The pattern bench is back on its earlier settings, KLU with steps of at most 1 ns. The earlier miss at sf and 1.5 V (see "Full match read as a miss at sf and 1.5 V") had the same form without bypass, so the start of the latch's regeneration in the whole-macro run depends on its steps even with the earlier settings. The stretch condition at sf and 1.5 V was not run again without bypass.
