@@ -210,6 +210,31 @@ Model bench read without the sign-off's start-up file
 
 The model bench wrote a .spiceinit of its own into each run folder to set one thread. ngspice reads a .spiceinit in the working folder in place of the one that SPICE_USERINIT_DIR names, so the block runs and the transistor delay deck of the model bench were read without the sign-off's settings, ngbehavior=hsa among them, while the delay bench was read with them. The same circuit at ss and -40 C gave 1.52261 ns in the model bench and 1.52414 ns in the delay bench of the CI run, and subcircuit expansion took about seven times as long. The bench now writes no start-up file, and in the next CI run it gave 1.52414 ns at ss, equal to the delay bench, in 5.7 to 6.9 minutes a corner against 8.7 to 9.8. The decks still set one thread in their control blocks.
 
+Critical charge from one hold only
+----------------------------------
+
+The qcrit bench held each bitline at VDD/2 through 500 ohm from an ideal source and read 895 fC at ss, 1.6 V and 105 C. The same cell with the macro's own bl_eqwd and bl_bias read about 12 fC, because the equaliser's short lets the selected cells drag the pair and vmid down to about 0.35 V. The bench now runs the specification's hold beside the equalised and the floating holds, each on its own tile with the macro's word-line buffer, search-line drivers and precharge, and the datasheet gives all three with the reason that the controller never reaches the other two.
+
+Operating point of the DICE after gmin stepping
+-----------------------------------------------
+
+A first version of the three-hold bench gave the cells .nodeset guesses and let the operating point find each hold's levels with the word line high. At ss and 105 C the operating point came out of dynamic gmin stepping with all four storage nodes at 0.74 V in every tile, and every charge upset the cell. The cells now start at their rails by .ic in standby, and the word line rises in the transient through its buffer.
+
+Strikes in four columns at once
+-------------------------------
+
+A faster version struck d, dn, d1 and dn1 in four cells of the same word at the same time, one node a cell. The four strikes couple through the word line, and the node in column 1 upset at 1,040 fC at tt against more than 1,120 fC when struck alone. Each tile now takes one strike at a time.
+
+Word line over equalised bitlines
+---------------------------------
+
+With the word line high and the equaliser on, cell w0b0 of the extracted tile loses its data at tt without any strike. Its four storage nodes settle near 0.62 V within 10 ns of the word line rising, while the other cells of the word keep theirs. No change was made to the cell, because the controller raises a word line only inside wen, with half a cycle on each side, and the model and the logic bench count any word line edge outside wen as a violation.
+
+Supply step under uic in the strike bench
+-----------------------------------------
+
+Once the strike bench held its bitlines with bl_eqwd and bl_bias in place of 5 kohm to an ideal source, vmid read 1.12 V at ss and 1.38 V at ff just before the storage strikes, not half the supply. The bench starts with uic, and every node without an initial condition, the supply among them, starts at zero, so the supply stepped to its level at the first time point and coupled into vmid, which bl_bias takes about 40 ns to restore. The supply now has an initial condition at its level, and the equalisers' inner nodes start at their standby levels.
+
 Held-line prototypes too slow or leaky
 --------------------------------------
 
@@ -224,3 +249,28 @@ Second, pfet input pair not adopted
 -----------------------------------
 
 A prototype of the sense latch with a second input pair, four 1/0.15 pfet fingers a side on a pfet tail from an inverted sae, each side pulling the StrongARM's node down through a 1/0.15 nfet, decided the former failing case at code 2 at all five corners. On a line held on 45 fF it read every code from 0 to 14 right at tt and ss, but at ff a line 60 mV below codes 0 to 2 read 1, and at sf (code 1) and fs (codes 0, 2 and 3) some searches read wrong or did not settle within 1.5 ns. Where the pfet pair decides alone, its drains and tail rise when the inverted sae falls and lift the floating line through the pair's gate capacitance by about the 60 mV under test, while vref stays on its 5 pF. The latch's power rose from 4.3 to 7.2 uW, about 55 uW over 17 latches with the extra load on sae, which would put the macro near 1.005 mW against the power row's 1.0 mW, and the latch offset's budget line rose from 36 to 65 mV. The prototype was therefore not adopted. A smaller pfet pair, or a device on ml that cancels its kickback, is the change left. The same runs found the former latch's offset without mismatch at 0.94 of the supply to be 41.1 mV at tt and 44.2 mV at ff, above the 40 mV that latch_offset holds at 0.7 of the supply, where it is measured.
+
+Time reversal in the Icarus shim
+--------------------------------
+
+The pattern and trim benches ran with a largest step of 1 ns, which set about a quarter of the pattern run's time points while the array sat idle between edges. With a largest step of 5 or 20 ns the trim bench at tt printed "time reversal" errors from the Icarus shim of d_cosim at clock edges. A long step that spanned an edge ran Icarus past the edge, and a step rejected after that took ngspice back before it. The pattern bench now places a time point on every edge of the host's clock with a repeating PWL source on a node of its own, so that no step spans an edge, and it allows steps of up to 10 ns between them. With bypass on as well, the bench ran with 8% fewer time points at tt and none fewer at ss, a fifth less load time a Newton iteration, and no such error at tt, ss or 1.5 V. The trim bench with the same edge points at tt took 10,389 accepted and 2,928 rejected points against 13,807, and no less CPU, because its stricter truncation error rejects the longer steps, so it keeps its 1 ns limit. The pattern bench later went back to its 1 ns limit as well, without the edge points (see "Bypass and longer steps turned latch decisions in the pattern bench").
+
+Strike bench counted a start-up pulse of sae
+--------------------------------------------
+
+At fs the strike bench printed the word struck on its match line 18 mV above vref at sense. The bench counted the edges of sae from time zero, but under uic, with the supply starting at its level, search_timing pulses sae once at about 0.04 ns. The second edge was therefore the first search, in which no node is struck, and the 18 mV belonged to word 0 unstruck. The bump of the strike came out as -48.8 mV, the level of the unstruck search less that of the struck one. Each edge is now counted from its own search. At fs, in the mid-scale code that the bench holds, every single-bit miss sits 15 to 25 mV above vref at the sae edge with no strike, and the struck word 60.5 mV above it. The latch decides 170 ps after the edge, and by then the struck word is 216 mV below vref, so no false match results. The bench now prints that level as well.
+
+Critical charge judged before a slow cell had recovered
+--------------------------------------------------------
+
+The qcrit bench judged each strike 1.5 ns after it. In the tile's configuration at ss and -40 C, a strike of 9 to 400 fC on d left the cell near 0.8 V on d and 0.66 V on dn1 at that time, and the cell recovered fully by 3.5 ns after the strike. The bench read that as an upset and gave 8.3 fC. The run now goes on for 5.5 ns after the strike, and the same corner gives 1,280 fC.
+
+qcrit bench over its CPU share
+------------------------------
+
+With three holds side by side the qcrit bench took 47 transients and about 15 minutes at ss and 105 C, against a share of about 1 slot-minute. It bisected every node in eight steps, although only the lowest node gives the figure, and stepped at most 20 ps. It now searches the first node to within 10%, strikes each later node once at the largest charge that the lowest node so far survived, and searches a node further only if that upsets it. Bypass and a largest step of 40 ps take about 40% off the time of a transient. A largest step of 80 ps was tried and dropped, because it let the floating hold's cell keep its data through 1,810 fC at tt where steps of 10, 20 and 40 ps upset it. The run at the same corner takes nine transients of 8 ns and 1.9 minutes of CPU, and gives 905, 10.9 and 987 fC against the earlier 870, 10.8 and 925 fC, each within the 10% that the search now allows.
+
+Bypass and longer steps turned latch decisions in the pattern bench
+--------------------------------------------------------------------
+
+With bypass on, the pattern bench at sf, 1.6 V and -40 C read the full match of word 5 in the sixth search as a miss, so the controller reported no hit (2 errors in 414 results), and at sf and 1.5 V five full matches were read as misses (10 errors). The CI run with the earlier settings had read every result at sf correctly. In the failing search match line 5 stood at 1.63 V against vref at 1.17 V when sae rose, and the latch still resolved toward a miss within one step of 84 ps. Bypass skips the evaluation of devices whose terminals have moved less than the tolerances, and the start of a StrongARM's regeneration rests on just such small differences. The same deck without bypass, with the edge points and the longer steps kept, read all 414 results correctly at sf, and the latch resolved toward the match. The same deck without bypass at ff and 1.95 V then read the full matches of words 0 and 1 in the first two searches as misses (4 errors), where the run with bypass and the CI run with the earlier settings had read them correctly, so the longer steps and edge points turn decisions as well. The pattern bench is back on its earlier settings, KLU with steps of at most 1 ns. The earlier miss at sf and 1.5 V (see "Full match read as a miss at sf and 1.5 V") had the same form without bypass, so the start of the latch's regeneration in the whole-macro run depends on its steps even with the earlier settings. The stretch condition at sf and 1.5 V was not run again without bypass.
