@@ -292,8 +292,8 @@ The landed design was read again against the figures that CI printed for it, wit
    * - H2
      - The latch does not decide while both inputs sit below about 0.75 V at ss and -40 C, so the lower edge of the window at cold is set by the latch and not by the miss level.
      - serious
-     - A second, pfet input pair.
-     - latch row of the project's own at the five corners, review:S1
+     - None yet. A second, pfet input pair decided the failing case at every corner, but its kickback misread held lines at the lowest codes at ff, sf and fs, and it added about 55 uW, so it was not adopted (see "Second, pfet input pair not adopted" in Design failures).
+     - review:S1 (pending), and a latch row of the project's own at the five corners once a latch meets it
    * - H3
      - The critical charge with the word line high moved from 12 to 1,640 fC with the way the bitlines were held, and the datasheet gave one figure without its hold.
      - moderate
