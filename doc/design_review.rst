@@ -302,12 +302,12 @@ The landed design was read again against the figures that CI printed for it, wit
    * - H4
      - The margin budget names fs, 1.6 V and 105 C as the least separation, but the margin rows ran at ss and ff only. At sf the corner pass's operating point was false for some codes after gmin stepping, and the bench failed.
      - serious
-     - The taps come from a transient with no operating point, the log check refuses any stepped operating point, and rows of the project's own hold margin and trim_centre at sf and fs with 40 samples in CI and 200 outside it.
-     - margin_skewed and trim_centre_skewed, ``make margin-corners``
+     - None landed yet. A version of the bench that takes its taps and its searches from transients with no operating point, refuses any stepped operating point and adds rows of the project's own at sf and fs met both skewed corners in 40 samples each in development runs, with no sample voided, but a sample took about 0.7 slot-minutes with eight running at once, so the 480 samples would put CI well past 60 minutes. Its CPU time must be cut before it lands.
+     - margin rows at sf and fs, once the bench's CPU time is cut
    * - H5
      - CI took 84 minutes and 335 CPU-minutes on a clean clone, and 92 minutes in its landing run.
      - serious
-     - .ci/run prints both figures against 60 minutes and 240 CPU-minutes, and the CPU document keeps a ceiling for every bench.
+     - .ci/run prints both figures against 60 minutes and 240 CPU-minutes, and the CPU document keeps a ceiling for every bench. The qcrit bench was brought back to about 2 CPU-minutes. The cuts to the pattern bench (bypass and longer steps) turned latch decisions at sf and ff and were undone, and no cut to the margin bench was found that keeps its figures, so CI is still over 240 CPU-minutes.
      - the figures that .ci/run prints
    * - H6
      - ``make pattern`` stopped at once on a fresh clone, because it did not build the tile's layout that the macro simulates.
