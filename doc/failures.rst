@@ -274,3 +274,8 @@ Bypass and longer steps turned latch decisions in the pattern bench
 --------------------------------------------------------------------
 
 With bypass on, the pattern bench at sf, 1.6 V and -40 C read the full match of word 5 in the sixth search as a miss, so the controller reported no hit (2 errors in 414 results), and at sf and 1.5 V five full matches were read as misses (10 errors). The CI run with the earlier settings had read every result at sf correctly. In the failing search match line 5 stood at 1.63 V against vref at 1.17 V when sae rose, and the latch still resolved toward a miss within one step of 84 ps. Bypass skips the evaluation of devices whose terminals have moved less than the tolerances, and the start of a StrongARM's regeneration rests on just such small differences. The same deck without bypass, with the edge points and the longer steps kept, read all 414 results correctly at sf, and the latch resolved toward the match. The same deck without bypass at ff and 1.95 V then read the full matches of words 0 and 1 in the first two searches as misses (4 errors), where the run with bypass and the CI run with the earlier settings had read them correctly, so the longer steps and edge points turn decisions as well. The pattern bench is back on its earlier settings, KLU with steps of at most 1 ns. The earlier miss at sf and 1.5 V (see "Full match read as a miss at sf and 1.5 V") had the same form without bypass, so the start of the latch's regeneration in the whole-macro run depends on its steps even with the earlier settings. The stretch condition at sf and 1.5 V was not run again without bypass.
+
+Margin bench without operating points over its CPU time
+-------------------------------------------------------
+
+At sf, 1.6 V and -40 C the margin bench's operating point gave false ladder taps, and with a check that refuses any stepped operating point, 7 of 20 samples at ss and -40 C and 17 of 20 at sf were voided at the searches as well. A version of the bench that runs its taps and its searches as transients with no operating point voided no sample at ss, ff, sf or fs, and met margin and trim centring at sf and fs in 40 samples each in development runs, fs being the worst corner at 210 mV. Its searches need a truncation tolerance of 2, since the default put the sense instant 15 ps late and a single-bit miss 115 mV high, and a sample then took about 0.7 slot-minutes with eight running at once, against 0.44 for the bench in CI. Looser steps moved a single-bit miss by 49 to 67 mV. That version stays off the main line until its CPU time is cut, and the bench in CI keeps its operating points, with the fault of H4 in the design review open.
