@@ -9,6 +9,8 @@ The budget is counted in slot-minutes, the wall-clock minutes of one simulation,
 
 The run before it, of the same benches on a machine of the same kind, took 107 minutes (6,420 s). Each bench ran about twice as slowly there (a pattern run took 24 to 34 minutes against 12.1 to 14.8 in the first wave here, a margin sample 0.98 minutes on average against 0.44), and a margin sample run alone there took 0.55 minutes. The two changes made between the runs, the side configurations started together and the model decks at a lower priority, account for a few minutes at most, so the rest is the speed of the host. A CI run on a host that slow would again be near the bar.
 
+The clean-clone CI run of the design with the qcrit bench of three bitline holds and the strike bench held by bl_eqwd and bl_bias took 65 minutes (3,892 s) and 434 CPU-minutes, 4 minutes over the bar of 60 and 194 CPU-minutes over the bar of 240, with the macro's and the tile's configurations at SIGNOFF PASS and the blocks' at SIGNOFF OPEN on the pending trim on transistors alone. The per-bench slot-minutes of that run have not been read from its folders yet, so the table below still gives the run of 343 CPU-minutes. No cut that keeps the figures has been found for the margin or pattern benches (see "Bypass and longer steps turned latch decisions in the pattern bench" in Design failures).
+
 The ceiling of each bench is its share of the 240 CPU-minutes: its measured slot-minutes scaled by 240/343, the bar against the CPU time of the measured run. The measured run ended within 60 minutes but used 103 CPU-minutes more than the bar, so every bench is above its ceiling until the cuts land. The margin samples take 45% of the macro's slot-minutes and the pattern runs 37%, so those are where the time must come from first.
 
 .. list-table::
