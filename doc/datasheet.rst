@@ -599,6 +599,6 @@ Not yet verified
 - The write energy uses an estimated bitline load, not the extracted tile's.
 - Noise is an estimate from .noise on the latch's input pair, not a transient noise run of the whole latch.
 - Only the 4 by 4 tile is drawn. The periphery, the replica row and the timing row are schematics with estimated wire loads.
-- The qcrit bench with its three holds and the strike bench with bl_eqwd and bl_bias have run only as development runs, not in a clean-clone CI run. The qcrit bench ran at ss and 105 C in the macro's configuration and at its three corners in the tile's, without the tile's DRC, LVS and planted fault. It takes 1.9 CPU-minutes at ss and 105 C, above its ceiling of 1.0 in the CPU budget.
+- The qcrit bench with its three holds and the strike bench with bl_eqwd and bl_bias ran in the clean-clone CI run of e84db28, which gave the same critical charges as the development runs (905, 10.9 and 987 fC at ss and 105 C, and the tile's figures at tt, ss and ff) and the same struck levels at fs. The qcrit bench takes 1.9 CPU-minutes at ss and 105 C in a development run, above its ceiling of 1.0 in the CPU budget.
 - At fs and the mid-scale code every single-bit miss of the strike bench sits above vref at the sae edge, the struck one by 60.5 mV, and only the latch's decision 170 ps later, 216 mV below vref, keeps it a miss. The strike bench's new measures ran at fs, ss, tt and sf, not at ff.
 

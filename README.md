@@ -35,7 +35,7 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
 | cell_yield | 0 failures | 0 failures in 200 samples | ss, 1.6 V, -40 C | schematic, CI run |
 | strike_storage | 0 upsets | 0 upsets from 28 fC on each storage node | all five corners | extracted tiles and four schematic replica cells, bitlines held by bl_eqwd and bl_bias, development runs |
 | strike_compare | 0 false matches | 0 false matches from 2.8 fC on each compare node | all five corners | extracted tiles, bitlines held by bl_eqwd and bl_bias, development runs |
-| qcrit | at least 5.6 fC | 905 fC with the bitlines held apart at VDD/2 through 500 ohm, as the specification states, within 10% above the threshold. With the macro's own equaliser in their place it is 10.9 fC, a state that the controller never enters (datasheet, Critical charge with the word line high) | ss, 1.6 V, 105 C | extracted tile, development run |
+| qcrit | at least 5.6 fC | 905 fC with the bitlines held apart at VDD/2 through 500 ohm, as the specification states, within 10% above the threshold. With the macro's own equaliser in their place it is 10.9 fC, a state that the controller never enters (datasheet, Critical charge with the word line high) | ss, 1.6 V, 105 C | extracted tile, clean-clone CI run of e84db28 |
 | power | at most 1.0 mW | 0.950 mW (0.343 array and match lines, 0.425 search-line drivers and lines, 0.131 strobe and latches, 0.051 ladder and bitline bias) | tt, 1.8 V, 50 MHz | extracted tiles in the macro, CI run |
 | model_delay | within 10% | 2.7% at tt, 2.1% at ss, 6.4% at ff, 1.6% at sf, 3.8% at fs | each corner at its own supply and temperature | model on block-run parameters against the extracted tile row four across, CI run |
 | logic_bench | 0 failures | 0 failures in Icarus and in Verilator | RTL | logic bench around the model, CI run |
@@ -43,7 +43,7 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
 | flow_violations | 0 | 0 | routed logic, sky130hd | stock OpenROAD flow, CI run |
 | flow_slack | at least 0 ns | 0.191 ns (hold, fast corner), setup 0.694 ns at the slow corner | slow and fast with a 5% derate | routed logic with extracted RC, CI run |
 
-The project's own rows on the block benches (ladder settling and kickback, ladder current, latch offset, equaliser timing and peak current, sense instant and precharge timing) are met at the five corners in the CI run, in the blocks' configuration, which ends SIGNOFF OPEN on its one pending row. The trim on transistors, a row of the project's own in that configuration, lands 0.22 steps from the centre of the replica's levels at ss and 0.93 at sf, but 1.87 at tt, 1.29 at ff and 2.79 at fs, so it is not met. It is listed as out of reach with this latch and sense timing after three recorded attempts. The macro's configuration ends SIGNOFF PASS with all 15 of its rows met, and the drawn tile's configuration ends SIGNOFF PASS in the same CI run, with no DRC error, an LVS match, its planted fault caught and a critical charge of 1,005 to 1,260 fC at tt, ss and ff from the earlier qcrit bench. The present bench gives 1,174 fC at tt, 1,280 fC at ss and -40 C and 987 fC at ff in a development run of that configuration, with its DRC, LVS and planted fault not rerun. The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. doc/pattern.png and doc/margin.png, made by doc/plots.py from the CI run, show the first searches at tt and the margin over the 400 samples.
+The project's own rows on the block benches (ladder settling and kickback, ladder current, latch offset, equaliser timing and peak current, sense instant and precharge timing) are met at the five corners in the CI run, in the blocks' configuration, which ends SIGNOFF OPEN on its one pending row. The trim on transistors, a row of the project's own in that configuration, lands 0.22 steps from the centre of the replica's levels at ss and 0.93 at sf, but 1.87 at tt, 1.29 at ff and 2.79 at fs, so it is not met. It is listed as out of reach with this latch and sense timing after three recorded attempts. The macro's configuration ends SIGNOFF PASS with all 15 of its rows met, and the drawn tile's configuration ends SIGNOFF PASS in the same CI run, with no DRC error, an LVS match, its planted fault caught and a critical charge of 1,005 to 1,260 fC at tt, ss and ff from the earlier qcrit bench. The present bench gives 1,174 fC at tt, 1,280 fC at ss and -40 C and 987 fC at ff, in the tile's configuration of the clean-clone CI run of e84db28, which also passed its DRC, LVS and planted fault. The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. doc/pattern.png and doc/margin.png, made by doc/plots.py from the CI run, show the first searches at tt and the margin over the 400 samples.
 
 ## Use
 
