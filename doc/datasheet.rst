@@ -289,7 +289,7 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
      - extracted tile row four across, CI run
    * - margin
      - at least 60 mV
-     - 249 to 434 mV at ss, 223 to 368 mV at ff, at the held code
+     - 249 to 434 mV at ss, 223 to 368 mV at ff, at the code that the trim logic chooses at 1.8 V and 27 C against the model with each sample's levels at sense. Not met at the code that a part's own trim chooses on transistors, with some samples below 60 mV at ss, 1.6 V and 105 C in a development run
      - ss and ff, 1.6 V, 200 samples each
      - schematic stand-ins with the extracted match-line wiring, CI run
    * - margin_untrimmed, stretch
@@ -435,7 +435,7 @@ The plot above shows the first searches of the pattern at tt in the CI run: word
 
 .. image:: margin.png
 
-The histogram shows the sense margin at the held code over the 200 samples at each corner of the CI run, made by doc/plots.py from its figures.
+The histogram shows the sense margin over the 200 samples at each corner of the CI run, made by doc/plots.py from its figures. Each sample's margin is taken at the code that the trim logic chose for it against the model with its levels at sense, not at the code that its own trim on transistors would hold.
 
 Model
 -----
@@ -476,7 +476,7 @@ The power row is met at 0.950 mW at tt, 1.8 V and 50 MHz with seeded random keys
 Sense latch noise
 -----------------
 
-ngspice has no periodic noise analysis, so the latch's input-referred noise is an estimate from .noise. The bench latch_noise holds the latch's input pair and tail at their sizes while they integrate, with sae high, both inputs at the delay bench's tap and the drains held near vdd by noiseless loads, and integrates the input-referred density from 1 kHz to 5 GHz, the inverse of twice an integration time of 100 ps. A development run at tt (``signoff sim signoff/pemtagcam.toml latch_noise --corner tt``) gives 0.64 mV rms with 184 uA in the pair. No row uses the bench, so CI does not run it. This is well below the latch's offset without mismatch (16 to 34 mV) and the sense margin (at least 223 mV), so noise takes no share of the margin budget.
+ngspice has no periodic noise analysis, so the latch's input-referred noise is an estimate from .noise. The bench latch_noise holds the latch's input pair and tail at their sizes while they integrate, with sae high, both inputs at the delay bench's tap and the drains held near vdd by noiseless loads, and integrates the input-referred density from 1 kHz to 5 GHz, the inverse of twice an integration time of 100 ps. A development run at tt (``signoff sim signoff/pemtagcam.toml latch_noise --corner tt``) gives 0.64 mV rms with 184 uA in the pair. No row uses the bench, so CI does not run it. This is well below the latch's offset without mismatch (16 to 34 mV) and the sense margin at the code that the trim logic chooses against the model (at least 223 mV), so noise takes no share of the margin budget.
 
 Stability and start-up
 ----------------------
@@ -594,6 +594,7 @@ Not yet verified
 ----------------
 
 - trim_transistors, the trim on transistors, is out of reach with this latch and sense timing after three recorded attempts, and the latch floor of the design review (S1) likewise. Both stand in signoff/pending with their best figures.
+- The sense margin at the code that a part's own trim chooses on transistors is not met. The margin row is taken at the code that the trim logic chooses against the model with each sample's levels at sense. A part's own trim chooses a lower code, because its latch decides a single-bit miss while the line is still falling, as the design review's finding H1 describes. A development run of the margin bench's deck with that trim added to its production pass found some samples below 60 mV at ss, 1.6 V and 105 C, on the single-bit-miss side. The margin bench does not run that trim, and the item stands in signoff/pending.
 - The stretch row at sf and 1.5 V, outside CI, read one full match as a miss in one development run. With bypass and longer steps, a later run there read five full matches as misses, and those settings were dropped because they turned latch decisions at sf and 1.6 V and at ff and 1.95 V. The latch's decision in the whole-macro run depends on the run's steps, and sf at 1.5 V has not been run again with the earlier settings.
 - The model's energy is about a fifth below the power bench, and no row bounds it.
 - The write energy uses an estimated bitline load, not the extracted tile's.

@@ -287,8 +287,8 @@ The landed design was read again against the figures that CI printed for it, wit
    * - H1
      - The latch decides 104 to 171 ps after sae while a single-bit miss is still falling, by 136 to 226 mV over that time in the delay deck at the mid-scale code. At fs and 105 C the miss is 17 mV below vref at the sae edge and 243 mV below it at the decision, so the trim on transistors lands 1.87 steps from the centre of the levels at tt and 2.79 at fs, and the margin bench's held code is not the one that the product's own trim would choose.
      - serious
-     - None yet. Five holds were tried in prototypes, and none meets sense_instant at ss, 1.6 V and -40 C (the held-line sections of the sense timing document). The margin at each sample's transistor code is not built, because at today's sense instant it would be taken at a code two to three steps from the centre.
-     - trim_transistors (pending), and the margin at the transistor code once a hold is found
+     - None yet. Five holds were tried in prototypes, and none meets sense_instant at ss, 1.6 V and -40 C (the held-line sections of the sense timing document). In a development run of the margin bench's deck with a trim on transistors added, the margin at each sample's transistor code fails at ss, 1.6 V and 105 C, where some samples fall below 60 mV.
+     - trim_transistors and margin:own_trim_code (pending), and the margin at the transistor code once a hold is found
    * - H2
      - The latch does not decide while both inputs sit below about 0.75 V at ss and -40 C, so the lower edge of the window at cold is set by the latch and not by the miss level.
      - serious
@@ -314,3 +314,8 @@ The landed design was read again against the figures that CI printed for it, wit
      - minor
      - The target builds the layout first.
      - ``make pattern`` on a fresh clone, recorded in the README
+   * - H7
+     - The README and datasheet gave the margin at the code held from trim, the model's code and not a part's own.
+     - serious
+     - Both now name the code, and the margin at a part's code stands in signoff/pending.
+     - margin:own_trim_code

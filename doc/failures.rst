@@ -279,3 +279,8 @@ Margin bench without operating points over its CPU time
 -------------------------------------------------------
 
 At sf, 1.6 V and -40 C the margin bench's operating point gave false ladder taps, and with a check that refuses any stepped operating point, 7 of 20 samples at ss and -40 C and 17 of 20 at sf were voided at the searches as well. A version of the bench that runs its taps and its searches as transients with no operating point voided no sample at ss, ff, sf or fs, and met margin and trim centring at sf and fs in 40 samples each in development runs, fs being the worst corner at 210 mV. Its searches need a truncation tolerance of 2, since the default put the sense instant 15 ps late and a single-bit miss 115 mV high, and a sample then took about 0.7 slot-minutes with eight running at once, against 0.44 for the bench in CI. Looser steps moved a single-bit miss by 49 to 67 mV. That version stays off the main line until its CPU time is cut, and the bench in CI keeps its operating points, with the fault of H4 in the design review open.
+
+Margin stated at the model trim's code
+--------------------------------------
+
+The README and the datasheet gave the sense margin at the code held from trim at 1.8 V and 27 C, as if it were the code that a part keeps. The margin bench takes that code from the trim logic run in Icarus against the model, with the replica's levels and latch offset at sense. A part's own trim searches the replica on transistors, and its latch decides a single-bit miss while the line is still falling, so its window opens two to three codes below the miss level and it chooses a lower code (design review, finding H1). A development run of the margin bench's deck, with a pass added that trims the replica on transistors at 1.8 V and 27 C and holds that code at 1.6 V, found the margin below 60 mV in some samples at ss and 105 C and at fs and 105 C, on the single-bit-miss side at ss. The bench's rows run ss only at -40 C and ff only at 105 C at the model's code, so none of them saw it. The pass was not added to the bench. The documents now name the code at which each margin figure is taken, and the margin at a part's own code stands in signoff/pending until a latch decides on a held line.

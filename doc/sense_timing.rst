@@ -23,7 +23,7 @@ The detector is an inverter of 2/0.15 over 1/0.15, which trips near half the sup
 Ladder
 ------
 
-The ladder keeps its range: code c gives (c + 4)/19 of the supply, from 0.21 to 1.0 of the supply in steps of 0.053 of the supply (85 mV at 1.6 V). A full match sits near vdd, so the upper edge of the window is code 14 or 15, and the window's midpoint lies up to half a step below the centre of the two levels. The lower edge lies at the single-bit-miss level net of offset, near codes 4 to 7, at least two steps above tap 0.
+The ladder keeps its range: code c gives (c + 4)/19 of the supply, from 0.21 to 1.0 of the supply in steps of 0.053 of the supply (85 mV at 1.6 V). A full match sits near vdd, so the upper edge of the window is code 14 or 15, and the window's midpoint lies up to half a step below the centre of the two levels. In the levels at sense the lower edge lies at the single-bit-miss level net of offset, near codes 4 to 7, at least two steps above tap 0, and the trim logic run against the model finds it there. The trim on transistors finds its lower edge two to three codes below the miss level, because the latch decides while the miss is still falling, as the held-line section below says.
 
 Levels at sense
 ---------------
@@ -66,7 +66,7 @@ A second input pair of pfet fingers was prototyped to remove the floor and was n
 Margin budget
 -------------
 
-A part is trimmed once at 1.8 V and 27 C and keeps its code. The taps track the supply, so the code's threshold keeps its share of the supply, while the window's centre moves with the share of a single-bit miss. That share rises with temperature by about 0.12 at every process corner, from 0.39 to 0.56 at 1.6 V, and moves by up to 0.08 between trim and use at one process corner. The centre, halfway between the full match and the miss, moves by half of that. The budget takes the least separation, at fs, 1.6 V and 105 C.
+A part is trimmed once at 1.8 V and 27 C and keeps its code. The taps track the supply, so the code's threshold keeps its share of the supply, while the window's centre moves with the share of a single-bit miss. That share rises with temperature by about 0.12 at every process corner, from 0.39 to 0.56 at 1.6 V, and moves by up to 0.08 between trim and use at one process corner. The centre, halfway between the full match and the miss, moves by half of that. The budget takes the least separation, at fs, 1.6 V and 105 C, and holds only at the model trim's code, the code that the trim logic chooses against the model with the levels at sense, which the margin bench holds. A part's own trim on transistors chooses a code up to about 2.8 steps from the centre of the levels, as the held-line section below says, and a development run of the margin bench's deck with that trim added found the margin at that code below 60 mV in some samples at fs, 1.6 V and 105 C, and at ss, 1.6 V and 105 C.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +79,7 @@ A part is trimmed once at 1.8 V and 27 C and keeps its code. The taps track the 
      - 36 mV
    * - single-bit-miss level, word against replica, 200 samples
      - 80 mV
-   * - half a ladder step
+   * - half a ladder step, at the model trim's code
      - 43 mV
    * - drift of the window's centre from trim at 1.8 V and 27 C to use at 1.6 V, -40 C or 105 C
      - 65 mV
@@ -87,7 +87,7 @@ A part is trimmed once at 1.8 V and 27 C and keeps its code. The taps track the 
      - 10 mV
    * - full-match droop, leakage and coupling, ladder mismatch
      - 20 mV
-   * - remainder, against 60 mV
+   * - remainder against 60 mV, at the model trim's code only
      - 98 mV
 
 Delay

@@ -29,7 +29,7 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
 | function | 0 errors | 0 errors at every corner | tt, ss, ff, sf, fs | extracted tiles in the macro, CI run |
 | function_1v5 (stretch) | 0 errors | 0 errors | ss and ff at 1.5 V | extracted tiles in the macro, CI run |
 | delay | at most 3.0 ns | 1.52 ns at -40 C, 1.47 ns at 105 C (stretch 1.8 ns met) | ss, 1.6 V | extracted tile row four across, CI run |
-| margin | at least 60 mV | 249 to 434 mV at ss, 223 to 368 mV at ff, at the code held from trim at 1.8 V and 27 C | ss and ff, 1.6 V, 200 samples each | schematic stand-ins of the word and replica with the extracted tile's match-line wiring, CI run |
+| margin | at least 60 mV | 249 to 434 mV at ss, 223 to 368 mV at ff, at the code that the trim logic chooses at 1.8 V and 27 C against the model with each sample's levels at sense. At the code that a part's own trim chooses on transistors, a development run of the margin bench's deck with that trim added found the margin not met at ss, 1.6 V and 105 C, with some samples below 60 mV (signoff/pending) | ss and ff, 1.6 V, 200 samples each | schematic stand-ins of the word and replica with the extracted tile's match-line wiring, CI run |
 | margin_untrimmed (stretch) | none | 56 to 389 mV at the mid-scale code 8 | ss and ff, 1.6 V, 200 samples each | as margin, CI run |
 | trim_centre | at most 1 step | at most 0.85 steps at ss and 0.84 at ff | ss and ff, 1.6 V, 200 samples each | the logic's trim search against the model with the levels and offset of each sample, CI run |
 | cell_yield | 0 failures | 0 failures in 200 samples | ss, 1.6 V, -40 C | schematic, CI run |
@@ -43,7 +43,7 @@ Every figure below comes from transistor-level simulation. The array's 16 tiles,
 | flow_violations | 0 | 0 | routed logic, sky130hd | stock OpenROAD flow, CI run |
 | flow_slack | at least 0 ns | 0.191 ns (hold, fast corner), setup 0.694 ns at the slow corner | slow and fast with a 5% derate | routed logic with extracted RC, CI run |
 
-The project's own rows on the block benches (ladder settling and kickback, ladder current, latch offset, equaliser timing and peak current, sense instant and precharge timing) are met at the five corners in the CI run, in the blocks' configuration, which ends SIGNOFF OPEN on its one pending row. The trim on transistors, a row of the project's own in that configuration, lands 0.22 steps from the centre of the replica's levels at ss and 0.93 at sf, but 1.87 at tt, 1.29 at ff and 2.79 at fs, so it is not met. It is listed as out of reach with this latch and sense timing after three recorded attempts. The macro's configuration ends SIGNOFF PASS with all 15 of its rows met, and the drawn tile's configuration ends SIGNOFF PASS in the same CI run, with no DRC error, an LVS match, its planted fault caught and a critical charge of 1,005 to 1,260 fC at tt, ss and ff from the earlier qcrit bench. The present bench gives 1,174 fC at tt, 1,280 fC at ss and -40 C and 987 fC at ff, in the tile's configuration of the clean-clone CI run of e84db28, which also passed its DRC, LVS and planted fault. The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. doc/pattern.png and doc/margin.png, made by doc/plots.py from the CI run, show the first searches at tt and the margin over the 400 samples.
+The project's own rows on the block benches (ladder settling and kickback, ladder current, latch offset, equaliser timing and peak current, sense instant and precharge timing) are met at the five corners in the CI run, in the blocks' configuration, which ends SIGNOFF OPEN on its one pending row. The trim on transistors, a row of the project's own in that configuration, lands 0.22 steps from the centre of the replica's levels at ss and 0.93 at sf, but 1.87 at tt, 1.29 at ff and 2.79 at fs, so it is not met. It is listed as out of reach with this latch and sense timing after three recorded attempts. The macro's configuration ends SIGNOFF PASS with all 15 of its rows met, and the drawn tile's configuration ends SIGNOFF PASS in the same CI run, with no DRC error, an LVS match, its planted fault caught and a critical charge of 1,005 to 1,260 fC at tt, ss and ff from the earlier qcrit bench. The present bench gives 1,174 fC at tt, 1,280 fC at ss and -40 C and 987 fC at ff, in the tile's configuration of the clean-clone CI run of e84db28, which also passed its DRC, LVS and planted fault. The rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending. doc/pattern.png and doc/margin.png, made by doc/plots.py from the CI run, show the first searches at tt and the margin over the 400 samples at the code that the trim logic chooses against the model.
 
 ## Use
 
