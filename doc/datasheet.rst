@@ -594,7 +594,7 @@ Not yet verified
 ----------------
 
 - trim_transistors, the trim on transistors, is out of reach with this latch and sense timing after three recorded attempts, and the latch floor of the design review (S1) likewise. Both stand in signoff/pending with their best figures.
-- The sense margin at the code that a part's own trim chooses on transistors is not met. The margin row is taken at the code that the trim logic chooses against the model with each sample's levels at sense. A part's own trim chooses a lower code, because its latch decides a single-bit miss while the line is still falling, as the design review's finding H1 describes. A development run of the margin bench's deck with that trim added to its production pass found some samples below 60 mV at ss, 1.6 V and 105 C, on the single-bit-miss side. The margin bench does not run that trim, and the item stands in signoff/pending.
+- The sense margin at the code that a part's own trim chooses on transistors is not met. The margin row is taken at the code that the trim logic chooses against the model with each sample's levels at sense. A part's own trim chooses a lower code, because its latch decides a single-bit miss while the line is still falling, as the design review's finding H1 describes. A development run of the margin bench's deck with that trim added to its production pass, on the bench's schematic stand-ins of the word and replica, found some samples below 60 mV at ss, 1.6 V and 105 C, on the single-bit-miss side. The margin bench does not run that trim, and the item stands in signoff/pending.
 - The stretch row at sf and 1.5 V, outside CI, read one full match as a miss in one development run. With bypass and longer steps, a later run there read five full matches as misses, and those settings were dropped because they turned latch decisions at sf and 1.6 V and at ff and 1.95 V. The latch's decision in the whole-macro run depends on the run's steps, and sf at 1.5 V has not been run again with the earlier settings.
 - The model's energy is about a fifth below the power bench, and no row bounds it.
 - The write energy uses an estimated bitline load, not the extracted tile's.

@@ -287,7 +287,7 @@ The landed design was read again against the figures that CI printed for it, wit
    * - H1
      - The latch decides 104 to 171 ps after sae while a single-bit miss is still falling, by 136 to 226 mV over that time in the delay deck at the mid-scale code. At fs and 105 C the miss is 17 mV below vref at the sae edge and 243 mV below it at the decision, so the trim on transistors lands 1.87 steps from the centre of the levels at tt and 2.79 at fs, and the margin bench's held code is not the one that the product's own trim would choose.
      - serious
-     - None yet. Five holds were tried in prototypes, and none meets sense_instant at ss, 1.6 V and -40 C (the held-line sections of the sense timing document). In a development run of the margin bench's deck with a trim on transistors added, the margin at each sample's transistor code fails at ss, 1.6 V and 105 C, where some samples fall below 60 mV.
+     - None yet. Five holds were tried in prototypes, and none meets sense_instant at ss, 1.6 V and -40 C (the held-line sections of the sense timing document). In a development run of the margin bench's deck with a trim on transistors added, on the bench's schematic stand-ins of the word and replica, the margin at each sample's transistor code fails at ss, 1.6 V and 105 C, where some samples fall below 60 mV.
      - trim_transistors and margin:own_trim_code (pending), and the margin at the transistor code once a hold is found
    * - H2
      - The latch does not decide while both inputs sit below about 0.75 V at ss and -40 C, so the lower edge of the window at cold is set by the latch and not by the miss level.

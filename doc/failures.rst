@@ -283,4 +283,4 @@ At sf, 1.6 V and -40 C the margin bench's operating point gave false ladder taps
 Margin stated at the model trim's code
 --------------------------------------
 
-The README and the datasheet gave the sense margin at the code held from trim at 1.8 V and 27 C, as if it were the code that a part keeps. The margin bench takes that code from the trim logic run in Icarus against the model, with the replica's levels and latch offset at sense. A part's own trim searches the replica on transistors, and its latch decides a single-bit miss while the line is still falling, so its window opens two to three codes below the miss level and it chooses a lower code (design review, finding H1). A development run of the margin bench's deck, with a pass added that trims the replica on transistors at 1.8 V and 27 C and holds that code at 1.6 V, found the margin below 60 mV in some samples at ss and 105 C and at fs and 105 C, on the single-bit-miss side at ss. The bench's rows run ss only at -40 C and ff only at 105 C at the model's code, so none of them saw it. The pass was not added to the bench. The documents now name the code at which each margin figure is taken, and the margin at a part's own code stands in signoff/pending until a latch decides on a held line.
+The README and the datasheet gave the sense margin at the code held from trim at 1.8 V and 27 C, as if it were the code that a part keeps. The margin bench takes that code from the trim logic run in Icarus against the model, with the replica's levels and latch offset at sense. A part's own trim searches the replica on transistors, and its latch decides a single-bit miss while the line is still falling, so its window opens two to three codes below the miss level and it chooses a lower code (design review, finding H1). A development run of the margin bench's deck (schematic stand-ins of the word and replica with the extracted tile's match-line wiring), with a pass added that trims the replica on transistors at 1.8 V and 27 C and holds that code at 1.6 V, found the margin below 60 mV in some samples at ss and 105 C and at fs and 105 C, on the single-bit-miss side at ss. The bench's rows run ss only at -40 C and ff only at 105 C at the model's code, so none of them saw it. The pass was not added to the bench. The documents now name the code at which each margin figure is taken, and the margin at a part's own code stands in signoff/pending until a latch decides on a held line.

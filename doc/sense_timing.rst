@@ -66,7 +66,7 @@ A second input pair of pfet fingers was prototyped to remove the floor and was n
 Margin budget
 -------------
 
-A part is trimmed once at 1.8 V and 27 C and keeps its code. The taps track the supply, so the code's threshold keeps its share of the supply, while the window's centre moves with the share of a single-bit miss. That share rises with temperature by about 0.12 at every process corner, from 0.39 to 0.56 at 1.6 V, and moves by up to 0.08 between trim and use at one process corner. The centre, halfway between the full match and the miss, moves by half of that. The budget takes the least separation, at fs, 1.6 V and 105 C, and holds only at the model trim's code, the code that the trim logic chooses against the model with the levels at sense, which the margin bench holds. A part's own trim on transistors chooses a code up to about 2.8 steps from the centre of the levels, as the held-line section below says, and a development run of the margin bench's deck with that trim added found the margin at that code below 60 mV in some samples at fs, 1.6 V and 105 C, and at ss, 1.6 V and 105 C.
+A part is trimmed once at 1.8 V and 27 C and keeps its code. The taps track the supply, so the code's threshold keeps its share of the supply, while the window's centre moves with the share of a single-bit miss. That share rises with temperature by about 0.12 at every process corner, from 0.39 to 0.56 at 1.6 V, and moves by up to 0.08 between trim and use at one process corner. The centre, halfway between the full match and the miss, moves by half of that. The budget takes the least separation, at fs, 1.6 V and 105 C, and holds only at the model trim's code, the code that the trim logic chooses against the model with the levels at sense, which the margin bench holds. A part's own trim on transistors chooses a code up to about 2.8 steps from the centre of the levels, as the held-line section below says, and a development run of the margin bench's deck with that trim added, on the bench's schematic stand-ins of the word and replica, found the margin at that code below 60 mV in some samples at fs, 1.6 V and 105 C, and at ss, 1.6 V and 105 C.
 
 .. list-table::
    :header-rows: 1
